@@ -3,18 +3,25 @@
 .subckt navbuf_bias vdd vss ibias vbn en_b en_d
 
 * input diode and its source switch
+* one finger of the m5 and m7 mirrors
 xmb ibias ibias sb vss sg13_lv_nmos w=2u l=1u ng=1
+* short for low leakage with the pin at vdd, drop matched to the m5 foot
 xsb sb en_d vss vss sg13_lv_nmos w=2u l=0.13u
 
 * isolation between the diode and the mirror line
-xin ibias en_d vbn vss sg13_lv_nmos w=1u l=0.13u
-xip ibias en_b vbn vdd sg13_lv_pmos w=1u l=0.13u
+* the switch passes 0.4 to 0.6 V, where 0.13 um devices of both types stay
+* off at slow_cold, so both halves are longer than minimum for a lower threshold
+* 0.2 um nmos passes the low half, under 5 kohm at 0.5 V
+xin ibias en_d vbn vss sg13_lv_nmos w=4u l=0.2u
+* 0.3 um pmos passes the high half and leaks little
+xip ibias en_b vbn vdd sg13_lv_pmos w=8u l=0.3u
 
-* preset, held at vdd while parked and shared with vbn at wake-up
-xpp pre en_d vdd vdd sg13_lv_pmos w=1u l=0.13u
-xps pre en_b vbn vdd sg13_lv_pmos w=2u l=0.13u
-xcp pre vss cap_cmim w=24u l=24u
+* wake-up preset
+* the preset hangs on the diode node, which the outside source parks at vdd,
+* and is shared with vbn through the isolation switch at the rising edge
+* sized to land vbn just above its working level at slow_cold
+xcp ibias vss cap_cmim w=18u l=18u
 
-* estimated wire load
+* estimated wire load, mirror line to m5 and m7
 xcwb vbn vss cparasitic c=30f
 .ends navbuf_bias
