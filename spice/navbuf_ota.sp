@@ -2,32 +2,44 @@
 
 .subckt navbuf_ota vdd vss vin vfb vout vbn en_b en_d nd n1
 
-* input pair, vfb side on the diode
-xm1a nd vfb tail vss sg13_lv_nmos w=13.5u l=0.3u ng=3
-xm1b nd vfb tail vss sg13_lv_nmos w=13.5u l=0.3u ng=3
-xm1c nd vfb tail vss sg13_lv_nmos w=13.5u l=0.3u ng=3
-xm1d nd vfb tail vss sg13_lv_nmos w=13.5u l=0.3u ng=3
-xm2a n1 vin tail vss sg13_lv_nmos w=13.5u l=0.3u ng=3
-xm2b n1 vin tail vss sg13_lv_nmos w=13.5u l=0.3u ng=3
-xm2c n1 vin tail vss sg13_lv_nmos w=13.5u l=0.3u ng=3
-xm2d n1 vin tail vss sg13_lv_nmos w=13.5u l=0.3u ng=3
+* input pair
+* four instances a side for the common-centroid layout, 62 um2 a side
+* l=1.3u for output resistance, since m2's gds sets the first-stage gain
+xm1a nd vfb tail vss sg13_lv_nmos w=12u l=1.3u ng=2
+xm1b nd vfb tail vss sg13_lv_nmos w=12u l=1.3u ng=2
+xm1c nd vfb tail vss sg13_lv_nmos w=12u l=1.3u ng=2
+xm1d nd vfb tail vss sg13_lv_nmos w=12u l=1.3u ng=2
+xm2a n1 vin tail vss sg13_lv_nmos w=12u l=1.3u ng=2
+xm2b n1 vin tail vss sg13_lv_nmos w=12u l=1.3u ng=2
+xm2c n1 vin tail vss sg13_lv_nmos w=12u l=1.3u ng=2
+xm2d n1 vin tail vss sg13_lv_nmos w=12u l=1.3u ng=2
 
 * mirror load
-xm3 nd nd vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10
-xm4 n1 nd vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10
+* w/l 1200 keeps 90 ua in weak inversion, so vsg3 stays low and nd high for m1
+xm3 nd nd vdd vdd sg13_lv_pmos w=600u l=0.5u ng=120
+xm4 n1 nd vdd vdd sg13_lv_pmos w=600u l=0.5u ng=120
 
-* tail, with a foot switch
-xm5 tail vbn foot vss sg13_lv_nmos w=12u l=1u ng=6
-xsf foot en_d vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+* tail
+* 18 bias units for 180 ua, which gm1 needs for the bandwidth against cc
+xm5 tail vbn foot vss sg13_lv_nmos w=36u l=1u ng=18
+* short foot switch, 6 to 8 mV at 180 ua
+xsf foot en_d vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 
-* second stage under the header
-xmh hdr en_b vdd vdd sg13_lv_pmos w=150u l=0.5u ng=30
-xm6 vout n1 hdr vdd sg13_lv_pmos w=288u l=0.15u ng=48
-xm7 vout vbn vss vss sg13_lv_nmos w=92u l=1u ng=46
+* second stage
+* long and wide header, 6 to 8 mV drop, leaks about 0.28 ua at fast_hot
+xmh hdr en_b vdd vdd sg13_lv_pmos w=600u l=0.5u ng=120
+* weak inversion at l=0.3u, so vsg6 plus the header drop matches vsg3 (n1 = nd)
+* and vdsat6 fits in the 180 mV left above vout at 1.08 V
+xm6 vout n1 hdr vdd sg13_lv_pmos w=2800u l=0.3u ng=560
+* 33 bias units, about 390 ua, sets gm6 for the second pole at 10 pF
+xm7 vout vbn vss vss sg13_lv_nmos w=66u l=1u ng=33
 
 * compensation
-xrz n1 nz vss rppd w=4u l=2u b=0
-xcc nz vout cap_cmim w=40u l=40u
+* rz is about 1 kohm, well above 1/gm6: its left-half-plane zero sits near the
+* output pole at 10 pF, and c1 of m6 (2.5 to 2.9 pF) keeps the rz pole above it
+xrz n1 nz vss rppd w=4u l=15u b=0
+* 3.6 pF, set with gm1 for 30 MHz at slow_hot and 55 deg at ff, -40 C, cap bcs
+xcc nz vout cap_cmim w=49u l=49u
 
 * estimated wire load
 xcwn1 n1 vss cparasitic c=20f
