@@ -2,7 +2,7 @@ CONFIG := signoff/navbuf.toml
 CORNER := tt
 BENCHES := wake loop offset off supply
 
-.PHONY: check test signoff pending $(BENCHES)
+.PHONY: check test signoff pending crossings $(BENCHES)
 
 check: test signoff pending
 
@@ -18,3 +18,13 @@ pending:
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# crossings of the specification's ranges, outside CI; the log is kept in build/crossings.log
+CROSSINGS := fs_cold fs_hot ff_low_hot ff_wcs
+crossings:
+	@mkdir -p build
+	@rm -f build/crossings.log
+	@for corner in $(CROSSINGS); do for bench in loop wake off; do \
+	  echo "== $$bench at $$corner" | tee -a build/crossings.log; \
+	  signoff sim sweeps/crossings.toml $$bench --corner $$corner 2>&1 | tee -a build/crossings.log | grep -E '^row|rror'; \
+	done; done

@@ -20,9 +20,9 @@ xm3 nd nd vdd vdd sg13_lv_pmos w=600u l=0.5u ng=120
 xm4 n1 nd vdd vdd sg13_lv_pmos w=600u l=0.5u ng=120
 
 * tail
-* 18 bias units for 180 ua, which gm1 needs for the bandwidth against cc
-xm5 tail vbn foot vss sg13_lv_nmos w=36u l=1u ng=18
-* short foot switch, 6 to 8 mV at 180 ua
+* 20 bias units for 200 ua, which gm1 needs for 30 MHz at slow_hot against cc
+xm5 tail vbn foot vss sg13_lv_nmos w=40u l=1u ng=20
+* short foot switch, under 10 mV at 200 ua
 xsf foot en_d vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * second stage
@@ -35,9 +35,10 @@ xm6 vout n1 hdr vdd sg13_lv_pmos w=2800u l=0.3u ng=560
 xm7 vout vbn vss vss sg13_lv_nmos w=66u l=1u ng=33
 
 * compensation
-* rz is about 1 kohm, well above 1/gm6: its left-half-plane zero sits near the
-* output pole at 10 pF, and c1 of m6 (2.5 to 2.9 pF) keeps the rz pole above it
-xrz n1 nz vss rppd w=4u l=15u b=0
+* rz is about 0.8 kohm, well above 1/gm6, so its left-half-plane zero sits near
+* the output pole at 10 pF. a larger rz brings its pole with c1 (2.5 to 2.9 pF of
+* m6) down onto the crossover at ff and -40 C, and a smaller one costs ugb at slow_hot
+xrz n1 nz vss rppd w=4u l=12u b=0
 * 3.6 pF, set with gm1 for 30 MHz at slow_hot and 55 deg at ff, -40 C, cap bcs
 xcc nz vout cap_cmim w=49u l=49u
 

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan of navbuf was reviewed before design work against the specification and the locked limits, by hand calculation from the kit's process figures and model cards. A second review of the plan later added three cases (R11 to R13). Each line gives the failing case, its severity, the fix taken into the design and the row or run that covers it. No limit was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Phase margin at 10 pF falls to 45 to 51 degrees at tt and slow_cold when p2 is only 1.6 times the crossover and the mirror doublet at nd is left out.
+     - serious
+     - Budget at slow_cold with the doublet. Cc near 2.4 pF, gm6 of 9 to 11 mS, p2 at least 2.5 times the crossover, mirror in weak inversion so that its pole lies above 200 MHz.
+     - phase_margin at every corner and load
+   * - R2
+     - Pair headroom was budgeted in the strong-inversion form at the wrong corner. At slow_hot, 1.08 V and vin 0.90 V, M1 and M2 drop to about 55 mV of Vds, the loop gain to 35 to 48 dB and the settled error to about 15 mV.
+     - serious
+     - Headroom written with Vgs and Vdsat for M1, M2, M5 and M6 and held at slow_cold, slow_hot and fs. Mirror in weak inversion, M6 sized so that Vsg6 plus the header drop equals Vsg3.
+     - pair_saturation, loop_gain and function at every corner
+   * - R3
+     - M6 cannot meet leakage, gm6 and C1 at once. At 0.3 um a width that gives the transconductance leaks 0.8 uA at fast_hot.
+     - serious
+     - Long-channel PMOS header MH in series with M6's source, off when disabled.
+     - disabled_current at fast_hot, phase_margin and pair_saturation
+   * - R4
+     - A series NMOS in the bias input either stays below threshold as a follower or leaks about 0.5 uA at fast_hot.
+     - serious
+     - The bias path opens at MB's source, and a switch with no DC current isolates MB's gate from vbn.
+     - disabled_current at fast_hot, wake at slow_cold
+   * - R5
+     - The model had no state for the fall of n1 before vout moves, so it ran 13 to 19% ahead of the transistors.
+     - serious
+     - An n1 state discharged by the tail current, fitted from a block bench.
+     - model_agreement (the model is not built yet)
+   * - R6
+     - The MIM plate-swap fault named lvs in the models configuration, and no fault moved a figure of the model.
+     - minor
+     - The layout fault belongs to navbuf_core.toml. The tail_half fault fails the model's slew_rate row.
+     - faults check (not built yet)
+   * - R7
+     - A charge preset sized at tt lands about 10% short at 1.08 V, where the working vbn is highest.
+     - minor
+     - Preset sized at slow_cold, since MB drains an excess in a few ns.
+     - wake at slow_cold
+   * - R8
+     - Rz cannot stay within 1/gm6 to 1.5/gm6 at every corner, since rppd and gm6 spread independently.
+     - minor
+     - Rz near 1.2/gm6 at tt, judged at every corner by the phase margin.
+     - phase_margin
+   * - R9
+     - The offset budget left out the length mismatch of each instance, about 0.4 mV at 0.3 um.
+     - minor
+     - Pair near 0.3 um, four instances a side.
+     - offset_sigma
+   * - R10
+     - A short wide header takes a third of the output headroom and degenerates gm6 by about 25%.
+     - minor
+     - Long, wide header dropping at most 15 mV.
+     - pair_saturation, phase_margin
+   * - R11
+     - The crossover is highest at -40 C with cap_cmim at bcs, a combination that no locked corner has. With the header's resistance in gm6 the margin comes to about 53 degrees there.
+     - serious
+     - PENDING
+     - PENDING
+   * - R12
+     - A signed model error passes a model that wakes too early: 75 ns against 150 ns reads as -50%.
+     - serious
+     - wake_err_pct is defined as 100 abs(t_model - t_transistor) / t_transistor, and its script is tested with a model that is too fast and one that is too slow, and with a missing time.
+     - model_agreement (the model is not built yet)
+   * - R13
+     - A resistor in the diode connection of M3 cannot raise nd, because M3's gate draws no current.
+     - serious
+     - PENDING
+     - PENDING
