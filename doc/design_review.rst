@@ -65,8 +65,8 @@ The plan of navbuf was reviewed before design work against the specification and
    * - R11
      - The crossover is highest at -40 C with cap_cmim at bcs, a combination that no locked corner has. With the header's resistance in gm6 the margin comes to about 53 degrees there.
      - serious
-     - PENDING
-     - PENDING
+     - Three corners at -40 C were added (ss at 1.08 V with bcs, ff at 1.32 V with bcs and with wcs). The case held at 55.7 degrees with bcs, but ff with wcs showed 53.1 degrees from the pole of Rz with n1, so Rz was shortened and the tail raised.
+     - phase_margin_cold, and phase_margin at those corners
    * - R12
      - A signed model error passes a model that wakes too early: 75 ns against 150 ns reads as -50%.
      - serious
@@ -75,5 +75,5 @@ The plan of navbuf was reviewed before design work against the specification and
    * - R13
      - A resistor in the diode connection of M3 cannot raise nd, because M3's gate draws no current.
      - serious
-     - PENDING
-     - PENDING
+     - The fallback, where needed, is a resistor from nd to M3's gate with a small NMOS sink on vbn, and an equal one at M6's gate. The design keeps the pair saturated without it (a deep weak-inversion mirror and M6), and a trial of the fallback cost 4 to 8 dB of gain.
+     - pair_saturation at every corner
