@@ -20,7 +20,7 @@ xip ibias en_b vbn vdd sg13_lv_pmos w=8u l=0.3u
 * the preset hangs on the diode node, which the outside source parks at vdd,
 * and is shared with vbn through the isolation switch at the rising edge
 * sized to land vbn just above its working level at slow_cold
-xcp ibias vss cap_cmim w=18u l=18u
+xcp ibias vss cap_cmim w=30u l=30u
 
 * estimated wire load, mirror line to m5 and m7
 xcwb vbn vss cparasitic c=30f
