@@ -20,7 +20,7 @@ $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # crossings of the specification's ranges, outside CI; the log is kept in build/crossings.log
-CROSSINGS := fs_cold fs_hot ff_low_hot ff_wcs tt_low_hot slow_hot_bcs slow_hot_rb_cw fast_cold_rw_cb
+CROSSINGS := fs_cold ff_wcs fs_low_hot_bcs
 crossings:
 	@mkdir -p build
 	@rm -f build/crossings.log

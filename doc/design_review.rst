@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of navbuf was reviewed before design work against the specification and the locked limits, by hand calculation from the kit's process figures and model cards. A second review of the plan later added three cases (R11 to R13). Each line gives the failing case, its severity, the fix taken into the design and the row or run that covers it. No limit was eased for any of them.
+The plan of navbuf was reviewed before design work against the specification and the locked limits, by hand calculation from the kit's process figures and model cards. A second review of the plan later added three cases (R11 to R13), and a review of the built design, which had moved away from the plan, added R14 to R17. Each line gives the failing case, its severity, the fix taken into the design and the row or run that covers it. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,23 @@ The plan of navbuf was reviewed before design work against the specification and
      - serious
      - The fallback, where needed, is a resistor from nd to M3's gate with a small NMOS sink on vbn, and an equal one at M6's gate. The design keeps the pair saturated without it (a deep weak-inversion mirror and M6), and a trial of the fallback cost 4 to 8 dB of gain.
      - pair_saturation at every corner
+   * - R14
+     - The preset capacitor sits on MB's gate node, the bias pin, so the outside source must park the pin at vdd and its capacitance enters the preset. With 3 pF added on the pin the wake-up at fast_hot is 125 ns, and with the bias source switched on together with en it is 98 to 123 ns.
+     - minor
+     - None needed, as both stay well inside 1000 ns and 250 ns. The README gives the pin's conditions.
+     - wake at every corner
+   * - R15
+     - The loop gain misses 50 dB at 1.08 V and 105 C with vref 0.9 outside the locked corners: 49.96 dB at tt, 49.66 dB at ss with rppd at bcs, 48.4 dB at fs and 49.9 dB at ff. M6 sits about 30 mV from the edge of saturation and the pair's output conductance is four times M4's.
+     - serious
+     - Still open and listed in signoff/pending.
+     - make crossings
+   * - R16
+     - rppd and cap_cmim have independent corners. At ff, 1.32 V, -40 C with rppd at wcs and cap_cmim at bcs the phase margin at 10 pF is 52.8 degrees, because the pole of Rz with the n1 capacitance falls near the crossover.
+     - serious
+     - Still open and listed in signoff/pending.
+     - make crossings
+   * - R17
+     - With rppd at bcs and cap_cmim at wcs at ss, 1.08 V, 105 C, the bandwidth at 5 pF is 29.2 MHz, since a lower Rz removes the zero's lift while a larger Cc lowers the crossover. No Rz covers both R16 and R17 with the present n1 capacitance.
+     - serious
+     - Still open and listed in signoff/pending.
+     - make crossings

@@ -40,7 +40,31 @@ Pole of Rz with the n1 capacitance at ff and -40 C
 
 With Rz at about 1 kOhm (4 x 15 um) the phase margin at 10 pF was 53.1 degrees at ff, 1.32 V, -40 C with passives at wcs, and 55.7 at the same corner with passives at bcs. Rz with C1 in series with Cc forms a pole near 100 MHz, which the larger Rz and Cc of wcs pull onto the crossover. A shorter Rz moved that pole up but also took the zero's lift away from the crossover, and the bandwidth at slow_hot fell below 30 MHz (28.8 MHz at 4 x 12 um). The tail went to 20 units with Rz at 4 x 12 um, which gives at least 55.8 degrees at every cold corner and 30.9 MHz at slow_hot. These three cold corners are now rows of their own (phase_margin_cold).
 
-Loop gain at the low-supply hot crossings
------------------------------------------
+Thin loop at 1.08 V and 105 C and at mixed passive corners
+-----------------------------------------------------------
 
-At fs, 1.08 V, 105 C with vref 0.9 the loop gain is 48.4 dB, and at ff, 1.08 V, 105 C it is 49.9 dB. Only 180 mV is left above vout there, so M6 sits near the edge of saturation, and the pair has 12 to 15 mV of drain margin, so both stages lose output resistance. A variant that lifts nd and n1 together, with a resistor from nd to M3's gate and an equal one at M6's gate, each with a small NMOS sink on vbn, gave 75 to 150 mV of pair margin but only 42 to 46 dB of gain and needed a 3.75 pF bypass capacitor, so it was not taken. Both crossings stay listed as open.
+The tail of 20 units and Rz of 4 x 12 um met every locked corner, but a review of the built design found misses inside the specified ranges. The loop gain at 10 pF with vref 0.9 was 49.96 dB at tt, 1.08 V, 105 C, 49.66 dB at ss with rppd at bcs, 48.4 dB at fs and 49.9 dB at ff. rppd and cap_cmim have corners of their own, and at ff, 1.32 V, -40 C with rppd at wcs and cap_cmim at bcs the phase margin at 10 pF was 52.8 degrees, while at ss, 1.08 V, 105 C with rppd at bcs and cap_cmim at wcs the bandwidth at 5 pF was 29.2 MHz. At 1.08 V only 180 mV lies above vout, so M6 sits about 32 mV from the edge of saturation and the second stage gives about 27 dB. The pair gives about 23 dB because its output conductance (about 55 uS) is four times M4's.
+
+The attempts, in order:
+
+1. A longer pair (1.3 to 2.6 um, at the same width and at twice the width) gained at most 1 dB, because the lower threshold of the longer device took the drain margin back, and the narrower version lost a quarter of gm1.
+2. A narrower M6 (2000 um) lowered C1 but raised the crossover as much as the pole, and cost 1.2 dB of gain.
+3. A level shift between n1 and M6's gate and between nd and M3's gate, each a resistor with an NMOS sink on vbn, raised the pair margin at fs from 15 to 52 to 88 mV but gave 47.3 to 48.5 dB, 22 to 26 MHz and 46 to 49 degrees, because M4 took more current at less drain voltage and its conductance doubled.
+4. A wider header (1200 um) cut its drop to 3 to 4 mV and returned gm6 and M6's margin, for 0.8 dB at fs and about 0.25 uA more leakage at fast_hot.
+5. M7 as two stacked sets of 76 units removed the sink's share of the output conductance, for 0.7 dB with no loss of bandwidth or margin.
+6. A narrower and shorter pair (4 x 6/1.1 um a side) raised Vgs1, and so the pair margin at fs from 16 to 62 mV, and made gm1 vary less with temperature.
+7. The mirror at 800/0.45 um keeps nd within about 5 mV of n1. A 0.3 to 0.4 um mirror raised its pole but lost gain at ff, 1.08 V, 105 C.
+8. Rz at 4 x 10.5 um (about 0.7 kOhm) and the tail at 32 units balance the phase margin at the cold corners against the bandwidth at slow_hot with rppd at bcs.
+
+The design of attempts 4 to 8 gives at least 50.03 dB, 30.5 MHz and 55.9 degrees at those conditions. They are corners of the CI run now (fast_cold_rw_cb, slow_hot_rb_cw, typical_low_hot, fs_low_hot, ff_low_hot). The bias line carries 3.5 times more gate area than before, so the preset grew from 18 x 18 to 30 x 30 um, which brings the worst wake-up from 91 back to 70 ns.
+
+Loop gain at fs, 1.08 V, 105 C with passives at bcs
+---------------------------------------------------
+
+With rppd at bcs the string is 9.1 kOhm, and the loop gain at fs, 1.08 V, 105 C with vref 0.9 is 49.79 dB. Three further attempts did not close it without opening another row:
+
+1. M7 at two sets of 86 units (13% more current) gave 49.59 dB, since M6 lost drain margin.
+2. A 1600 um header gave 49.96 dB, for 0.88 uA of disabled current at fast_hot.
+3. A longer pair (4 x 6/1.4 um a side) gave 50.01 dB and 59.0 degrees at fast_cold_rw_cb, but 27.4 MHz at slow_hot_rb_cw. Raising the tail to 36 and 38 units to restore the bandwidth brought the gain back to 49.83 and 49.74 dB with the bandwidth still at 29.1 and 29.8 MHz. A 4 x 8/1.5 um pair gave 50.05 dB and 30.3 MHz but 53.4 degrees at fast_cold_rw_cb.
+
+Every attempt moves along the same line between gain at the hot low-supply corners, bandwidth at slow_hot with rppd at bcs and phase margin at ff, -40 C with cap_cmim at bcs. The best figure is 49.79 dB with every other row met. The case stays in the crossings (fs_low_hot_bcs) and is listed as open.
