@@ -85,15 +85,15 @@ The plan of navbuf was reviewed before design work against the specification and
    * - R15
      - The loop gain misses 50 dB at 1.08 V and 105 C with vref 0.9 outside the locked corners: 49.96 dB at tt, 49.66 dB at ss with rppd at bcs, 48.4 dB at fs and 49.9 dB at ff. M6 sits about 30 mV from the edge of saturation and the pair's output conductance is four times M4's.
      - serious
-     - Still open and listed in signoff/pending.
-     - make crossings
+     - A wider header, a stacked M7 and a narrower pair bring these to 50.03 to 50.7 dB, and the conditions are corners of the CI run. fs with passives at bcs stays at 49.79 dB after three recorded attempts and is listed as open.
+     - loop_gain at typical_low_hot, fs_low_hot, ff_low_hot and slow_hot_rb_cw, make crossings
    * - R16
      - rppd and cap_cmim have independent corners. At ff, 1.32 V, -40 C with rppd at wcs and cap_cmim at bcs the phase margin at 10 pF is 52.8 degrees, because the pole of Rz with the n1 capacitance falls near the crossover.
      - serious
-     - Still open and listed in signoff/pending.
-     - make crossings
+     - Rz shortened to 4 x 10.5 um with the tail at 32 units, which gives 55.9 degrees there.
+     - phase_margin and phase_margin_cold at fast_cold_rw_cb
    * - R17
-     - With rppd at bcs and cap_cmim at wcs at ss, 1.08 V, 105 C, the bandwidth at 5 pF is 29.2 MHz, since a lower Rz removes the zero's lift while a larger Cc lowers the crossover. No Rz covers both R16 and R17 with the present n1 capacitance.
+     - With rppd at bcs and cap_cmim at wcs at ss, 1.08 V, 105 C, the bandwidth at 5 pF is 29.2 MHz, since a lower Rz removes the zero's lift while a larger Cc lowers the crossover.
      - serious
-     - Still open and listed in signoff/pending.
-     - make crossings
+     - The same change gives 30.5 MHz there. R15 to R17 lie on one trade-off, so their margins are thin.
+     - ugb at slow_hot_rb_cw
