@@ -23,6 +23,29 @@ navbuf is a power-gated unity-gain reference buffer on IHP SG13G2 for the burst-
 
 RESULTS
 
+## Circuit
+
+Each block is a hand-written SPICE subcircuit in `spice/`, with the reason for each size beside the device. The operating currents below are from the loop bench at tt, 1.2 V, vref 0.9 V.
+
+| device | size | role |
+|---|---|---|
+| M1, M2 | 4 x 6/1.1 um a side, sg13_lv_nmos | input pair in weak inversion, 150 uA a side, gm1 1.3 mS |
+| M3, M4 | 800/0.45 um, sg13_lv_pmos | mirror load in weak inversion, so that nd stays high enough for M1 |
+| M5 | 32 units of 2/1 um over a 20/0.13 um foot switch | tail, 300 uA |
+| MH | 1200/0.5 um | header of the second stage, 3 to 4 mV drop, off when disabled |
+| M6 | 2680/0.33 um | second stage in weak inversion, 510 uA, gm6 12.5 mS |
+| M7 | two stacked sets of 76 units of 2/1 um | sink, 420 uA |
+| Cc | cap_cmim 49 x 49 um, 3.6 pF | Miller capacitor |
+| Rz | rppd 4 x 10.5 um, about 0.7 kOhm | nulling resistor |
+| MB | 2/1 um over a 2/0.13 um source switch | bias diode, one mirror unit |
+| preset | cap_cmim 30 x 30 um on the bias pin | charge shared with vbn at wake-up |
+
+Rz lies well above 1/gm6, so its zero moves into the left half-plane and sits near the output pole at 10 pF (the nulling resistor is treated in section 4.3 of "Single-ended two-stage op-amp design (5T-OTA plus common-source stage)"). Its value balances the bandwidth at slow_hot with rppd at bcs against the phase margin at ff and -40 C with cap_cmim at bcs, where the pole of Rz with the 2.5 to 2.9 pF on n1 approaches the crossover.
+
+When en is low, nd and n1 are pulled to vdd, vbn and vout to vss, the header and MB's source switch are open, and the bench's bias source parks the bias pin and the preset at vdd. At the rising edge the preset's charge lands vbn near its working level within a few nanoseconds, M2 pulls n1 down until M6 turns on, and vout slews and settles.
+
+navbuf contains no synthesised logic. Its enable path is two transistor-level inverters simulated with the rest, so there is no logic bench, reset test or digital flow to run.
+
 ## Running
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Python 3 with numpy and pytest (`pip install -r requirements.txt`), and `signoff`, the sign-off command of this machine, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
