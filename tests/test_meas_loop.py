@@ -104,41 +104,33 @@ def test_least_margin_over_crossings(tmp_path, phases, worst):
     assert values["pm_deg"] == pytest.approx(worst, abs=0.3)
 
 
-def test_positive_feedback_fails(tmp_path):
+def test_positive_feedback_fails(tmp_path, assert_fails):
     frequency = sweep()
     result = run(write_loop(tmp_path / "loop.dat", frequency, -poles(frequency, 1000.0, 10e3, 30e6)))
-    assert result.returncode != 0
-    assert "not negative feedback" in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, "not negative feedback")
 
 
-def test_no_crossover_fails(tmp_path):
+def test_no_crossover_fails(tmp_path, assert_fails):
     frequency = sweep(stop=1e6)
     result = run(write_loop(tmp_path / "loop.dat", frequency, poles(frequency, 1000.0, 10e3, 30e6)))
-    assert result.returncode != 0
-    assert "does not fall through 1" in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, "does not fall through 1")
 
 
-def test_gain_below_unity_fails(tmp_path):
+def test_gain_below_unity_fails(tmp_path, assert_fails):
     frequency = sweep()
     result = run(write_loop(tmp_path / "loop.dat", frequency, poles(frequency, 0.5, 10e3)))
-    assert result.returncode != 0
-    assert "not above unity" in result.stderr
+    assert_fails(result, "not above unity")
 
 
-def test_sweep_above_low_frequency_fails(tmp_path):
+def test_sweep_above_low_frequency_fails(tmp_path, assert_fails):
     frequency = sweep(start=100.0)
     result = run(write_loop(tmp_path / "loop.dat", frequency, poles(frequency, 1000.0, 10e3, 30e6)))
-    assert result.returncode != 0
-    assert "does not hold 10 Hz" in result.stderr
+    assert_fails(result, "does not hold 10 Hz")
 
 
-def test_missing_file_fails(tmp_path):
+def test_missing_file_fails(tmp_path, assert_fails):
     result = run(tmp_path / "loop.dat")
-    assert result.returncode != 0
-    assert "cannot read" in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, "cannot read")
 
 
 @pytest.mark.parametrize("name, message", [
@@ -147,8 +139,6 @@ def test_missing_file_fails(tmp_path):
     ("loop_falling_frequency.dat", "does not rise"),
     ("empty.dat", "empty"),
 ])
-def test_garbled_input_fails(name, message):
+def test_garbled_input_fails(name, message, assert_fails):
     result = run(CASES / name)
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, message)

@@ -90,48 +90,39 @@ def test_last_exit_is_taken(tmp_path, time, first, second):
     assert figure(run(path), "t_wake_ns") == pytest.approx(expected * 1e9, abs=0.2)
 
 
-def test_falling_edge_fails(tmp_path, time):
+def test_falling_edge_fails(tmp_path, time, assert_fails):
     path = write_wake(tmp_path / "wake.dat", time, VDD - rising_enable(time), settling(time))
     result = run(path)
-    assert result.returncode != 0
-    assert "never rises" in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, "never rises")
 
 
-def test_second_edge_fails(tmp_path, time):
+def test_second_edge_fails(tmp_path, time, assert_fails):
     en = rising_enable(time) - rising_enable(time, 2e-6)
     result = run(write_wake(tmp_path / "wake.dat", time, en, settling(time)))
-    assert result.returncode != 0
-    assert "expected one rising edge" in result.stderr
+    assert_fails(result, "expected one rising edge")
 
 
-def test_no_wake_fails(tmp_path, time):
+def test_no_wake_fails(tmp_path, time, assert_fails):
     result = run(write_wake(tmp_path / "wake.dat", time, rising_enable(time), np.zeros_like(time)))
-    assert result.returncode != 0
-    assert "no wake-up" in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, "no wake-up")
 
 
-def test_unsettled_output_fails(tmp_path, time):
+def test_unsettled_output_fails(tmp_path, time, assert_fails):
     # a drift of 2 mV/us never stays in the band for the last microsecond
     vout = settling(time) + 2e3 * np.maximum(time - EDGE, 0)
     result = run(write_wake(tmp_path / "wake.dat", time, rising_enable(time), vout))
-    assert result.returncode != 0
-    assert "not settled" in result.stderr
+    assert_fails(result, "not settled")
 
 
-def test_missing_file_fails(tmp_path):
+def test_missing_file_fails(tmp_path, assert_fails):
     result = run(tmp_path / "wake.dat")
-    assert result.returncode != 0
-    assert "cannot read" in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, "cannot read")
 
 
-def test_no_signoff_dir_fails():
+def test_no_signoff_dir_fails(assert_fails):
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     result = run(env=env)
-    assert result.returncode != 0
-    assert "SIGNOFF_DIR" in result.stderr
+    assert_fails(result, "SIGNOFF_DIR")
 
 
 @pytest.mark.parametrize("name, message", [
@@ -142,8 +133,6 @@ def test_no_signoff_dir_fails():
     ("wake_nan.dat", "not finite"),
     ("empty.dat", "empty"),
 ])
-def test_garbled_input_fails(name, message):
+def test_garbled_input_fails(name, message, assert_fails):
     result = run(CASES / name)
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, message)
