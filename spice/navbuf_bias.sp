@@ -5,7 +5,7 @@
 * input diode and its source switch
 * one finger of the m5 and m7 mirrors
 xmb ibias ibias sb vss sg13_lv_nmos w=2u l=1u ng=1
-* short for low leakage with the pin at vdd, drop matched to the m5 foot
+* short for low leakage with the pin at vdd, a few mV of drop at 10 ua
 xsb sb en_d vss vss sg13_lv_nmos w=2u l=0.13u
 
 * isolation between the diode and the mirror line
@@ -19,7 +19,8 @@ xip ibias en_b vbn vdd sg13_lv_pmos w=8u l=0.3u
 * wake-up preset
 * the preset hangs on the diode node, which the outside source parks at vdd,
 * and is shared with vbn through the isolation switch at the rising edge
-* sized to land vbn just above its working level at slow_cold
+* larger lands vbn faster at slow_cold but leaves more excess for mb to drain
+* at 1.32 V; 30 um balances the two at about 70 ns
 xcp ibias vss cap_cmim w=30u l=30u
 
 * estimated wire load, mirror line to m5 and m7
