@@ -50,7 +50,7 @@ The plan of navbuf was reviewed before design work against the specification and
    * - R8
      - Rz cannot stay within 1/gm6 to 1.5/gm6 at every corner, since rppd and gm6 spread independently.
      - minor
-     - Rz near 1.2/gm6 at tt, judged at every corner by the phase margin.
+     - Rz near 1.2/gm6 at tt, judged at every corner by the phase margin. The built design needs about 0.7 kOhm, 7 to 9 times 1/gm6, because of the n1 capacitance of its weak-inversion M6, and this stays listed as open.
      - phase_margin
    * - R9
      - The offset budget left out the length mismatch of each instance, about 0.4 mV at 0.3 um.

@@ -68,3 +68,8 @@ With rppd at bcs the string is 9.1 kOhm, and the loop gain at fs, 1.08 V, 105 C 
 3. A longer pair (4 x 6/1.4 um a side) gave 50.01 dB and 59.0 degrees at fast_cold_rw_cb, but 27.4 MHz at slow_hot_rb_cw. Raising the tail to 36 and 38 units to restore the bandwidth brought the gain back to 49.83 and 49.74 dB with the bandwidth still at 29.1 and 29.8 MHz. A 4 x 8/1.5 um pair gave 50.05 dB and 30.3 MHz but 53.4 degrees at fast_cold_rw_cb.
 
 Every attempt moves along the same line between gain at the hot low-supply corners, bandwidth at slow_hot with rppd at bcs and phase margin at ff, -40 C with cap_cmim at bcs. The best figure is 49.79 dB with every other row met. The case stays in the crossings (fs_low_hot_bcs) and is listed as open.
+
+Nulling resistor near 1/gm6
+---------------------------
+
+With Rz near 1.2/gm6 (rppd 4 x 1.8 um, about 130 Ohm) the phase margin at 10 pF is 52.6 degrees at tt and 48.7 degrees at fast_cold, and the bandwidth at 5 pF is 28.1 MHz at slow_hot_rb_cw. The 2.5 to 2.9 pF on n1 from the weak-inversion M6 puts the output pole at about twice the crossover, and only a zero in the left half-plane near that pole holds the margin. Rz therefore stays at about 0.7 kOhm, 7 to 9 times 1/gm6, and the difference from a nulling resistor near 1/gm6 is listed as open. A smaller n1 capacitance needs a faster second stage at the same headroom, which the attempts above did not find.
