@@ -39,7 +39,7 @@ The figures below come from `make check` (`signoff run signoff/navbuf.toml`) on 
 | pair_saturation (own row) | at least 0 mV | 65 mV | fs_low_hot, vref 0.9 | met |
 | phase_margin_cold (own row) | at least 55 deg | 55.9 deg | fast_cold_rw_cb, 10 pF, vref 0.9 | met |
 
-At tt the phase margin at 10 pF is 64.0 degrees and the bandwidth at 5 pF 46.6 MHz (vref 0.8), and with vref 0.9 the loop gain is 56.7 dB and the least pair margin 222 mV. The planted fault (Miller capacitor returned to vss) fails phase_margin as it must. Outside CI, the loop gain at fs, 1.08 V, 105 C with res and cap at bcs is 49.79 dB, and it stands in `signoff/pending` with the other open items: the Verilog-A model, the layout and its configuration, the own rule script, two of the three planted faults and the datasheet.
+At tt the phase margin at 10 pF is 64.0 degrees and the bandwidth at 5 pF 46.6 MHz (vref 0.8), and with vref 0.9 the loop gain is 56.7 dB and the least pair margin 222 mV. The planted fault (Miller capacitor returned to vss) fails phase_margin as it must. Outside CI, the loop gain at fs, 1.08 V, 105 C with res and cap at bcs is 49.79 dB, and it stands in `signoff/pending` with the other open items: the Verilog-A model, the layout and its configuration, the own rule script, two of the three planted faults, the datasheet, and the nulling resistor, which sits at 7 to 9 times 1/gm6 rather than near it.
 
 ## Circuit
 
