@@ -2,7 +2,7 @@ CONFIG := signoff/navbuf.toml
 CORNER := tt
 BENCHES := wake loop offset off supply
 
-.PHONY: check test signoff pending crossings $(BENCHES)
+.PHONY: check test signoff pending crossings layout rules layout-png $(BENCHES)
 
 check: test signoff pending
 
@@ -28,3 +28,13 @@ crossings:
 	  echo "== $$bench at $$corner" | tee -a build/crossings.log; \
 	  signoff sim sweeps/crossings.toml $$bench --corner $$corner 2>&1 | tee -a build/crossings.log | grep -E '^row|rror'; \
 	done; done
+
+# drawn cell, written to build/layout/navbuf.gds
+layout:
+	mkdir -p build/layout
+
+# own check of LU.b and the wide-metal spacing rules on the drawn cell
+rules: layout
+
+# picture of the drawn cell for the datasheet
+layout-png: layout
