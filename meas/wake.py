@@ -1,4 +1,4 @@
-"""Wake-up time of navbuf from the wake bench's wake.dat."""
+"""Wake-up time and overshoot of navbuf from the wake bench's wake.dat."""
 
 import sys
 
@@ -41,7 +41,8 @@ def last_exit(time, signal, final, band):
 
 def wake_time(time, en, vout, vdd, band=BAND, hold=HOLD):
     """Seconds from en crossing vdd/2 to the last exit of vout from the band
-    around its value at the end of the run."""
+    around its value at the end of the run, and the peak of vout above that
+    value after the edge in volts."""
     supply = float(np.median(vdd))
     if supply <= 0:
         raise MeasureError(f"supply reads {supply:g} V")
@@ -58,17 +59,19 @@ def wake_time(time, en, vout, vdd, band=BAND, hold=HOLD):
         raise MeasureError(
             f"vout is not settled: it leaves the band {(time[-1] - exit_time) * 1e9:.0f} ns before the end, "
             f"less than the {hold * 1e9:.0f} ns that the final value needs")
-    return exit_time - edge
+    overshoot = float(np.max(vout[after]) - final)
+    return exit_time - edge, overshoot
 
 
 def main(argv):
     try:
         data = read_table(data_path(argv, "wake.dat"), COLUMNS)
-        seconds = wake_time(*data.T)
+        seconds, overshoot = wake_time(*data.T)
     except MeasureError as error:
         print(f"wake.py: {error}", file=sys.stderr)
         return 1
     print(f"t_wake_ns = {seconds * 1e9:.6g}")
+    print(f"overshoot_mv = {overshoot * 1e3:.6g}")
     return 0
 
 

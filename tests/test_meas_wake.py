@@ -34,7 +34,7 @@ def run(path=None, env=None):
 def figure(result, name):
     assert result.returncode == 0, result.stderr
     values = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(values) == {name}
+    assert set(values) == {"t_wake_ns", "overshoot_mv"}
     return float(values[name])
 
 
@@ -88,6 +88,25 @@ def test_last_exit_is_taken(tmp_path, time, first, second):
     path = write_wake(tmp_path / "wake.dat", time, rising_enable(time), vout)
     expected = 1200e-9 + 10e-9 * math.sqrt(math.log(second / 1e-3)) - EDGE - 0.1e-9
     assert figure(run(path), "t_wake_ns") == pytest.approx(expected * 1e9, abs=0.2)
+
+
+def test_monotonic_settling_has_no_overshoot(tmp_path, time):
+    path = write_wake(tmp_path / "wake.dat", time, rising_enable(time), settling(time))
+    assert figure(run(path), "overshoot_mv") == pytest.approx(0, abs=1e-6)
+
+
+def test_overshoot_is_peak_above_final(tmp_path, time):
+    # a 25 mV bump rides on the settled part of vout
+    vout = settling(time) + bump(time, 1000e-9, 25e-3)
+    path = write_wake(tmp_path / "wake.dat", time, rising_enable(time), vout)
+    assert figure(run(path), "overshoot_mv") == pytest.approx(25, abs=0.05)
+
+
+def test_overshoot_before_the_edge_is_ignored(tmp_path, time):
+    # a 50 mV glitch while parked is no overshoot of the wake-up
+    vout = settling(time) + bump(time, 100e-9, FINAL + 50e-3)
+    path = write_wake(tmp_path / "wake.dat", time, rising_enable(time), vout)
+    assert figure(run(path), "overshoot_mv") == pytest.approx(0, abs=1e-6)
 
 
 def test_falling_edge_fails(tmp_path, time, assert_fails):
