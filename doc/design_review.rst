@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of navbuf was reviewed before design work against the specification and the locked limits, by hand calculation from the kit's process figures and model cards. A second review of the plan later added three cases (R11 to R13), and a review of the built design, which had moved away from the plan, added R14 to R17. Each line gives the failing case, its severity, the fix taken into the design and the row or run that covers it. No limit was eased for any of them.
+The plan of navbuf was reviewed before design work against the specification and the locked limits, by hand calculation from the kit's process figures and model cards. A second review of the plan later added three cases (R11 to R13), a review of the built design, which had moved away from the plan, added R14 to R17, and a review of commit 4c59c73 before the layout added F1 to F4. Each line gives the failing case, its severity, the fix taken into the design and the row or run that covers it. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ The plan of navbuf was reviewed before design work against the specification and
    * - R15
      - The loop gain misses 50 dB at 1.08 V and 105 C with vref 0.9 outside the locked corners: 49.96 dB at tt, 49.66 dB at ss with rppd at bcs, 48.4 dB at fs and 49.9 dB at ff. M6 sits about 30 mV from the edge of saturation and the pair's output conductance is four times M4's.
      - serious
-     - A wider header, a stacked M7 and a narrower pair bring these to 50.03 to 50.7 dB, and the conditions are corners of the CI run. fs with passives at bcs stays at 49.79 dB after three recorded attempts and is listed as open.
+     - A wider header, a stacked M7 and a narrower pair bring these to 50.03 to 50.7 dB, and the conditions are corners of the CI run. fs with passives at bcs stayed at 49.79 dB after three recorded attempts, until the resize of F1 brought it to 50.12 dB.
      - loop_gain at typical_low_hot, fs_low_hot, ff_low_hot and slow_hot_rb_cw, make crossings
    * - R16
      - rppd and cap_cmim have independent corners. At ff, 1.32 V, -40 C with rppd at wcs and cap_cmim at bcs the phase margin at 10 pF is 52.8 degrees, because the pole of Rz with the n1 capacitance falls near the crossover.
@@ -97,3 +97,23 @@ The plan of navbuf was reviewed before design work against the specification and
      - serious
      - The same change gives 30.5 MHz there. R15 to R17 lie on one trade-off, so their margins are thin.
      - ugb at slow_hot_rb_cw
+   * - F1
+     - The loop rows stand within 2% of their limits (55.9 degrees, 30.5 MHz, 50.03 dB), and 200 fF more on n1 with 100 fF more on nd takes 0.64 degrees off the phase margin at fast_cold_rw_cb, so the extracted core is unlikely to hold them. Seen in the loop bench at fast_cold_rw_cb with the added capacitors, and in ``.ci/run`` on a clean clone of 4c59c73.
+     - serious
+     - The OTA was resized (doc/failures.rst, margin for the drawn core): 56.8 degrees, 31.6 MHz and 50.06 dB on the schematic. The 2 degree and 2 MHz target was not reached, and the loop gain cannot gain 2 dB at 1.08 V and 105 C. Extraction adds only capacitance, so the DC gain keeps its margin.
+     - phase_margin, ugb and loop_gain at every corner on the extracted netlist
+   * - F2
+     - At fs, 1.08 V, 105 C with passives at bcs the first stage gives 12.9 and the second 24.9, and M6 sits at 176 mV against a Vdsat of 141 mV. The pair runs at Vgs - Vth of about 0.25 V (gm/Id near 7), in strong inversion, while the documents called it weak inversion. Seen in the loop bench's operating point at that corner.
+     - serious
+     - The pair is now 4 x 7.5/0.7 um a side in moderate inversion (Vgs - Vth 0.12 to 0.18 V, gm/Id 9 to 14), and the netlist and README say so. The crossing's loop gain is 50.12 dB.
+     - loop_gain, pair_saturation, ``make crossings``
+   * - F3
+     - Rz stays at 7 to 9 times 1/gm6 because n1 carries 2.5 to 2.9 pF, most of it M6 and M4. Seen in the loop bench's operating point.
+     - minor
+     - The loop bench prints rz_gm6, 7.5 at tt. Nearer 1/gm6 the phase margin falls (53.8 degrees at rz_gm6 3.8), so the difference stays listed as open in signoff/pending.
+     - loop.rz_gm6 in every loop run, signoff/pending
+   * - F4
+     - Wake-up overshoots by 25 to 95 mV before it settles (0.990 V for a 0.9 V reference at slow_cold_bcs), and the string's taps carry it to the receiver. Seen in the wake waveforms of the review run.
+     - minor
+     - The wake bench prints overshoot_mv. After the resize the worst is 81.8 mV (wake bench at every corner on the schematic, commit 7842f02) at slow_cold_bcs, vref 0.8, against 95.0 mV before.
+     - wake.overshoot_mv at every corner

@@ -67,9 +67,22 @@ With rppd at bcs the string is 9.1 kOhm, and the loop gain at fs, 1.08 V, 105 C 
 2. A 1600 um header gave 49.96 dB, for 0.88 uA of disabled current at fast_hot.
 3. A longer pair (4 x 6/1.4 um a side) gave 50.01 dB and 59.0 degrees at fast_cold_rw_cb, but 27.4 MHz at slow_hot_rb_cw. Raising the tail to 36 and 38 units to restore the bandwidth brought the gain back to 49.83 and 49.74 dB with the bandwidth still at 29.1 and 29.8 MHz. A 4 x 8/1.5 um pair gave 50.05 dB and 30.3 MHz but 53.4 degrees at fast_cold_rw_cb.
 
-Every attempt moves along the same line between gain at the hot low-supply corners, bandwidth at slow_hot with rppd at bcs and phase margin at ff, -40 C with cap_cmim at bcs. The best figure is 49.79 dB with every other row met. The case stays in the crossings (fs_low_hot_bcs) and is listed as open.
+Every attempt moves along the same line between gain at the hot low-supply corners, bandwidth at slow_hot with rppd at bcs and phase margin at ff, -40 C with cap_cmim at bcs. The best figure was 49.79 dB with every other row met. The resize below closed it at 50.12 dB.
+
+Margin for the drawn core
+-------------------------
+
+Extraction adds capacitance on n1, nd and vout, and 200 fF more on n1 with 100 fF more on nd took 0.64 degrees off the phase margin at fast_cold_rw_cb. With the loop rows within 2% of their limits (55.9 degrees, 30.5 MHz, 50.03 dB), the design target for the drawn core was 2 degrees, 2 MHz and 2 dB above the limits at every corner. The sizes were searched with the loop bench at the bounding corners (fs_low_hot_bcs and fs_low_hot for gain and pair margin, fast_cold_rw_cb for phase margin, slow_hot_rb_cw for bandwidth) and the off bench at fast_hot:
+
+1. A wider pair at 1.1 um (4 x 12 and 4 x 24 um a side) lowered Vgs1 faster than its Vdsat, so the pair margin at fs_low_hot_bcs fell to 26 and -15 mV and the gain to 49.3 and 46.6 dB.
+2. A longer M6 (0.45 and 0.5 um) raised the gain by 0.3 to 1.3 dB but took the phase margin at fast_cold_rw_cb to 47 to 50 degrees, since C1 grew by half.
+3. A random search of about 115 sizings over ten sizes (pair width and length, tail units, mirror width and length, M6 width and length, sink units, Cc and Rz), then five rounds of four hill climbs from the best of them. No sizing reached 52 dB at fs_low_hot. The best gain found with every other row met was 50.6 dB, and every step towards it cost phase margin or bandwidth. A wider header for M6 bought 0.2 dB but took the disabled current at fast_hot above 1 uA (1.09 uA at 1800 um).
+
+The chosen sizes run the pair at 0.7 um in moderate inversion (4 x 7.5 um a side) with 34 tail units, M6 at 4280/0.3 um, the mirror at 1000/0.4 um, 80 sink units a set, Cc at 4.4 pF and Rz at 4 x 8 um. On the schematic with the estimated wire loads (``signoff sim signoff/navbuf.toml loop`` at every corner on commit 7842f02) the least phase margin is 56.8 degrees, the least bandwidth 31.6 MHz, the least loop gain 50.06 dB (ff_low_hot) and the fs_low_hot_bcs crossing 50.12 dB. The phase margin and bandwidth gained 0.9 degrees and 1.1 MHz but fall short of the 2 degree and 2 MHz target. The loop gain target is out of reach: at 1.08 V and 105 C M6 has 180 mV above vout, sits 35 mV beyond its saturation edge and has an output conductance of 240 uS beside the string's 110 uS, and the pair's own conductance is three times M4's. Extraction adds only capacitance, so it leaves the DC loop gain unchanged, and the 0.06 dB at ff_low_hot is the margin that the drawn core keeps.
 
 Nulling resistor near 1/gm6
 ---------------------------
+
+After the resize Rz is 4 x 8 um (about 0.5 kOhm), and rz_gm6 from the loop bench on commit 7842f02 is 7.5 at tt and 5.5 to 10.2 over the corners. With Rz at 4 x 4 um (rz_gm6 3.8 at tt) the least phase margin is 53.8 degrees at fast_cold and the bandwidth at slow_hot_rb_cw 29.9 MHz, and at 4 x 2 um (rz_gm6 2.0) 50.1 degrees and 29.5 MHz. M6 alone puts 3.5 to 4.0 pF on n1, which the output pole at about twice the crossover, and only a zero in the left half-plane near that pole holds the margin, so Rz stays at 5 to 10 times 1/gm6 and the difference is listed as open. The history before the resize follows.
 
 With Rz near 1.2/gm6 (rppd 4 x 1.8 um, about 130 Ohm) the phase margin at 10 pF is 52.6 degrees at tt and 48.7 degrees at fast_cold, and the bandwidth at 5 pF is 28.1 MHz at slow_hot_rb_cw. The 2.5 to 2.9 pF on n1 from the weak-inversion M6 puts the output pole at about twice the crossover, and only a zero in the left half-plane near that pole holds the margin. Rz therefore stays at about 0.7 kOhm, 7 to 9 times 1/gm6, and the difference from a nulling resistor near 1/gm6 is listed as open. A smaller n1 capacitance needs a faster second stage at the same headroom, which the attempts above did not find.
