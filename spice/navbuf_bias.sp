@@ -23,6 +23,4 @@ xip ibias en_b vbn vdd sg13_lv_pmos w=8u l=0.3u
 * at 1.32 V; 30 um balances the two at about 70 ns
 xcp ibias vss cap_cmim w=30u l=30u
 
-* estimated wire load, mirror line to m5 and m7
-xcwb vbn vss cparasitic c=30f
 .ends navbuf_bias

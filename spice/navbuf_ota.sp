@@ -41,12 +41,7 @@ xm7b sink vbn vss vss sg13_lv_nmos w=160u l=1u ng=80
 * near the output pole at 10 pF. 8 um gave the most phase margin of 3 to 12 um at
 * ff, -40 C and res wcs, where its pole with c1 nears the crossover
 xrz n1 nz vss rppd w=4u l=8u b=0
-* 4.4 pF, set with gm1 for 30 MHz at slow_hot and 55 deg at ff, -40 C, cap bcs
-xcc nz vout cap_cmim w=54u l=54u
+* 4.5 pF, set with gm1 for 30 MHz at slow_hot and 55 deg at ff, -40 C, cap bcs
+xcc nz vout cap_cmim w=54.5u l=54.5u
 
-* estimated wire load
-xcwn1 n1 vss cparasitic c=20f
-xcwnd nd vss cparasitic c=10f
-xcwt tail vss cparasitic c=10f
-xcwo vout vss cparasitic c=50f
 .ends navbuf_ota

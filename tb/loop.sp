@@ -11,42 +11,30 @@ vstep step 0 0
 * -v(vout)/v(vfb) is the loop gain itself.
 vprobe vfb vout dc 0 ac 1
 
-* replicas of one pair instance on each side, of m6 and of rz, driven to
-* the voltages of the real devices after a first operating point. extraction
-* renumbers the devices of the cell, so their own operating-point values
-* cannot be probed there. sizes follow spice/navbuf_ota.sp
+* replicas of one pair instance on each side, of m6 and of rz, held by
+* controlled sources at the voltages of the real devices. extraction renumbers
+* the devices of the cell, so their own operating-point values cannot be
+* probed there. sizes follow spice/navbuf_ota.sp
 xrep1 rd1 rg1 rs 0 sg13_lv_nmos w=7.5u l=0.7u ng=2
 xrep2 rd2 rg2 rs 0 sg13_lv_nmos w=7.5u l=0.7u ng=2
 xrep6 rd6 rg6 rs6 rb6 sg13_lv_pmos w=4280u l=0.3u ng=856
 xrepz rza rzb 0 rppd w=4u l=8u b=0
-vrd1 rd1 0 0
-vrg1 rg1 0 0
-vrd2 rd2 0 0
-vrg2 rg2 0 0
-vrs rs 0 0
-vrd6 rd6 0 0
-vrg6 rg6 0 0
-vrs6 rs6 0 0
-vrb6 rb6 0 0
-vrza rza 0 0
-vrzb rzb 0 0
+erd1 rd1 0 xdut.nd 0 1
+erg1 rg1 0 vfb 0 1
+erd2 rd2 0 xdut.n1 0 1
+erg2 rg2 0 vin 0 1
+ers rs 0 xdut.xota.tail 0 1
+erd6 rd6 0 vout 0 1
+erg6 rg6 0 xdut.n1 0 1
+ers6 rs6 0 xdut.xota.hdr 0 1
+erb6 rb6 0 vdd 0 1
+erza rza 0 xdut.n1 0 1
+erzb rzc 0 xdut.n1 0 1
+* 1 mV across the resistor replica, its current flowing back through vrz
+vrz rzc rzb dc 1m
 
 .control
 set num_threads=1
-op
-
-* replicas at the operating point
-alter vrd1 dc = v(xdut.nd)
-alter vrg1 dc = v(vfb)
-alter vrd2 dc = v(xdut.n1)
-alter vrg2 dc = v(vin)
-alter vrs dc = v(xdut.xota.tail)
-alter vrd6 dc = v(vout)
-alter vrg6 dc = v(xdut.n1)
-alter vrs6 dc = v(xdut.xota.hdr)
-alter vrb6 dc = v(vdd)
-alter vrza dc = v(xdut.n1)
-alter vrzb dc = v(xdut.n1) - 1m
 op
 
 * least vds - vdss of the input pair
@@ -56,7 +44,7 @@ let pair_margin_mv = 1000*min(margin1, margin2)
 print pair_margin_mv
 
 * nulling resistor against 1/gm6
-let rz = 1m/i(vrzb)
+let rz = -1m/i(vrz)
 let rz_gm6 = rz*@n.xrep6.nsg13_lv_pmos[gm]
 print rz_gm6
 
