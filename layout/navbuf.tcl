@@ -450,54 +450,38 @@ foreach nf [split_rows [expr {2 * $mirror_ng}] [expr {($span - 2 * $mp) / $mp}] 
 }
 set mirror_top $y
 
-# header MH
-set hp [pitch $header_l]
-set hfinger [expr {double($header_w) / $header_ng}]
-set header_rows [two_buses $hfinger vdd hdr]
-set header_cover [list -[reach $hfinger -0.25] +[reach $hfinger -0.25]]
-set ph [expr {$hfinger / 2.0}]
-set r 0
-foreach nf [split_rows $header_ng [expr {$span / $hp}] 1] {
-    set yr [expr {$y + $ph + 0.6}]
-    row sg13_lv_pmos $hfinger $header_l $nf $xc $yr {vdd hdr} $header_rows "" "" $header_cover 0
-    gate_line $xc $yr $hfinger $header_l $nf [gate_start en_b]
-    gate_tap en_b [expr {$yr + $ph + 0.22}]
-    set y [expr {$y + 2 * $ph + 1.0}]
-    incr r
-    if {$r % 3 == 0} {
-        tap n 1.0 [expr {$right - 1.0}] [expr {$y + 0.6}]
-        lappend ntaps [expr {$y + 0.6}]
-        set y [expr {$y + 1.4}]
+# header MH and second stage M6, rows of pmos fingers with a well tie every third row
+proc pmos_rows {w l ng nets gate} {
+    global y ntaps xc span right
+    set p [pitch $l]
+    set finger [expr {double($w) / $ng}]
+    set rows [two_buses $finger {*}$nets]
+    set cover [list -[reach $finger -0.25] +[reach $finger -0.25]]
+    set ph [expr {$finger / 2.0}]
+    set r 0
+    foreach nf [split_rows $ng [expr {$span / $p}] 1] {
+        set yr [expr {$y + $ph + 0.6}]
+        row sg13_lv_pmos $finger $l $nf $xc $yr $nets $rows "" "" $cover 0
+        gate_line $xc $yr $finger $l $nf [gate_start $gate]
+        gate_tap $gate [expr {$yr + $ph + 0.22}]
+        set y [expr {$y + 2 * $ph + 1.0}]
+        incr r
+        if {$r % 3 == 0} {
+            tap n 1.0 [expr {$right - 1.0}] [expr {$y + 0.6}]
+            lappend ntaps [expr {$y + 0.6}]
+            set y [expr {$y + 1.4}]
+        }
     }
+    tap n 1.0 [expr {$right - 1.0}] [expr {$y + 0.6}]
+    lappend ntaps [expr {$y + 0.6}]
 }
-tap n 1.0 [expr {$right - 1.0}] [expr {$y + 0.6}]
-lappend ntaps [expr {$y + 0.6}]
+
+pmos_rows $header_w $header_l $header_ng {vdd hdr} en_b
 set y [expr {$y + 1.8}]
 set header_top $y
 
-# second stage M6
-set sp [pitch $m6_l]
-set sfinger [expr {double($m6_w) / $m6_ng}]
-set m6_rows [two_buses $sfinger hdr vout]
-set m6_cover [list -[reach $sfinger -0.25] +[reach $sfinger -0.25]]
-set ph [expr {$sfinger / 2.0}]
 set m6_bottom $y
-set r 0
-foreach nf [split_rows $m6_ng [expr {$span / $sp}] 1] {
-    set yr [expr {$y + $ph + 0.6}]
-    row sg13_lv_pmos $sfinger $m6_l $nf $xc $yr {hdr vout} $m6_rows "" "" $m6_cover 0
-    gate_line $xc $yr $sfinger $m6_l $nf [gate_start n1]
-    gate_tap n1 [expr {$yr + $ph + 0.22}]
-    set y [expr {$y + 2 * $ph + 1.0}]
-    incr r
-    if {$r % 3 == 0} {
-        tap n 1.0 [expr {$right - 1.0}] [expr {$y + 0.6}]
-        lappend ntaps [expr {$y + 0.6}]
-        set y [expr {$y + 1.4}]
-    }
-}
-tap n 1.0 [expr {$right - 1.0}] [expr {$y + 0.6}]
-lappend ntaps [expr {$y + 0.6}]
+pmos_rows $m6_w $m6_l $m6_ng {hdr vout} n1
 set y [expr {$y + 1.4}]
 set m6_top $y
 rect nwell 0.0 $nwell_bottom $right $y

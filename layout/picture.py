@@ -7,11 +7,13 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
+from gds import LayoutError, read
+
 LIMIT = 200_000
 SIDES = (1200, 900, 700, 500)
 
 
-class PictureError(Exception):
+class PictureError(LayoutError):
     pass
 
 
@@ -37,17 +39,7 @@ def top_cell(layout, path):
 
 
 def check_layout(path):
-    if not path.is_file():
-        raise PictureError(f"{path}: no such file")
-    if path.stat().st_size == 0:
-        raise PictureError(f"{path}: file is empty")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except Exception as error:
-        raise PictureError(f"{path}: cannot read layout ({str(error).splitlines()[0]})") from None
-    if layout.cells() == 0:
-        raise PictureError(f"{path}: layout contains no cells")
+    layout = read(path)
     top = top_cell(layout, path)
     if top.bbox().empty():
         raise PictureError(f"{path}: cell {top.name} contains no shapes")
@@ -89,7 +81,7 @@ def main(argv):
         return 2
     try:
         width, height, size = render(argv[1], argv[2])
-    except PictureError as error:
+    except LayoutError as error:
         print(f"picture.py: {error}", file=sys.stderr)
         return 2
     print(f"{argv[2]}: {width} x {height} pixels, {size} bytes")

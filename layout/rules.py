@@ -6,6 +6,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from gds import LayoutError, read
+
 # gds layer and datatype, from the kit's layer map
 ACTIV = (1, 0)
 NSD_BLOCK = (7, 21)
@@ -38,23 +40,12 @@ WIDE_METAL = [
 CIRCLE_POINTS = 64
 
 
-class CheckError(Exception):
+class CheckError(LayoutError):
     pass
 
 
 def load(path, top_name):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    if path.stat().st_size == 0:
-        raise CheckError(f"{path}: file is empty")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except Exception as error:
-        raise CheckError(f"{path}: cannot read layout ({str(error).splitlines()[0]})") from None
-    if layout.cells() == 0:
-        raise CheckError(f"{path}: layout contains no cells")
+    layout = read(path)
     top = layout.cell(top_name)
     if top is None:
         names = ", ".join(sorted(cell.name for cell in layout.top_cells()))
@@ -204,7 +195,7 @@ def main(argv):
         return 2
     try:
         dbu, violations, counts, areas = check(argv[1], argv[2])
-    except CheckError as error:
+    except LayoutError as error:
         print(f"rules.py: {error}", file=sys.stderr)
         return 2
 
