@@ -11,6 +11,10 @@ vstep step 0 0
 * -v(vout)/v(vfb) is the loop gain itself.
 vprobe vfb vout dc 0 ac 1
 
+* start the operating point at the reference, since the extracted netlist can
+* otherwise spend many minutes in gmin stepping
+.nodeset v(vout)={vref}
+
 * replicas of one pair instance on each side, of m6 and of rz, held by
 * controlled sources at the voltages of the real devices. extraction renumbers
 * the devices of the cell, so their own operating-point values cannot be

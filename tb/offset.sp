@@ -10,6 +10,10 @@ vstep step 0 0
 * unity gain at the load
 vsense vfb vout 0
 
+* start the operating point at the reference, since the extracted netlist can
+* otherwise spend many minutes in gmin stepping
+.nodeset v(vout)={vref}
+
 .control
 set num_threads=1
 op
