@@ -100,7 +100,7 @@ The plan of navbuf was reviewed before design work against the specification and
    * - F1
      - The loop rows stand within 2% of their limits (55.9 degrees, 30.5 MHz, 50.03 dB), and 200 fF more on n1 with 100 fF more on nd takes 0.64 degrees off the phase margin at fast_cold_rw_cb, so the extracted core is unlikely to hold them. Seen in the loop bench at fast_cold_rw_cb with the added capacitors, and in ``.ci/run`` on a clean clone of 4c59c73.
      - serious
-     - The OTA was resized (doc/failures.rst, margin for the drawn core): 56.8 degrees, 31.6 MHz and 50.06 dB on the schematic. The 2 degree and 2 MHz target was not reached, and the loop gain cannot gain 2 dB at 1.08 V and 105 C. Extraction adds only capacitance, so the DC gain keeps its margin.
+     - The OTA was resized (doc/failures.rst, margin for the drawn core): 56.8 degrees, 31.6 MHz and 50.06 dB on the schematic. On the extracted cell, after Cc went to 54.5 um, the rows stand at 56.0 degrees, 30.5 MHz and 50.07 dB (``signoff run signoff/navbuf.toml`` on commit f240864). The 2 degree and 2 MHz target was not reached, and the loop gain cannot gain 2 dB at 1.08 V and 105 C. The README gives the margins.
      - phase_margin, ugb and loop_gain at every corner on the extracted netlist
    * - F2
      - At fs, 1.08 V, 105 C with passives at bcs the first stage gives 12.9 and the second 24.9, and M6 sits at 176 mV against a Vdsat of 141 mV. The pair runs at Vgs - Vth of about 0.25 V (gm/Id near 7), in strong inversion, while the documents called it weak inversion. Seen in the loop bench's operating point at that corner.

@@ -86,3 +86,35 @@ Nulling resistor near 1/gm6
 After the resize Rz is 4 x 8 um (about 0.5 kOhm), and rz_gm6 from the loop bench on commit 7842f02 is 7.5 at tt and 5.5 to 10.2 over the corners. With Rz at 4 x 4 um (rz_gm6 3.8 at tt) the least phase margin is 53.8 degrees at fast_cold and the bandwidth at slow_hot_rb_cw 29.9 MHz, and at 4 x 2 um (rz_gm6 2.0) 50.1 degrees and 29.5 MHz. M6 alone puts 3.5 to 4.0 pF on n1, which the output pole at about twice the crossover, and only a zero in the left half-plane near that pole holds the margin, so Rz stays at 5 to 10 times 1/gm6 and the difference is listed as open. The history before the resize follows.
 
 With Rz near 1.2/gm6 (rppd 4 x 1.8 um, about 130 Ohm) the phase margin at 10 pF is 52.6 degrees at tt and 48.7 degrees at fast_cold, and the bandwidth at 5 pF is 28.1 MHz at slow_hot_rb_cw. The 2.5 to 2.9 pF on n1 from the weak-inversion M6 puts the output pole at about twice the crossover, and only a zero in the left half-plane near that pole holds the margin. Rz therefore stays at about 0.7 kOhm, 7 to 9 times 1/gm6, and the difference from a nulling resistor near 1/gm6 is listed as open. A smaller n1 capacitance needs a faster second stage at the same headroom, which the attempts above did not find.
+
+Layout
+------
+
+Each entry is a failure of layout/navbuf.tcl or of the extracted netlist, with its cause and the fix in the script.
+
+- Magic's Tcl ``expr`` divides two integers as integers, so 1100 um over 200 fingers gave 5 um fingers. Finger widths are computed with ``double()``.
+- With ``viagate 0`` the generator leaves a 0.16 um Metal1 gate bar that cannot hold a via1. The bars are widened to 0.21 um and the gate line runs on them (M2.b at 2 um fingers).
+- With ``botc 0`` the generator centres the device 0.095 um low. The placement makes up for it.
+- On 0.13 um devices a gate via1 riser stood 0.14 um from the source and drain Metal2 (M2.b). The via sits above the bar.
+- An end dummy and its row drew Metal2 strips of different lengths on the shared contact, so their via1 arrays clashed (V1.a, V1.b). The dummy takes the row's strip length.
+- The rppd generator's own head via1 clashed with the via stack at w = 3 um (V1.b). Rz is drawn with ``vias 0``.
+- The pair's tie rows overlapped when the finger width changed. Row and tie spacing follow the finger width.
+- Via3 placed at gate midpoints missed narrow trunk crossings and left the pair's drain buses open in LVS. Via3 is placed wherever a trunk crosses a bus of its net, clear of the via2 strips.
+- Full-length Metal2 strips on the multi-finger PMOS rows coupled drain to source. Each strip keeps to its own bus side, which cut the vout to hdr coupling from 623 to 389 fF.
+- After the resize the tail row of 34 units no longer fitted beside the bias diode. The trunk pitch went from 2.6 to 2.7 um.
+- The wider trunk pitch moved the tie stacks under the pair's left dummy, where a 0.01 um step in Metal1 broke M1.b. The first pad of each stack stays inside the tie strip.
+- With the pair at 0.7 um its four devices spanned 13.4 um and no longer crossed the tail trunk, so the pair's sources were left open and LVS found two extra devices. Each pair device takes at least 4.4 um.
+- The extracted netlist stalled at about 10 ns while parked ('timestep too small' at vsense) with reltol=1e-4, and at -40 C it stalled within the first 20 ps with the default abstol of 1 pA, since the parked branch currents are a few pA there. Both configurations run with method=gear and abstol=1e-10, which leaves the disabled current exact to 0.1 nA against its 1 uA limit.
+- In the planted Miller fault the loop bench's operating point at fs_low_hot with vref 0.8 ran for more than 20 minutes in gmin stepping, since the extracted netlist is numbered differently from the intact one. The loop and offset benches set a nodeset of vref on vout, and the same run takes 13 s.
+- The loop bench first read the pair margin and gm6 from a second operating point after setting its replicas with alter. On the extracted netlist that second point restarted gmin stepping and did not finish at slow_hot_rb_cw. The replicas are held by controlled sources, so one operating point serves both.
+
+Compensation after extraction
+-----------------------------
+
+The drawn cell adds about 0.8 pF on n1 (315 fF to vdd from the mirror's drain strips, 154 fF to vout, 151 fF to hdr and 148 fF to nd), 0.5 pF on nd and 0.7 pF on vout, mostly the finger fringe of M6 and M3/M4. With Cc at 54 x 54 um the extracted phase margin at fast_cold_rw_cb was 55.4 degrees and the bandwidth at slow_hot_rb_cw 30.8 MHz. Cc and Rz move both along one line (loop bench on the extracted netlist at those two corners):
+
+1. Cc 52 and 53 um raised the bandwidth to 32.1 and 31.0 MHz but took the phase margin to 53.0 and 54.5 degrees.
+2. Cc 55 um with Rz 4 x 7, 8 and 8.5 um gave 57.1, 56.6 and 56.1 degrees with 29.7, 30.2 and 30.5 MHz.
+3. 35 tail units with Cc 55 and 55.5 um (the trunk pitch at 2.8 um) gave 56.1 and 56.7 degrees with 30.7 and 30.4 MHz, for 11 uW more.
+
+Cc is now 54.5 x 54.5 um with Rz at 4 x 8 um, which splits the margin between the two rows. The margins are thin, and the README gives them.

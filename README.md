@@ -21,25 +21,29 @@ navbuf is a power-gated unity-gain reference buffer on IHP SG13G2 for the burst-
 
 ## Results
 
-The figures below come from `make check` (`signoff run signoff/navbuf.toml`) on a clean clone of commit 5442754, which ended SIGNOFF OPEN with only model_agreement open. Every figure is from the transistor-level schematic with estimated wire loads, since the layout is not drawn yet. Each row was held at vref 0.8 and 0.9 V at 12 corners: tt, slow_cold, slow_hot and fast_hot of the specification, and slow_cold_bcs, fast_cold, fast_cold_wcs, fast_cold_rw_cb, slow_hot_rb_cw, typical_low_hot, fs_low_hot and ff_low_hot, which the crossings showed to be the worst for the loop (doc/crossings.rst). Power and function_tt are held at tt only, and the offset at tt with 30 fixed-seed mismatch samples.
+The figures below come from `signoff run signoff/navbuf.toml` on commit f240864, which ended SIGNOFF OPEN with only model_agreement open. Every row of navbuf runs on the netlist that signoff extracts from the drawn cell (capacitance only); the testbench's enable inverter, a kit cell, runs from its SPICE netlist, which is why signoff reports the rows as met "on the schematic". Each row was held at vref 0.8 and 0.9 V at 12 corners: tt, slow_cold, slow_hot and fast_hot of the specification, and slow_cold_bcs, fast_cold, fast_cold_wcs, fast_cold_rw_cb, slow_hot_rb_cw, typical_low_hot, fs_low_hot and ff_low_hot, which the crossings showed to be the worst for the loop (doc/crossings.rst). Power and function_tt are held at tt only, and the offset at tt with 30 fixed-seed mismatch samples.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| function_tt, settled error at tt | at most 5 mV | 0.063 mV | tt, vref 0.9 | met |
-| function, settled error | at most 5 mV | 0.61 mV | slow_cold_bcs, vref 0.9 | met |
-| wake, 10 pF | at most 1000 ns | 69.5 ns | fast_hot, vref 0.8 | met |
-| wake_stretch, 10 pF | at most 250 ns | 69.5 ns | fast_hot, vref 0.8 | met (stretch) |
-| phase_margin, 2 to 10 pF | at least 55 deg | 55.9 deg | fast_cold_rw_cb, 10 pF, vref 0.9 | met |
-| ugb, 5 pF | at least 30 MHz | 30.5 MHz | slow_hot_rb_cw, vref 0.9 | met |
-| loop_gain, 10 pF | at least 50 dB | 50.03 dB | fs_low_hot, vref 0.9 | met |
-| offset_sigma | at most 3 mV | 1.34 mV | tt, vref 0.9 | met |
-| disabled_current | at most 1 uA | 0.76 uA | fast_hot, vref 0.9 | met |
-| power | at most 1.1 mW | 0.98 mW | tt, vref 0.9 | met |
-| model_agreement | at most 15 % | not measured | | pending, the model is not built |
-| pair_saturation (own row) | at least 0 mV | 65 mV | fs_low_hot, vref 0.9 | met |
-| phase_margin_cold (own row) | at least 55 deg | 55.9 deg | fast_cold_rw_cb, 10 pF, vref 0.9 | met |
+| row | limit | worst, extracted | where | margin | schematic before the layout |
+|---|---|---|---|---|---|
+| function_tt, settled error at tt | at most 5 mV | 0.52 mV | tt, vref 0.8 | 4.48 mV | 0.53 mV |
+| function, settled error | at most 5 mV | 1.20 mV | fast_hot, vref 0.8 | 3.80 mV | 1.21 mV |
+| wake, 10 pF | at most 1000 ns | 79.3 ns | slow_cold_bcs, vref 0.8 | 921 ns | 68.5 ns |
+| wake_stretch, 10 pF | at most 250 ns | 79.3 ns | slow_cold_bcs, vref 0.8 | 171 ns | 68.5 ns |
+| phase_margin, 2 to 10 pF | at least 55 deg | 56.0 deg | fast_cold_rw_cb, 10 pF, vref 0.8 | 1.0 deg | 56.8 deg |
+| ugb, 5 pF | at least 30 MHz | 30.5 MHz | slow_hot_rb_cw, vref 0.9 | 0.5 MHz | 31.6 MHz |
+| loop_gain, 10 pF | at least 50 dB | 50.07 dB | ff_low_hot, vref 0.9 | 0.07 dB | 50.06 dB |
+| offset_sigma | at most 3 mV | 1.16 mV | tt, vref 0.9 | 1.84 mV | 1.46 mV (slow_hot) |
+| disabled_current | at most 1 uA | 0.88 uA | fast_hot, vref 0.9 | 0.12 uA | 0.90 uA |
+| power | at most 1.1 mW | 1.03 mW | tt, vref 0.9 | 0.07 mW | 1.03 mW |
+| model_agreement | at most 15 % | not measured | | | pending, the model is not built |
+| pair_saturation (own row) | at least 0 mV | 65.6 mV | fs_low_hot, vref 0.9 | 65.6 mV | 65.5 mV |
+| phase_margin_cold (own row) | at least 55 deg | 56.0 deg | fast_cold_rw_cb, 10 pF, vref 0.8 | 1.0 deg | 56.8 deg |
 
-At tt the phase margin at 10 pF is 64.0 degrees and the bandwidth at 5 pF 46.6 MHz (vref 0.8), and with vref 0.9 the loop gain is 56.7 dB and the least pair margin 222 mV. The planted fault (Miller capacitor returned to vss) fails phase_margin as it must. Outside CI, the loop gain at fs, 1.08 V, 105 C with res and cap at bcs is 49.79 dB, and it stands in `signoff/pending` with the other open items: the Verilog-A model, the layout and its configuration, the own rule script, two of the three planted faults, the datasheet, and the nulling resistor, which sits at 7 to 9 times 1/gm6 rather than near it.
+`signoff run signoff/navbuf_core.toml` on the same commit ended SIGNOFF PASS: zero DRC errors, an LVS match, 3.08 pF of extracted wiring capacitance, and a settled error at tt of 0.52 mV on the extracted netlist. The cell is 67.1 x 211 um (14,158 um2).
+
+The schematic column is the run of every bench at every corner on commit 7842f02, with the estimated wire loads that the netlists carried then. Three rows have thin margins at their worst corner: the phase margin (1.0 degree), the bandwidth (0.5 MHz) and the loop gain (0.07 dB). The drawn cell adds about 0.8 pF on n1, and Cc and Rz can only trade the first two against each other (doc/failures.rst, compensation after extraction). The loop gain is set by the 180 mV that M6 has above vout at 1.08 V and 105 C, and extraction, which adds only capacitance, leaves it unchanged. No sizing reached the 2 degree, 2 MHz and 2 dB of margin that the drawn core was designed for, and doc/failures.rst records the attempts. The other rows keep at least 6% of their limit.
+
+At tt with vref 0.9 the loop gain is 56.8 dB, the phase margin at 10 pF 61.7 degrees, the bandwidth at 5 pF 45.2 MHz and the least pair margin 225 mV. rz_gm6, Rz times gm6 at the operating point, is 7.5 at tt and 5.5 to 10.2 over the corners. Wake-up overshoots before it settles: the peak of vout above its final value (overshoot_mv of the wake bench) is at most 83.2 mV, at slow_cold_bcs with vref 0.8, against 95.0 mV before the resize. The planted faults are caught: the Miller capacitor returned to vss, in the netlist and the drawn cell alike, fails phase_margin, and the plates of Cc swapped in the layout fail lvs in navbuf_core.toml. The open items in `signoff/pending` are the Verilog-A model with its row and fault, the datasheet, and the nulling resistor, which sits at 5 to 10 times 1/gm6 rather than near it.
 
 ## Circuit
 
@@ -47,35 +51,59 @@ Each block is a hand-written SPICE subcircuit in `spice/`, with the reason for e
 
 | device | size | role |
 |---|---|---|
-| M1, M2 | 4 x 6/1.1 um a side, sg13_lv_nmos | input pair in weak inversion, 150 uA a side, gm1 1.3 mS |
-| M3, M4 | 800/0.45 um, sg13_lv_pmos | mirror load in weak inversion, so that nd stays high enough for M1 |
-| M5 | 32 units of 2/1 um over a 20/0.13 um foot switch | tail, 300 uA |
+| M1, M2 | 4 x 7.5/0.7 um a side, sg13_lv_nmos | input pair in moderate inversion (Vgs - Vth 0.14 V, gm/Id 11), 160 uA a side, gm1 1.8 mS |
+| M3, M4 | 1000/0.4 um, sg13_lv_pmos | mirror load in weak inversion, so that nd stays high enough for M1 |
+| M5 | 34 units of 2/1 um over a 20/0.13 um foot switch | tail, 320 uA |
 | MH | 1200/0.5 um | header of the second stage, 3 to 4 mV drop, off when disabled |
-| M6 | 2680/0.33 um | second stage in weak inversion, 510 uA, gm6 12.5 mS |
-| M7 | two stacked sets of 76 units of 2/1 um | sink, 420 uA |
-| Cc | cap_cmim 49 x 49 um, 3.6 pF | Miller capacitor |
-| Rz | rppd 4 x 10.5 um, about 0.7 kOhm | nulling resistor |
+| M6 | 4280/0.3 um | second stage in weak inversion, 530 uA, gm6 14.0 mS |
+| M7 | two stacked sets of 80 units of 2/1 um | sink, 440 uA |
+| Cc | cap_cmim 54.5 x 54.5 um, 4.5 pF | Miller capacitor |
+| Rz | rppd 4 x 8 um, about 0.5 kOhm | nulling resistor, 7.5 times 1/gm6 |
 | MB | 2/1 um over a 2/0.13 um source switch | bias diode, one mirror unit |
 | preset | cap_cmim 30 x 30 um on the bias pin | charge shared with vbn at wake-up |
 
-Rz lies well above 1/gm6, so its zero moves into the left half-plane and sits near the output pole at 10 pF (the nulling resistor is treated in section 4.3 of "Single-ended two-stage op-amp design (5T-OTA plus common-source stage)"). Its value balances the bandwidth at slow_hot with rppd at bcs against the phase margin at ff and -40 C with cap_cmim at bcs, where the pole of Rz with the 2.5 to 2.9 pF on n1 approaches the crossover.
+Rz lies well above 1/gm6, so its zero moves into the left half-plane and sits near the output pole at 10 pF (the nulling resistor is treated in section 4.3 of "Single-ended two-stage op-amp design (5T-OTA plus common-source stage)"). The loop bench prints rz_gm6, Rz times gm6 at the operating point, which is 7.5 at tt with vref 0.9. Its value balances the bandwidth at slow_hot with rppd at bcs against the phase margin at ff and -40 C, where the pole of Rz with the 3.5 to 4 pF of M6 on n1 approaches the crossover. Nearer 1/gm6 the phase margin falls below the limit (doc/failures.rst), so the difference stays open.
+
+The loop bench reads the pair's drain margin and gm6 from replicas of one pair instance, M6 and Rz, held at the voltages of the real devices, because extraction renumbers the devices of the cell. A test holds the replicas to the netlist's sizes.
 
 When en is low, nd and n1 are pulled to vdd, vbn and vout to vss, the header and MB's source switch are open, and the bench's bias source parks the bias pin and the preset at vdd. At the rising edge the preset's charge lands vbn near its working level within a few nanoseconds, M2 pulls n1 down until M6 turns on, and vout slews and settles.
 
 navbuf contains no synthesised logic. Its enable path is two transistor-level inverters simulated with the rest, so there is no logic bench, reset test or digital flow to run.
 
+## Layout
+
+navbuf is drawn as one cell by `layout/navbuf.tcl`, a Magic script that places the kit's device generators and wires them with straight buses and trunks. `make layout` runs it and writes `build/layout/navbuf.gds`, and `layout/extblock.py` then adds the EXTBlock layer (111/0) over the rppd body, which Magic does not write. The GDS is never committed. The cell is 67.1 x 211 um (14,158 um2).
+
+![navbuf layout](doc/layout.png)
+
+From the bottom, the cell holds the preset capacitor and the enable and park devices, the tail row with the bias diode, the input pair, the mirror, the header, M6 under Cc, and the two sink sets with Rz beside them. Supplies, the stage nodes and the gate lines run as Metal4 trunks, vertical over the arrays, and the ports are labelled on Metal4 at the bottom edge (en on Metal3 at the left edge).
+
+| block | arrangement |
+|---|---|
+| M1, M2 | common centroid, ABBA over BAAB in two rows, a dummy at each row end on its own diffusion |
+| M3, M4 | interdigitated ABBA along five rows, a one-finger dummy at each row end |
+| M5, MB | one row of 2/1 um units with dummies at the ends, MB beside the tail |
+| M7a, M7b | one diffusion per row (vss, b, sink, a, vout, a, sink, b, vss), so the row ends are vss dummies |
+| MH, M6 | multi-finger rows under the N-well, the header over M6 |
+| Cc, preset | cap_cmim without a guard ring, Cc over M6 with its bottom plate on vout |
+| Rz | one rppd bar with bar 0, in the margin beside the sink |
+
+Substrate and N-well ties run across the cell at most every two or three rows. `make rules` runs `layout/rules.py`, the project's own check of two kit rules on the GDS: LU.b (every part of N+ active in the P-well within 20 um of a pSD tie) and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines. It prints each violation with its place and exits non-zero on any. `make layout-png` writes `doc/layout.png` with `layout/picture.py`.
+
 ## Running
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Python 3 with numpy and pytest (`pip install -r requirements.txt`), and `signoff`, the sign-off command of this machine, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Magic, Python 3 with numpy, pytest and klayout (`pip install -r requirements.txt`), and `signoff`, the sign-off command of this machine, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ```
 make wake     # the main job: wake-up from enable at the typical corner
-make check    # the measurement tests, then signoff run signoff/navbuf.toml, then the pending list
+make check    # the tests, the layout and its rule check, both signoff runs, then the pending list
 ```
 
 `make loop`, `make offset`, `make off` and `make supply` run the other benches at one corner (`CORNER=slow_cold`, for example). `make crossings` runs the loop, wake and off benches once at the crossings that CI does not hold (fs at 1.08 V and -40 C, ff at 1.32 V and 105 C with res and cap at wcs, and fs at 1.08 V and 105 C with res and cap at bcs). Its log is written to `build/crossings.log`.
 
-CI (`.ci/run`) installs the packages, checks that ngspice, signoff and the kit are present, and runs `make check`.
+`make core` runs `signoff run signoff/navbuf_core.toml`, which holds the drawn cell alone to zero DRC errors, an LVS match and its settled error at tt on the extracted netlist, and plants the plate-swap fault. `signoff/navbuf.toml` names the same GDS, so every row there runs on the netlist that signoff extracts from it.
+
+CI (`.ci/run`) installs the packages, checks that ngspice, Magic, signoff and the kit are present, and runs `make check`.
 
 ## Files
 
@@ -84,10 +112,11 @@ CI (`.ci/run`) installs the packages, checks that ngspice, signoff and the kit a
 | spice | navbuf.sp (top cell) and one hand-written file per block |
 | tb | the bench decks and the rppd string load |
 | meas | Python measurement scripts run after the wake and loop benches |
-| signoff | the locked limits, navbuf.toml and the pending list |
+| signoff | the locked limits, navbuf.toml, navbuf_core.toml and the pending list |
 | sweeps | the crossings configuration |
-| tests | pytest tests of the measurement scripts, their cases and the planted faults |
-| doc | design review table and design failures |
+| layout | the Magic script of the cell, the EXTBlock step, the rule check and the picture script |
+| tests | pytest tests of the measurement, rule and picture scripts, their cases and the planted faults |
+| doc | design review table, design failures, crossings and the layout picture |
 
 ## Ports
 
