@@ -422,6 +422,14 @@ tap n 1.0 [expr {$right - 1.0}] $y
 set ntaps [list $y]
 set y [expr {$y + 1.2}]
 
+# n-well tie strip across the cell at y + 0.6, then up by step
+proc well_tie {step} {
+    global y ntaps right
+    tap n 1.0 [expr {$right - 1.0}] [expr {$y + 0.6}]
+    lappend ntaps [expr {$y + 0.6}]
+    set y [expr {$y + $step}]
+}
+
 # mirror M3/M4 interdigitated, a b b a along each row, with dummies at the ends
 set mp [pitch $mirror_l]
 set mfinger [expr {double($mirror_w) / $mirror_ng}]
@@ -442,17 +450,13 @@ foreach nf [split_rows [expr {2 * $mirror_ng}] [expr {($span - 2 * $mp) / $mp}] 
     gate_tap nd [expr {$yr + $ph + 0.22}]
     set y [expr {$y + 2 * $ph + 1.0}]
     incr r
-    if {$r % 3 == 0} {
-        tap n 1.0 [expr {$right - 1.0}] [expr {$y + 0.6}]
-        lappend ntaps [expr {$y + 0.6}]
-        set y [expr {$y + 1.4}]
-    }
+    if {$r % 3 == 0} {well_tie 1.4}
 }
 set mirror_top $y
 
 # header MH and second stage M6, rows of pmos fingers with a well tie every third row
 proc pmos_rows {w l ng nets gate} {
-    global y ntaps xc span right
+    global y xc span
     set p [pitch $l]
     set finger [expr {double($w) / $ng}]
     set rows [two_buses $finger {*}$nets]
@@ -466,14 +470,9 @@ proc pmos_rows {w l ng nets gate} {
         gate_tap $gate [expr {$yr + $ph + 0.22}]
         set y [expr {$y + 2 * $ph + 1.0}]
         incr r
-        if {$r % 3 == 0} {
-            tap n 1.0 [expr {$right - 1.0}] [expr {$y + 0.6}]
-            lappend ntaps [expr {$y + 0.6}]
-            set y [expr {$y + 1.4}]
-        }
+        if {$r % 3 == 0} {well_tie 1.4}
     }
-    tap n 1.0 [expr {$right - 1.0}] [expr {$y + 0.6}]
-    lappend ntaps [expr {$y + 0.6}]
+    well_tie 0
 }
 
 pmos_rows $header_w $header_l $header_ng {vdd hdr} en_b

@@ -43,7 +43,7 @@ The figures below come from `signoff run signoff/navbuf.toml` on commit f240864,
 
 The schematic column is the run of every bench at every corner on commit 7842f02, with the estimated wire loads that the netlists carried then. Three rows have thin margins at their worst corner: the phase margin (1.0 degree), the bandwidth (0.5 MHz) and the loop gain (0.07 dB). The drawn cell adds about 0.8 pF on n1, and Cc and Rz can only trade the first two against each other (doc/failures.rst, compensation after extraction). The loop gain is set by the 180 mV that M6 has above vout at 1.08 V and 105 C, and extraction, which adds only capacitance, leaves it unchanged. No sizing reached the 2 degree, 2 MHz and 2 dB of margin that the drawn core was designed for, and doc/failures.rst records the attempts. The loop rows run without mismatch. A 30-sample mismatch run of the loop bench at ff_low_hot (vref 0.9, 10 pF) did not finish, because two samples stalled in their operating point, so the share of the 0.07 dB that mismatch can take is not measured. The other rows keep at least 6% of their limit.
 
-At tt with vref 0.9 the loop gain is 56.8 dB, the phase margin at 10 pF 61.7 degrees, the bandwidth at 5 pF 45.2 MHz and the least pair margin 225 mV. rz_gm6, Rz times gm6 at the operating point, is 7.5 at tt and 5.5 to 10.2 over the corners. Wake-up overshoots before it settles: the peak of vout above its final value (overshoot_mv of the wake bench) is at most 83.2 mV, at slow_cold_bcs with vref 0.8, against 95.0 mV before the resize. The planted faults are caught: the Miller capacitor returned to vss, in the netlist and the drawn cell alike, fails phase_margin, and the plates of Cc swapped in the layout fail lvs in navbuf_core.toml. The open items in `signoff/pending` are the Verilog-A model with its row and fault, the datasheet, and the nulling resistor, which sits at 5 to 10 times 1/gm6 rather than near it.
+At tt with vref 0.9 the loop gain is 56.8 dB, the phase margin at 10 pF 61.7 degrees, the bandwidth at 5 pF 45.2 MHz and the least pair margin 225 mV. rz_gm6, Rz times gm6 at the operating point, is 7.5 at tt and 5.5 to 10.2 over the corners. Wake-up overshoots before it settles: the peak of vout above its final value (overshoot_mv of the wake bench) is at most 83.2 mV, at slow_cold_bcs with vref 0.8, against 95.0 mV before the resize. In that run vout first dips 18 mV below vss as n1 falls through Cc, then slews, peaks at 0.883 V 59 ns after the edge and is within 1 mV of 0.800 V by 380 ns (the wake waveform of that corner in the CI run of 9bb5cfc). The planted faults are caught: the Miller capacitor returned to vss, in the netlist and the drawn cell alike, fails phase_margin, and the plates of Cc swapped in the layout fail lvs in navbuf_core.toml. The open items in `signoff/pending` are the Verilog-A model with its row and fault, the datasheet, and the nulling resistor, which sits at 5 to 10 times 1/gm6 rather than near it.
 
 ## Circuit
 
