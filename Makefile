@@ -1,8 +1,10 @@
 CONFIG := signoff/navbuf.toml
 CORNER := tt
-BENCHES := wake loop offset off supply
+BENCHES := wake loop offset off supply model
+VREF := 0.9
+RECORDS := tt slow_cold_bcs fast_hot
 
-.PHONY: check test signoff core pending crossings layout rules layout-png $(BENCHES)
+.PHONY: check test signoff core pending crossings layout rules layout-png plots burst records $(BENCHES)
 
 check: test rules core signoff pending
 
@@ -47,3 +49,24 @@ rules: layout
 # picture of the drawn cell for the datasheet
 layout-png: layout
 	python3 layout/picture.py build/layout/navbuf.gds doc/layout.png
+
+# datasheet plots from the benches at the corners that bound each curve. the load sweep also
+# judges the ugb row, set at 5 pF, at 8 and 10 pF, where slow_hot_rb_cw is below 30 MHz, so
+# that run's exit status is ignored and plots.py checks the data it reads
+plots:
+	-signoff sim $(CONFIG) loop --corner fast_cold_rw_cb,slow_hot_rb_cw,tt --at vref=0.8,0.9 --at cload=2p,4p,6p,8p,10p -j 2
+	signoff sim $(CONFIG) offset --corner tt --at vref=0.9 --samples 30 -j 2
+	signoff sim $(CONFIG) model --corner tt,slow_cold_bcs,fast_hot --at vref=0.8 -j 2
+	python3 doc/plots.py
+
+# model burst record over 1000 enable cycles, outside CI, from a model bench run at CORNER
+burst:
+	signoff sim $(CONFIG) model --corner $(CORNER) --at vref=$(VREF) -j 1
+	python3 model/burst.py build/signoff/navbuf.sim.model/spec/model/$(CORNER)_vref_$(VREF) $(CORNER) $(VREF)
+
+# power-up with en high and enable bursts on the transistors, outside CI
+records:
+	@for bench in powerup burst; do for corner in $(RECORDS); do \
+	  signoff sim sweeps/records.toml $$bench --corner $$corner --at vref=$(VREF) -j 1 \
+	    --out build/signoff/navbuf-records.sim.$$bench.$$corner || exit 1; \
+	done; done

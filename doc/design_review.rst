@@ -35,13 +35,13 @@ The plan of navbuf was reviewed before design work against the specification and
    * - R5
      - The model had no state for the fall of n1 before vout moves, so it ran 13 to 19% ahead of the transistors.
      - serious
-     - An n1 state discharged by the tail current, fitted from a block bench.
-     - model_agreement (the model is not built yet)
+     - An n1 state discharged by the tail current, fitted from the open-loop start-up of the extracted cell. The built model also needed states for the bias line's kick and preset, nd and the preset's recharge (doc/failures.rst), and still misses the row by up to 1.7 points at five corners.
+     - model_agreement, open in signoff/pending
    * - R6
      - The MIM plate-swap fault named lvs in the models configuration, and no fault moved a figure of the model.
      - minor
-     - The layout fault belongs to navbuf_core.toml. The tail_half fault fails the model's slew_rate row.
-     - faults check (not built yet)
+     - The layout fault belongs to navbuf_core.toml. The tail_half fault fails the project's row model_ugb, the model's bandwidth at 5 pF against the 30 MHz of ugb, in place of a slew-rate row, whose 18 V/us came from the plan and not from the specification.
+     - faults check of both configurations
    * - R7
      - A charge preset sized at tt lands about 10% short at 1.08 V, where the working vbn is highest.
      - minor

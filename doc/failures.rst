@@ -118,3 +118,16 @@ The drawn cell adds about 0.8 pF on n1 (315 fF to vdd from the mirror's drain st
 3. 35 tail units with Cc 55 and 55.5 um (the trunk pitch at 2.8 um) gave 56.1 and 56.7 degrees with 30.7 and 30.4 MHz, for 11 uW more.
 
 Cc is now 54.5 x 54.5 um with Rz at 4 x 8 um, which splits the margin between the two rows. The margins are thin, and the README gives them.
+
+Model agreement on wake-up
+--------------------------
+
+model_agreement holds the model's wake-up time to within 15% of the transistors' at every corner, where the wake-up time is the last exit of vout from 1 mV of its final value. The attempts, in order, each judged over the 24 runs (12 corners, vref 0.8 and 0.9 V) on the extracted netlist:
+
+1. The n1 fall, a slew-limited integrator and a second pole fitted to the loop gain at 10 pF. At tt with vref 0.9 the model woke in 54 ns against 64 ns (15.5%). The transistors settle on a tail of about 1 mV that decays over 40 to 50 ns. As vout leaves vss the sink's gates couple about 50 mV onto vbn, M7 sinks more, and the loop corrects that only by its loop gain at a few MHz.
+2. A bias-line state kicked by vout and recovering with its own time constant, an output error per volt on vbn inside the loop, and the slew rate referred to the settled bias line, all fitted from a step of vout in unity gain. The runs ranged from 4% to 40% (fast_cold_wcs, model early), because at 1.32 V the preset lands vbn up to 100 mV above its working level.
+3. The preset's excess, fitted from the open-loop start-up, with the slew limit following the tail current while the unity-gain frequency does not. The runs reached 23% (fast_hot, model late), and the model's overshoot was 9 mV against 60 mV at slow_cold. The mirror load is parked with nd at vdd, so M4 sources nothing until M1 has discharged nd, and n1 keeps falling after vout has reached vin.
+4. A state for nd, discharged by M1 before the mirror conducts and timed from a start-up with the pair balanced, a step run from vss so that the kick includes the sink leaving triode, and vout parking with the time constant of the clamp and the string. With the benches' default reltol the worst run was 14.1%. That figure does not hold: with reltol 1e-4 on the transistors and 1e-5 on the model the transistors' wake-up moves by 2 to 5 ns, and the worst run became 18.1%. At fs_low_hot the transistors' wake-up is 60.7 ns with reltol 1e-4 and 59.1 ns with 1e-5, so the figure is not settled below about 3% even there.
+5. With those tolerances: the kick split into a linear part and a part as the sink leaves triode (worst 17.3%), the unity-gain frequency following the square root of the tail current (fast_cold 16%, model early, while the hot low-supply corners came to 11%), and the unity-gain frequency and second pole fitted to the step run in place of the loop gain (fs_low_hot 24%). None was kept.
+
+The model now holds seven states: the preset charge, the bias line and its kick, the n1 fall, nd, the first stage and the second pole (doc/datasheet.rst). The mirror is taken to conduct at 0.25 of the fall of nd, one constant of the model for every corner, chosen over 0.1 to 0.6 for the least worst case. The worst run is 16.7% at ff_low_hot with vref 0.9 (model late), and seven of the 24 runs lie above 15%: ff_low_hot and fs_low_hot at both references, fast_cold_rw_cb, slow_hot and slow_hot_rb_cw with vref 0.8. The model is late at ff_low_hot and fs_low_hot, where the transistors ring faster after the overshoot than the two-pole loop fitted to the small-signal loop gain, and early at the other three. At all of them the transistors' tail sits within 0.5 mV of the band, so that a few tenths of a millivolt move the last exit by 10 ns. The row stays open in signoff/pending with this figure.

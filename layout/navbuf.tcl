@@ -62,6 +62,11 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+proc tag {name layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+}
+
 proc pitch {l} {expr {$l + 0.38}}
 
 # metal4 trunk tracks over the arrays
@@ -641,6 +646,9 @@ pin vin m4 5.7 0.0 6.3 1.0
 pin vfb m4 4.7 0.0 5.3 1.0
 lassign [dict get $gate_channel en] y1 y2
 pin en m3 0.5 $y1 2.0 $y2
+
+# inner nets that the model bench probes keep their names when a fault skips the net matching
+foreach net {vbn nd n1} {tag $net m4 [dict get $margin $net] 0.5}
 
 select top cell
 puts "navbuf bbox [box values]"

@@ -92,18 +92,20 @@ Substrate and N-well ties run across the cell at most every two or three rows. `
 
 ## Running
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Magic, Python 3 with numpy, pytest and klayout (`pip install -r requirements.txt`), and `signoff`, the sign-off command of this machine, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Magic, OpenVAF, Python 3 with numpy, matplotlib, pytest and klayout (`pip install -r requirements.txt`), and `signoff`, the sign-off command of this machine, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ```
 make wake     # the main job: wake-up from enable at the typical corner
 make check    # the tests, the layout and its rule check, both signoff runs, then the pending list
 ```
 
-`make loop`, `make offset`, `make off` and `make supply` run the other benches at one corner (`CORNER=slow_cold`, for example). `make crossings` runs the loop, wake and off benches once at the crossings that CI does not hold (fs at 1.08 V and -40 C, ff at 1.32 V and 105 C with res and cap at wcs, and fs at 1.08 V and 105 C with res and cap at bcs). Its log is written to `build/crossings.log`.
+`make loop`, `make offset`, `make off`, `make supply` and `make model` run the other benches at one corner (`CORNER=slow_cold`, for example). `make crossings` runs the loop, wake and off benches once at the crossings that CI does not hold (fs at 1.08 V and -40 C, ff at 1.32 V and 105 C with res and cap at wcs, and fs at 1.08 V and 105 C with res and cap at bcs). Its log is written to `build/crossings.log`.
 
 `make core` runs `signoff run signoff/navbuf_core.toml`, which holds the drawn cell alone to zero DRC errors, an LVS match and its settled error at tt on the extracted netlist, and plants the plate-swap fault. `signoff/navbuf.toml` names the same GDS, so every row there runs on the netlist that signoff extracts from it.
 
-CI (`.ci/run`) installs the packages, checks that ngspice, Magic, signoff and the kit are present, and runs `make check`.
+Three targets make records that CI does not hold, for the datasheet. `make plots` runs the loop, offset and model benches at the corners that bound each curve and draws the PNG plots in `doc/` with `doc/plots.py`. `make burst` runs the model bench at `CORNER` and then the model through 1000 enable cycles with `model/burst.py` (on times of 1 to 10 us and off times of 10 ns to 5 us from a fixed seed), reporting the worst wake-up to 1 mV. `make records` runs the power-up and burst benches of `sweeps/records.toml` on the transistors at tt, slow_cold_bcs and fast_hot. `python3 doc/results.py "RUN"` writes the datasheet's results tables (`doc/results.rst`) from the last `signoff run signoff/navbuf.toml`.
+
+CI (`.ci/run`) installs the packages, checks that ngspice, Magic, OpenVAF, signoff and the kit are present, and runs `make check`.
 
 ## Files
 
@@ -111,12 +113,13 @@ CI (`.ci/run`) installs the packages, checks that ngspice, Magic, signoff and th
 |---|---|
 | spice | navbuf.sp (top cell) and one hand-written file per block |
 | tb | the bench decks and the rppd string load |
-| meas | Python measurement scripts run after the wake and loop benches |
+| meas | Python measurement scripts run after the wake, loop and record benches |
+| model | the Verilog-A model, its block decks, the model bench and its fit, and the burst record |
 | signoff | the locked limits, navbuf.toml, navbuf_core.toml and the pending list |
-| sweeps | the crossings configuration |
+| sweeps | the crossings and records configurations |
 | layout | the Magic script of the cell, the EXTBlock step, the rule check and the picture script |
-| tests | pytest tests of the measurement, rule and picture scripts, their cases and the planted faults |
-| doc | design review table, design failures, crossings and the layout picture |
+| tests | pytest tests of the measurement, model, rule, plot and picture scripts, their cases and the planted faults |
+| doc | datasheet with its results tables and plots, design review table, design failures, crossings |
 
 ## Ports
 
