@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from wake import last_exit
+from wake import last_exit, settled_exit
 from wrdata import MeasureError, data_path, read_table
 
 COLUMNS = ["time", "v(en)", "v(vout)", "v(vdd)"]
@@ -100,16 +100,9 @@ def powerup(time, vdd, vout, band=BAND, hold=POWERUP_HOLD):
         raise MeasureError("vdd never rises through 90% of its final value")
     reached = np.flatnonzero(vdd >= supply * (1 - 1e-4))
 
-    final = vout[-1]
-    exit_time = last_exit(time, vout, final, band)
-    if exit_time is None:
-        raise MeasureError("vout never leaves the band around its final value, so no power-up was seen")
-    if time[-1] - exit_time < hold:
-        raise MeasureError(
-            f"vout is not settled: it leaves the band {(time[-1] - exit_time) * 1e9:.0f} ns before the end, "
-            f"less than the {hold * 1e9:.0f} ns that the final value needs")
+    exit_time = settled_exit(time, vout, band, hold, "power-up")
     peak = float(np.max(vout[: reached[0] + 1]))
-    overshoot = float(np.max(vout) - final)
+    overshoot = float(np.max(vout) - vout[-1])
     return exit_time - rises[0], exit_time - time[reached[0]], peak, overshoot
 
 

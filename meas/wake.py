@@ -39,6 +39,20 @@ def last_exit(time, signal, final, band):
     return time[i] + share * (time[i + 1] - time[i])
 
 
+def settled_exit(time, vout, band, hold, event):
+    """Last exit of VOUT from the band of +-BAND around its value at the end
+    of the record, which must come at least HOLD before the end. EVENT names
+    what a record without any exit failed to show."""
+    exit_time = last_exit(time, vout, vout[-1], band)
+    if exit_time is None:
+        raise MeasureError(f"vout never leaves the band around its final value, so no {event} was seen")
+    if time[-1] - exit_time < hold:
+        raise MeasureError(
+            f"vout is not settled: it leaves the band {(time[-1] - exit_time) * 1e9:.0f} ns before the end, "
+            f"less than the {hold * 1e9:.0f} ns that the final value needs")
+    return exit_time
+
+
 def wake_time(time, en, vout, vdd, band=BAND, hold=HOLD):
     """Seconds from en crossing vdd/2 to the last exit of vout from the band
     around its value at the end of the run, and the peak of vout above that
@@ -51,15 +65,8 @@ def wake_time(time, en, vout, vdd, band=BAND, hold=HOLD):
     after = time >= edge
     if not np.any(after[:-1]):
         raise MeasureError("the run ends at the enable edge")
-    final = vout[-1]
-    exit_time = last_exit(time[after], vout[after], final, band)
-    if exit_time is None:
-        raise MeasureError("vout never leaves the band around its final value after the edge, so no wake-up was seen")
-    if time[-1] - exit_time < hold:
-        raise MeasureError(
-            f"vout is not settled: it leaves the band {(time[-1] - exit_time) * 1e9:.0f} ns before the end, "
-            f"less than the {hold * 1e9:.0f} ns that the final value needs")
-    overshoot = float(np.max(vout[after]) - final)
+    exit_time = settled_exit(time[after], vout[after], band, hold, "wake-up")
+    overshoot = float(np.max(vout[after]) - vout[-1])
     return exit_time - edge, overshoot
 
 

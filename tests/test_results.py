@@ -22,7 +22,7 @@ def write_run(folder, wake_rows, extra_rows=(), model_logs=True):
             model.mkdir(parents=True)
             error = 100 * abs(t_model - t_wake) / t_wake
             (model / "command.log").write_text(
-                f"wake_err_pct = {error}\nt_model_ns = {t_model}\nmodel_overshoot_mv = 50\n")
+                f"wake_err_pct = {error}\nt_transistor_ns = {t_wake}\nt_model_ns = {t_model}\nmodel_overshoot_mv = 50\n")
     lines += list(extra_rows)
     (spec / "values.csv").write_text("\n".join(lines) + "\n")
 

@@ -21,29 +21,32 @@ navbuf is a power-gated unity-gain reference buffer on IHP SG13G2 for the burst-
 
 ## Results
 
-The figures below come from `signoff run signoff/navbuf.toml` on commit f240864, which ended SIGNOFF OPEN with only model_agreement open. Every row of navbuf runs on the netlist that signoff extracts from the drawn cell (capacitance only); the testbench's enable inverter, a kit cell, runs from its SPICE netlist, which is why signoff reports the rows as met "on the schematic". Each row was held at vref 0.8 and 0.9 V at 12 corners: tt, slow_cold, slow_hot and fast_hot of the specification, and slow_cold_bcs, fast_cold, fast_cold_wcs, fast_cold_rw_cb, slow_hot_rb_cw, typical_low_hot, fs_low_hot and ff_low_hot, which the crossings showed to be the worst for the loop (doc/crossings.rst). Power and function_tt are held at tt only, and the offset at tt with 30 fixed-seed mismatch samples.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its limit, typical and worst figure, corner, margin and source, the wake-up at each corner beside its overshoot, the power-up and burst behaviour and the model. The table below is from the same run, `signoff run signoff/navbuf.toml` on commit 54c08a5, which ended SIGNOFF OPEN with only model_agreement open. Every row of navbuf runs on the netlist that signoff extracts from the drawn cell (capacitance only); the testbench's enable inverter, a kit cell, runs from its SPICE netlist, which is why signoff reports the rows as met "on the schematic". Each row was held at vref 0.8 and 0.9 V at 12 corners: tt, slow_cold, slow_hot and fast_hot of the specification, and slow_cold_bcs, fast_cold, fast_cold_wcs, fast_cold_rw_cb, slow_hot_rb_cw, typical_low_hot, fs_low_hot and ff_low_hot, which the crossings showed to be the worst for the loop (doc/crossings.rst). Power and function_tt are held at tt only, and the offset at tt with 30 fixed-seed mismatch samples. The model rows come from the Verilog-A model, fitted at each corner to block runs of the extracted cell.
 
-| row | limit | worst, extracted | where | margin | schematic before the layout |
-|---|---|---|---|---|---|
-| function_tt, settled error at tt | at most 5 mV | 0.52 mV | tt, vref 0.8 | 4.48 mV | 0.53 mV |
-| function, settled error | at most 5 mV | 1.20 mV | fast_hot, vref 0.8 | 3.80 mV | 1.21 mV |
-| wake, 10 pF | at most 1000 ns | 79.3 ns | slow_cold_bcs, vref 0.8 | 921 ns | 68.5 ns |
-| wake_stretch, 10 pF | at most 250 ns | 79.3 ns | slow_cold_bcs, vref 0.8 | 171 ns | 68.5 ns |
-| phase_margin, 2 to 10 pF | at least 55 deg | 56.0 deg | fast_cold_rw_cb, 10 pF, vref 0.8 | 1.0 deg | 56.8 deg |
-| ugb, 5 pF | at least 30 MHz | 30.5 MHz | slow_hot_rb_cw, vref 0.9 | 0.5 MHz | 31.6 MHz |
-| loop_gain, 10 pF | at least 50 dB | 50.07 dB | ff_low_hot, vref 0.9 | 0.07 dB | 50.06 dB |
-| offset_sigma | at most 3 mV | 1.16 mV | tt, vref 0.9 | 1.84 mV | 1.46 mV (slow_hot) |
-| disabled_current | at most 1 uA | 0.88 uA | fast_hot, vref 0.9 | 0.12 uA | 0.90 uA |
-| power | at most 1.1 mW | 1.03 mW | tt, vref 0.9 | 0.07 mW | 1.03 mW |
-| model_agreement | at most 15 % | not measured | | | pending, the model is not built |
-| pair_saturation (own row) | at least 0 mV | 65.6 mV | fs_low_hot, vref 0.9 | 65.6 mV | 65.5 mV |
-| phase_margin_cold (own row) | at least 55 deg | 56.0 deg | fast_cold_rw_cb, 10 pF, vref 0.8 | 1.0 deg | 56.8 deg |
+| row | limit | worst | where | margin |
+|---|---|---|---|---|
+| function_tt, settled error at tt | at most 5 mV | 0.52 mV | tt, vref 0.8 | 4.48 mV |
+| function, settled error | at most 5 mV | 1.20 mV | fast_hot, vref 0.8 | 3.80 mV |
+| wake, 10 pF | at most 1000 ns | 79.3 ns | slow_cold_bcs, vref 0.8 | 921 ns |
+| wake_stretch, 10 pF | at most 250 ns | 79.3 ns | slow_cold_bcs, vref 0.8 | 171 ns |
+| phase_margin, 2 to 10 pF | at least 55 deg | 56.0 deg | fast_cold_rw_cb, 10 pF, vref 0.8 | 1.0 deg |
+| ugb, 5 pF | at least 30 MHz | 30.5 MHz | slow_hot_rb_cw, vref 0.9 | 0.5 MHz |
+| loop_gain, 10 pF | at least 50 dB | 50.07 dB | ff_low_hot, vref 0.9 | 0.07 dB |
+| offset_sigma | at most 3 mV | 1.16 mV | tt, vref 0.9 | 1.84 mV |
+| disabled_current | at most 1 uA | 0.88 uA | fast_hot, vref 0.9 | 0.12 uA |
+| power | at most 1.1 mW | 1.03 mW | tt, vref 0.9 | 0.07 mW |
+| model_agreement | at most 15 % | 16.7 % | ff_low_hot, vref 0.9 | missed by 1.7 % |
+| pair_saturation (own row) | at least 0 mV | 65.6 mV | fs_low_hot, vref 0.9 | 65.6 mV |
+| phase_margin_cold (own row) | at least 55 deg | 56.0 deg | fast_cold_rw_cb, 10 pF, vref 0.8 | 1.0 deg |
+| model_ugb (own row) | at least 30 MHz | 30.5 MHz | slow_hot_rb_cw, vref 0.9 | 0.5 MHz |
 
-`signoff run signoff/navbuf_core.toml` on the same commit ended SIGNOFF PASS: zero DRC errors, an LVS match, 3.08 pF of extracted wiring capacitance, and a settled error at tt of 0.52 mV on the extracted netlist. The cell is 67.1 x 211 um (14,158 um2).
+`signoff run signoff/navbuf_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, 3.08 pF of extracted wiring capacitance, and a settled error at tt of 0.52 mV on the extracted netlist. The cell is 67.1 x 211 um (14,158 um2).
 
-The schematic column is the run of every bench at every corner on commit 7842f02, with the estimated wire loads that the netlists carried then. Three rows have thin margins at their worst corner: the phase margin (1.0 degree), the bandwidth (0.5 MHz) and the loop gain (0.07 dB). The drawn cell adds about 0.8 pF on n1, and Cc and Rz can only trade the first two against each other (doc/failures.rst, compensation after extraction). The loop gain is set by the 180 mV that M6 has above vout at 1.08 V and 105 C, and extraction, which adds only capacitance, leaves it unchanged. No sizing reached the 2 degree, 2 MHz and 2 dB of margin that the drawn core was designed for, and doc/failures.rst records the attempts. The loop rows run without mismatch. A 30-sample mismatch run of the loop bench at ff_low_hot (vref 0.9, 10 pF) did not finish, because two samples stalled in their operating point, so the share of the 0.07 dB that mismatch can take is not measured. The other rows keep at least 6% of their limit.
+Three rows have thin margins at their worst corner: the phase margin (1.0 degree), the bandwidth (0.5 MHz) and the loop gain (0.07 dB). The drawn cell adds about 0.8 pF on n1, and Cc and Rz can only trade the first two against each other (doc/failures.rst, compensation after extraction). The loop gain is set by the 180 mV that M6 has above vout at 1.08 V and 105 C, and extraction, which adds only capacitance, leaves it unchanged. No sizing reached the 2 degree, 2 MHz and 2 dB of margin that the drawn core was designed for, and doc/failures.rst records the attempts. The loop rows run without mismatch. A 30-sample mismatch run of the loop bench at ff_low_hot (vref 0.9, 10 pF) did not finish, because two samples stalled in their operating point, so the share of the 0.07 dB that mismatch can take is not measured. The other rows of the transistors keep at least 6% of their limit.
 
-At tt with vref 0.9 the loop gain is 56.8 dB, the phase margin at 10 pF 61.7 degrees, the bandwidth at 5 pF 45.2 MHz and the least pair margin 225 mV. rz_gm6, Rz times gm6 at the operating point, is 7.5 at tt and 5.5 to 10.2 over the corners. Wake-up overshoots before it settles: the peak of vout above its final value (overshoot_mv of the wake bench) is at most 83.2 mV, at slow_cold_bcs with vref 0.8, against 95.0 mV before the resize. In that run vout first dips 18 mV below vss as n1 falls through Cc, then slews, peaks at 0.883 V 59 ns after the edge and is within 1 mV of 0.800 V by 380 ns (the wake waveform of that corner in the CI run of 9bb5cfc). The planted faults are caught: the Miller capacitor returned to vss, in the netlist and the drawn cell alike, fails phase_margin, and the plates of Cc swapped in the layout fail lvs in navbuf_core.toml. The open items in `signoff/pending` are the Verilog-A model with its row and fault, the datasheet, and the nulling resistor, which sits at 5 to 10 times 1/gm6 rather than near it.
+model_agreement is not met. The model wakes within 15% of the transistors in 17 of the 24 runs (2 to 15%), and misses by up to 1.7 points at ff_low_hot and fs_low_hot (model late) and at fast_cold_rw_cb, slow_hot and slow_hot_rb_cw with vref 0.8 (model early). The wake-up time is the last exit from a 1 mV band, and at these corners the transistors settle on a tail of the bias line that lies within 0.5 mV of the band, so a few tenths of a millivolt move it by 10 ns. The transistors' own figure moves by 3 to 5% between reltol 1e-3, 1e-4 and 1e-5, so the model bench runs them with 1e-4 and the model with 1e-5. Five attempts are recorded in doc/failures.rst, and the row stays in signoff/pending.
+
+At tt with vref 0.9 the loop gain is 56.8 dB, the phase margin at 10 pF 61.7 degrees, the bandwidth at 5 pF 45.2 MHz and the least pair margin 225 mV. rz_gm6, Rz times gm6 at the operating point, is 7.5 at tt and 5.5 to 10.2 over the corners. Wake-up overshoots before it settles, by at most 83.2 mV at slow_cold_bcs with vref 0.8. The planted faults are caught: the Miller capacitor returned to vss, in the netlist and the drawn cell alike, fails phase_margin, the tail drawn with 17 units in place of 34 fails model_ugb, and the plates of Cc swapped in the layout fail lvs in navbuf_core.toml. The open items in `signoff/pending` are model_agreement and the nulling resistor, which sits at 5 to 10 times 1/gm6 rather than near it.
 
 ## Circuit
 
@@ -69,6 +72,10 @@ The loop bench reads the pair's drain margin and gm6 from replicas of one pair i
 When en is low, nd and n1 are pulled to vdd, vbn and vout to vss, the header and MB's source switch are open, and the bench's bias source parks the bias pin and the preset at vdd. At the rising edge the preset's charge lands vbn near its working level within a few nanoseconds, M2 pulls n1 down until M6 turns on, and vout slews and settles.
 
 navbuf contains no synthesised logic. Its enable path is two transistor-level inverters simulated with the rest, so there is no logic bench, reset test or digital flow to run.
+
+## Model
+
+`model/navbuf.va` is a continuous-time Verilog-A model of wake-up and settling, compiled by OpenVAF. It senses en against vdd/2 through a tanh and holds seven states: the preset charge, the bias line and the kick that vout gives it through the sink, the fall of n1, nd before the mirror conducts, the first stage on Cc with its slew limit, and the second pole. The model bench (`model/bench.py`, bench `model` in `signoff/navbuf.toml`) runs eight short decks of the extracted cell at each corner: the open-loop and balanced start-ups, a step of vout from vss in unity gain, the park, a wake-up after a short park, the loop gain at 10 and 5 pF with settled sweeps, and the wake bench's deck. `model/fit.py` fits the parameters from them, and the bench runs the model's wake-up and prints wake_err_pct with every fitted figure. The datasheet lists the states and where each parameter comes from.
 
 ## Layout
 
