@@ -96,7 +96,7 @@ At the rising edge of en the park switches open, MB's source switch closes and t
 .. image:: wake.png
    :alt: wake-up of the extracted core and of the model at tt, slow_cold_bcs and fast_hot
 
-The plot shows vout after the edge at tt, slow_cold_bcs and fast_hot with vref 0.8 V, from the model bench in ``make plots`` (PLOTS_COMMIT), the transistors of the extracted core solid and the model dashed.
+The plot shows vout after the edge at tt, slow_cold_bcs and fast_hot with vref 0.8 V, from the model bench in ``make plots`` (on commit 6c55a08), the transistors of the extracted core solid and the model dashed.
 
 Power-up and burst operation
 ----------------------------
@@ -193,7 +193,7 @@ Loop
 .. image:: pm_load.png
    :alt: phase margin against load at fast_cold_rw_cb, slow_hot_rb_cw and tt
 
-The loop gain is taken with a probe between vout and vfb in unity gain, with the string attached. The phase margin falls with load and is least at 10 pF and fast_cold_rw_cb (ff, 1.32 V, -40 C, rppd wcs, cap_cmim bcs), where the crossover is highest and the pole of Rz with the capacitance of M6 on n1 is lowest. The bandwidth at 5 pF is least at slow_hot_rb_cw (ss, 1.08 V, 105 C, rppd bcs, cap_cmim wcs). Both plots come from ``make plots`` (PLOTS_COMMIT), which runs the loop bench at those corners and tt with vref 0.8 and 0.9 V and loads of 2 to 10 pF.
+The loop gain is taken with a probe between vout and vfb in unity gain, with the string attached. The phase margin falls with load and is least at 10 pF and fast_cold_rw_cb (ff, 1.32 V, -40 C, rppd wcs, cap_cmim bcs), where the crossover is highest and the pole of Rz with the capacitance of M6 on n1 is lowest. The bandwidth at 5 pF is least at slow_hot_rb_cw (ss, 1.08 V, 105 C, rppd bcs, cap_cmim wcs). Both plots come from ``make plots`` (on commit 6c55a08), which runs the loop bench at those corners and tt with vref 0.8 and 0.9 V and loads of 2 to 10 pF.
 
 Offset
 ------
@@ -201,7 +201,7 @@ Offset
 .. image:: offset.png
    :alt: histogram of the input offset of 30 mismatch samples at tt
 
-The untrimmed input offset of 30 fixed-seed mismatch samples at tt with vref 0.9 V (``make plots``, PLOTS_COMMIT) has a sigma of 1.16 mV and a mean of 0.66 mV. The mean is the systematic offset of the first stage with the string's load current, and is held inside the settled error of the function rows.
+The untrimmed input offset of 30 fixed-seed mismatch samples at tt with vref 0.9 V (``make plots``, on commit 6c55a08) has a sigma of 1.16 mV and a mean of 0.66 mV. The mean is the systematic offset of the first stage with the string's load current, and is held inside the settled error of the function rows.
 
 Model
 -----
