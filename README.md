@@ -112,7 +112,7 @@ make check    # the tests, the layout and its rule check, both signoff runs, the
 
 Three targets make records that CI does not hold, for the datasheet. `make plots` runs the loop, offset and model benches at the corners that bound each curve and draws the PNG plots in `doc/` with `doc/plots.py`. `make burst` runs the model bench at `CORNER` and then the model through 1000 enable cycles with `model/burst.py` (on times of 1 to 10 us and off times of 10 ns to 5 us from a fixed seed), reporting the worst wake-up to 1 mV. `make records` runs the power-up and burst benches of `sweeps/records.toml` on the transistors at tt, slow_cold_bcs and fast_hot. `python3 doc/results.py "RUN"` writes the datasheet's results tables (`doc/results.rst`) from the last `signoff run signoff/navbuf.toml`.
 
-CI (`.ci/run`) installs the packages, checks that ngspice, Magic, OpenVAF, signoff and the kit are present, and runs `make check`.
+CI (`.ci/run`) installs the packages, checks that ngspice, Magic, OpenVAF, signoff and the kit are present, and runs `make check`. It takes longer than the 30 minutes that it aims at: `signoff run signoff/navbuf.toml` alone took 42 minutes on the 8 cores of this machine for commit 54c08a5, because the model bench runs eight decks of the extracted cell at each of the 24 corner and reference pairs, and again under the tail fault.
 
 ## Files
 
