@@ -82,7 +82,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every row below holds at each of twelve corners and at vref 0.8 and 0.9 V, except power and function_tt, which the specification states at tt, and offset_sigma, a 30-sample fixed-seed mismatch run at tt. The corners are tt, slow_cold, slow_hot and fast_hot of the specification, and slow_cold_bcs, fast_cold, fast_cold_wcs, fast_cold_rw_cb, slow_hot_rb_cw, typical_low_hot, fs_low_hot and ff_low_hot, the crossings of the specified ranges that bound the loop (doc/crossings.rst). The rows are held by ``signoff``, the sign-off command of this machine, on the netlist that it extracts from the drawn cell (capacitance only). signoff labels these rows "met on the schematic" because the testbench's enable inverter, a kit cell, runs from its SPICE netlist. Rows marked model come from the Verilog-A model, whose parameters are fitted at each corner to block runs of the same extracted netlist. pair_saturation, phase_margin_cold and model_ugb are rows of the project's own, and wake_stretch is a stretch row that gates nothing. The typical figure is the worst at tt over the row's references and loads.
+Every row below is held at each of twelve corners and at vref 0.8 and 0.9 V, except power and function_tt, which the specification states at tt, and offset_sigma, a 30-sample fixed-seed mismatch run at tt. The corners are tt, slow_cold, slow_hot and fast_hot of the specification, and slow_cold_bcs, fast_cold, fast_cold_wcs, fast_cold_rw_cb, slow_hot_rb_cw, typical_low_hot, fs_low_hot and ff_low_hot, the crossings of the specified ranges that bound the loop (doc/crossings.rst). The rows are held by ``signoff``, the sign-off command of this machine, on the netlist that it extracts from the drawn cell (capacitance only). signoff labels these rows "met on the schematic" because the testbench's enable inverter, a kit cell, runs from its SPICE netlist. Rows marked model come from the Verilog-A model, whose parameters are fitted at each corner to block runs of the same extracted netlist. pair_saturation, phase_margin_cold and model_ugb are rows of the project's own, and wake_stretch is a stretch row that gates nothing. The typical figure is the worst at tt over the row's references and loads.
 
 .. include:: results.rst
 
@@ -101,7 +101,7 @@ The plot shows vout after the edge at tt, slow_cold_bcs and fast_hot with vref 0
 Power-up and burst operation
 ----------------------------
 
-With en held high while vdd ramps from 0 to its final value over 1 us, vout follows the reference a few millivolts high as the supply rises and settles within 1 mV 4 to 6 ns after vdd reaches its final value. The figures below come from ``make records`` on commit 54c08a5 (the powerup bench of sweeps/records.toml, vref 0.9 V, extracted netlist).
+With en held high while vdd ramps from 0 to its final value over 1 us, vout follows the reference up to 17 mV high as the supply rises and settles within 1 mV 4 to 6 ns after vdd reaches its final value. The figures below come from ``make records`` on commit 54c08a5 (the powerup bench of sweeps/records.toml, vref 0.9 V, extracted netlist).
 
 .. list-table::
    :header-rows: 1
