@@ -131,3 +131,8 @@ model_agreement holds the model's wake-up time to within 15% of the transistors'
 5. With those tolerances: the kick split into a linear part and a part as the sink leaves triode (worst 17.3%), the unity-gain frequency following the square root of the tail current (fast_cold 16%, model early, while the hot low-supply corners came to 11%), and the unity-gain frequency and second pole fitted to the step run in place of the loop gain (fs_low_hot 24%). None was kept.
 
 The model now holds seven states: the preset charge, the bias line and its kick, the n1 fall, nd, the first stage and the second pole (doc/datasheet.rst). The mirror is taken to conduct at 0.25 of the fall of nd, one constant of the model for every corner, chosen over 0.1 to 0.6 for the least worst case. The worst run is 16.7% at ff_low_hot with vref 0.9 (model late), and seven of the 24 runs lie above 15%: ff_low_hot and fs_low_hot at both references, fast_cold_rw_cb, slow_hot and slow_hot_rb_cw with vref 0.8. The model is late at ff_low_hot and fs_low_hot, where the transistors ring faster after the overshoot than the two-pole loop fitted to the small-signal loop gain, and early at the other three. At all of them the transistors' tail sits within 0.5 mV of the band, so that a few tenths of a millivolt move the last exit by 10 ns. The row stays open in signoff/pending with this figure.
+
+Model bench blocks that stalled or lost their nets
+--------------------------------------------------
+
+The first step run took its operating point with vout held 500 mV below vin, and at fs_low_hot with vref 0.9 it spent over ten minutes in gmin stepping. The operating point is now taken in unity gain, and vout is stepped down and back up in the transient. Under the half-tail fault the model bench first failed in every run with "no such vector xdut.vbn", because a fault copy is extracted without the net matching that names inner nets, so only labelled nets keep their names. The layout script now labels vbn, nd and n1 on their margin trunks. The first layout patch of that fault also opened the tail's foot and drain buses, since the buses of a 17-unit row no longer reached the trunks at tracks 2, 6 and 13, and LVS of the patched copy failed. The patch keeps the buses at the length of 34 units, and the patched netlist and layout match.

@@ -5,16 +5,15 @@ Runs under signoff as a command bench, which sets SIGNOFF_DIR, SIGNOFF_HEADER
 and SIGNOFF_NETLIST. Figures go to stdout, everything else to stderr."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import fit
+from spice import PARAMETERS, RunError, compile_model, simulate
 from wrdata import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
-# transistor runs: deck, and the file it writes
+# decks of the transistor runs
 BLOCKS = {
     "loop": ROOT / "model" / "loop.sp",
     "slew": ROOT / "model" / "slew.sp",
@@ -25,13 +24,11 @@ BLOCKS = {
     "wake": ROOT / "tb" / "wake.sp",
 }
 MODEL_DECK = ROOT / "model" / "wake.sp"
-# off time of the rewake run
+# enable low in the rewake run, too short for the bias source to recharge the preset
 REWAKE_OFF = 10e-9
-MODEL_SOURCE = ROOT / "model" / "navbuf.va"
 # rounds of the n1 fall fit, and how close its start delay must come
 START_ROUNDS = 8
 START_TOLERANCE = 0.1e-9
-FAILURE = re.compile(r"^\s*(error|.*timestep too small|.*simulation\(s\) aborted|.*no such file)", re.I)
 
 
 class BenchError(Exception):
@@ -65,30 +62,16 @@ def compose(deck, extra):
     return "\n".join(out) + "\n"
 
 
-def simulate(folder, name, text):
-    """Run one deck in FOLDER with ngspice and fail on any error in its log."""
+def run(folder, name, text):
+    """Write deck NAME into FOLDER and simulate it."""
     deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
     deck.write_text(text)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILURE.match(line)]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit status {result.returncode}"
-        raise BenchError(f"{name} run failed: {detail} (see {log})")
-
-
-def compile_model(folder):
-    result = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(folder / "navbuf.osdi")],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"openvaf failed on {MODEL_SOURCE}: {result.stderr.strip()[-400:]}")
+    simulate(folder, deck)
 
 
 def run_model(folder, header, parameters):
     values = " ".join(f"{name}={value:.6e}" for name, value in parameters.items())
-    simulate(folder, "model", compose(MODEL_DECK, [f".include {header}", f".param {values}"]))
+    run(folder, "model", compose(MODEL_DECK, [f".include {header}", f".param {values}"]))
     return folder / "model.dat"
 
 
@@ -145,43 +128,30 @@ def fit_and_compare(folder, header):
     parameters = fit_start(folder, header, parameters, start)
     t_model, model_overshoot = fit.read_wake(run_model(folder, header, parameters))
 
-    return {
+    figures = {
         "wake_err_pct": fit.agreement_pct(t_model, t_transistor),
         "t_transistor_ns": t_transistor * 1e9,
         "t_model_ns": t_model * 1e9,
         "overshoot_mv": overshoot * 1e3,
         "model_overshoot_mv": model_overshoot * 1e3,
-        "tau_bias_ns": tau_bias * 1e9,
-        "kick_mv": kick * 1e3,
-        "preset_mv": preset * 1e3,
-        "tau_kick_ns": tau_kick * 1e9,
-        "bias_slope_pv": bias_slope,
-        "bias_gain": bias_gain,
         "start_ns": start * 1e9,
-        "t_n1_ns": parameters["t_n1"] * 1e9,
-        "t_mirror_ns": t_mirror * 1e9,
-        "tau_out_ns": tau_out * 1e9,
-        "tau_recharge_ns": tau_recharge * 1e9,
-        "tau_fill_ns": tau_fill * 1e9,
-        "sr_vus": slew * 1e-6,
         "ugb_mhz": crossing5 * 1e-6,
         "pm5_deg": margin5,
         "ugb10_mhz": crossing10 * 1e-6,
         "pm10_deg": margin10,
-        "fu_mhz": ugb10 * 1e-6,
-        "fp2_mhz": pole10 * 1e-6,
         "gain_db": gain10_db,
-        "gain_error_pct": gain_error * 100,
-        "offset_mv": offset * 1e3,
     }
+    for name, (figure, scale) in PARAMETERS.items():
+        figures[figure] = parameters[name] * scale
+    return figures
 
 
 def main():
     folder, header, netlist = environment()
     # the 1 mV band is about 0.1% of vout, so the block runs take a reltol ten times finer than the benches
-    transistor = [f".include {header}", f".include {netlist}", ".option reltol=1e-4"]
+    transistor = [f".include {header}", f".include {netlist}", ".option reltol=1e-4", f".param rewake_off={REWAKE_OFF:g}"]
     for name, deck in BLOCKS.items():
-        simulate(folder, name, compose(deck, transistor))
+        run(folder, name, compose(deck, transistor))
     for name, value in fit_and_compare(folder, header).items():
         print(f"{name} = {value:.6g}")
 
@@ -189,6 +159,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError) as error:
+    except (BenchError, RunError, MeasureError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

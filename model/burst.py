@@ -11,7 +11,6 @@ build/burst/CORNER_vref_VREF_bench, and prints the wake-up after each edge."""
 import math
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -21,32 +20,15 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "meas"))
 
 from records import cycles  # noqa: E402
+from spice import PARAMETERS, RunError, compile_model, simulate  # noqa: E402
 from wrdata import MeasureError, read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "navbuf.toml"
-MODEL_SOURCE = ROOT / "model" / "navbuf.va"
 OUTPUT = ROOT / "build" / "burst"
 
 # figure of the model bench: parameter of navbuf_model, scale
-FIGURES = {
-    "tau_bias_ns": ("tau_bias", 1e-9),
-    "preset_mv": ("preset", 1e-3),
-    "kick_mv": ("kick", 1e-3),
-    "tau_kick_ns": ("tau_kick", 1e-9),
-    "bias_slope_pv": ("bias_slope", 1.0),
-    "bias_gain": ("bias_gain", 1.0),
-    "t_n1_ns": ("t_n1", 1e-9),
-    "t_mirror_ns": ("t_mirror", 1e-9),
-    "tau_out_ns": ("tau_out", 1e-9),
-    "tau_fill_ns": ("tau_fill", 1e-9),
-    "tau_recharge_ns": ("tau_recharge", 1e-9),
-    "sr_vus": ("slew_rate", 1e6),
-    "fu_mhz": ("ugb", 1e6),
-    "fp2_mhz": ("fp2", 1e6),
-    "offset_mv": ("offset", 1e-3),
-    "gain_error_pct": ("gain_error", 1e-2),
-}
+FIGURES = {figure: (name, 1 / scale) for name, (figure, scale) in PARAMETERS.items()}
 POSITIVE = {"tau_bias", "tau_kick", "t_n1", "t_mirror", "tau_out", "tau_fill", "tau_recharge", "slew_rate", "ugb", "fp2"}
 
 # Upstream bursts in a burst-mode optical link last a few us and follow each
@@ -71,7 +53,6 @@ STEP = 0.5e-9
 # the 1 mV band is 0.1% of vout, so the default reltol is too coarse
 RELTOL = 1e-5
 TIMEOUT = 900
-FAILURE = re.compile(r"^\s*(error|.*timestep too small|.*simulation\(s\) aborted|.*no such file)", re.I)
 RUN_NAME = re.compile(r"^(\w+)_vref_([0-9]+(?:\.[0-9]+)?)$")
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 
@@ -201,32 +182,6 @@ wrdata {path.with_suffix(".dat").name} v(en) v(vout) v(vdd)
     path.write_text(text)
 
 
-def simulate(folder, deck):
-    log = deck.with_suffix(".log")
-    try:
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise BurstError(f"{deck.name} ran over {TIMEOUT} s (see {log})") from None
-    except OSError as error:
-        raise BurstError(f"cannot start ngspice: {error.strerror}") from None
-    errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILURE.match(line)]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit status {result.returncode}"
-        raise BurstError(f"{deck.name} failed: {detail} (see {log})")
-
-
-def compile_model(folder):
-    try:
-        result = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(folder / "navbuf.osdi")],
-                                capture_output=True, text=True)
-    except OSError as error:
-        raise BurstError(f"cannot start openvaf: {error.strerror}") from None
-    if result.returncode != 0:
-        raise BurstError(f"openvaf failed on {MODEL_SOURCE}: {result.stderr.strip()[-400:]}")
-
-
 def measure(path, expected):
     """Wake-up times in seconds (None where unsettled) of the on periods in a
     chunk's data, which must hold exactly EXPECTED of them."""
@@ -278,7 +233,7 @@ def run(figures, corner, vref, bench=False):
         points, end = enable_pwl(on[first:stop], off[first:stop], supply)
         deck = folder / f"chunk{start // CHUNK:02d}.sp"
         write_deck(deck, points, end - off[stop - 1] + 20e-9, parameters, supply, vref)
-        simulate(folder, deck)
+        simulate(folder, deck, TIMEOUT)
         # a chunk's data runs to tens of MB, so only its deck and log are kept
         measured = measure(deck.with_suffix(".dat"), stop - first)
         deck.with_suffix(".dat").unlink()
@@ -325,7 +280,7 @@ def main(argv):
         return 2
     try:
         run(figures, corner, vref, bench)
-    except (BurstError, MeasureError) as error:
+    except (BurstError, RunError, MeasureError) as error:
         print(f"burst.py: {error}", file=sys.stderr)
         return 1
     return 0

@@ -4,8 +4,9 @@ navbuf wake-up after a short park, with the preset still low
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include tb/fixture.sp
 
-* enable low for 10 ns from 20 ns, too short for the bias source to recharge the preset
-vstep step 0 pulse(0 {vdd} 20n 0.2n 0.2n 10n 10u)
+* enable low for rewake_off from 20 ns
+.param rewake_off=10n
+vstep step 0 pulse(0 {vdd} 20n 0.2n 0.2n {rewake_off} 10u)
 
 * unity gain at the load
 vsense vfb vout 0

@@ -1,0 +1,63 @@
+"""ngspice and OpenVAF runs of the model bench and the burst record."""
+
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL_SOURCE = ROOT / "model" / "navbuf.va"
+FAILURE = re.compile(r"^\s*(error|.*timestep too small|.*simulation\(s\) aborted|.*no such file)", re.I)
+
+# each parameter of navbuf_model, the figure that carries it and the scale
+# from the parameter to the figure
+PARAMETERS = {
+    "tau_bias": ("tau_bias_ns", 1e9),
+    "kick": ("kick_mvpv", 1e3),
+    "preset": ("preset_mv", 1e3),
+    "tau_kick": ("tau_kick_ns", 1e9),
+    "bias_slope": ("bias_slope_pv", 1.0),
+    "bias_gain": ("bias_gain", 1.0),
+    "t_n1": ("t_n1_ns", 1e9),
+    "t_mirror": ("t_mirror_ns", 1e9),
+    "tau_out": ("tau_out_ns", 1e9),
+    "tau_recharge": ("tau_recharge_ns", 1e9),
+    "tau_fill": ("tau_fill_ns", 1e9),
+    "slew_rate": ("sr_vus", 1e-6),
+    "ugb": ("fu_mhz", 1e-6),
+    "fp2": ("fp2_mhz", 1e-6),
+    "offset": ("offset_mv", 1e3),
+    "gain_error": ("gain_error_pct", 1e2),
+}
+
+
+class RunError(Exception):
+    """A simulation or a compile that failed or could not start."""
+
+
+def simulate(folder, deck, timeout=None):
+    """Run DECK in FOLDER with ngspice, its log beside it, and fail on any
+    error in the log."""
+    log = deck.with_suffix(".log")
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise RunError(f"{deck.name} ran over {timeout} s (see {log})") from None
+    except OSError as error:
+        raise RunError(f"cannot start ngspice: {error.strerror}") from None
+    errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILURE.match(line)]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit status {result.returncode}"
+        raise RunError(f"{deck.stem} run failed: {detail} (see {log})")
+
+
+def compile_model(folder):
+    """navbuf.osdi in FOLDER, compiled from the model's source."""
+    try:
+        result = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(folder / "navbuf.osdi")],
+                                capture_output=True, text=True)
+    except OSError as error:
+        raise RunError(f"cannot start openvaf: {error.strerror}") from None
+    if result.returncode != 0:
+        raise RunError(f"openvaf failed on {MODEL_SOURCE}: {result.stderr.strip()[-400:]}")
