@@ -8,6 +8,8 @@ from wrdata import MeasureError, data_path, read_table
 
 COLUMNS = ["time", "v(en)", "v(vout)", "v(vdd)"]
 BAND = 1e-3
+# inner band of the settling tail
+TAIL_BAND = 0.5e-3
 # least settled stretch after the last exit
 HOLD = 1e-6
 
@@ -70,14 +72,24 @@ def wake_time(time, en, vout, vdd, band=BAND, hold=HOLD):
     return exit_time - edge, overshoot
 
 
+def tail_time(time, en, vout, vdd, band=BAND, inner=TAIL_BAND, hold=HOLD):
+    """Seconds from the last exit of vout from the band of +-BAND around its
+    final value to its last exit from the band of +-INNER."""
+    outer, _ = wake_time(time, en, vout, vdd, band, hold)
+    tight, _ = wake_time(time, en, vout, vdd, inner, hold)
+    return tight - outer
+
+
 def main(argv):
     try:
         data = read_table(data_path(argv, "wake.dat"), COLUMNS)
         seconds, overshoot = wake_time(*data.T)
+        tail = tail_time(*data.T)
     except MeasureError as error:
         print(f"wake.py: {error}", file=sys.stderr)
         return 1
     print(f"t_wake_ns = {seconds * 1e9:.6g}")
+    print(f"tail_ns = {tail * 1e9:.6g}")
     print(f"overshoot_mv = {overshoot * 1e3:.6g}")
     return 0
 

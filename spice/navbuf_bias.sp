@@ -19,8 +19,8 @@ xip ibias en_b vbn vdd sg13_lv_pmos w=8u l=0.3u
 * wake-up preset
 * the preset hangs on the diode node, which the outside source parks at vdd,
 * and is shared with vbn through the isolation switch at the rising edge
-* larger lands vbn faster at slow_cold but leaves more excess for mb to drain
-* at 1.32 V; 30 um balances the two at about 70 ns
-xcp ibias vss cap_cmim w=30u l=30u
+* the mirror line carries 75 units of gate, and 16 um lands vbn within 5% of
+* its level 30 ns after the edge at every corner (low at 1.08 V, high at 1.32 V)
+xcp ibias vss cap_cmim w=16u l=16u
 
 .ends navbuf_bias

@@ -17,7 +17,7 @@ xi2p en_d en_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 xpnd nd en_d vdd vdd sg13_lv_pmos w=1u l=0.13u
 * pulls n1 up to turn m6 off
 xpn1 n1 en_d vdd vdd sg13_lv_pmos w=2u l=0.13u
-* discharges the mirror line, about 2.5 pF of m5 and m7 gates
+* discharges the mirror line, the gates of m5 and m7b
 xpbn vbn en_b vss vss sg13_lv_nmos w=1u l=0.13u
 * vout clamp, holds the header leakage
 xpo vout en_b vss vss sg13_lv_nmos w=2u l=0.13u

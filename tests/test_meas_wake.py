@@ -34,7 +34,7 @@ def run(path=None, env=None):
 def figure(result, name):
     assert result.returncode == 0, result.stderr
     values = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(values) == {"t_wake_ns", "overshoot_mv"}
+    assert set(values) == {"t_wake_ns", "tail_ns", "overshoot_mv"}
     return float(values[name])
 
 
@@ -88,6 +88,22 @@ def test_last_exit_is_taken(tmp_path, time, first, second):
     path = write_wake(tmp_path / "wake.dat", time, rising_enable(time), vout)
     expected = 1200e-9 + 10e-9 * math.sqrt(math.log(second / 1e-3)) - EDGE - 0.1e-9
     assert figure(run(path), "t_wake_ns") == pytest.approx(expected * 1e9, abs=0.2)
+
+
+def test_exponential_tail(tmp_path, time):
+    # from 1 mV to 0.5 mV an exponential takes tau ln 2
+    path = write_wake(tmp_path / "wake.dat", time, rising_enable(time), settling(time))
+    assert figure(run(path), "tail_ns") == pytest.approx(TAU * math.log(2) * 1e9, abs=0.2)
+
+
+@pytest.mark.parametrize("first, second", [(0.7e-3, 0.9e-3), (0.9e-3, 0.7e-3)])
+def test_late_small_disturbance_sets_the_tail(tmp_path, time, first, second):
+    # two late bumps inside 1 mV but outside 0.5 mV, in both orders; the later one ends the tail
+    vout = settling(time) + bump(time, 800e-9, first) + bump(time, 1200e-9, second)
+    path = write_wake(tmp_path / "wake.dat", time, rising_enable(time), vout)
+    one_mv = DELAY + TAU * math.log(FINAL / 1e-3) + EDGE
+    half_mv = 1200e-9 + 10e-9 * math.sqrt(math.log(second / 0.5e-3))
+    assert figure(run(path), "tail_ns") == pytest.approx((half_mv - one_mv) * 1e9, abs=0.3)
 
 
 def test_monotonic_settling_has_no_overshoot(tmp_path, time):
