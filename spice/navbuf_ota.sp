@@ -25,18 +25,26 @@ xm5 tail vbn foot vss sg13_lv_nmos w=68u l=1u ng=34
 * short foot switch, about 10 mV at 300 ua
 xsf foot en_d vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 
+* mirror bleeders
+* one bias unit on nd keeps the mirror at about 10 ua while m1 is off during
+* the wake-up slew, so nd waits near its level instead of at vdd and m4
+* catches n1 as vout reaches vin. the unit on n1 balances it. both sit on the
+* foot switch, since a 1 um nmos with vdd across it leaks 80 nA at fast_hot
+xbl1 nd vbn foot vss sg13_lv_nmos w=2u l=1u
+xbl2 n1 vbn foot vss sg13_lv_nmos w=2u l=1u
+
 * second stage
 * the header degenerates m6, so its drop is held to 3 to 4 mV. leaks about 0.6 ua at fast_hot
 xmh hdr en_b vdd vdd sg13_lv_pmos w=1200u l=0.5u ng=240
 * weak inversion for the 180 mV above vout at 1.08 V. wide, so that vsg6 leaves
 * m2 its drain margin and gm6 pushes the output pole above the crossover
 xm6 vout n1 hdr vdd sg13_lv_pmos w=4280u l=0.3u ng=856
-* sink, 40 bias units under a cascode, about 440 ua. the cascode keeps vout's
+* sink, 38 bias units under a cascode, about 420 ua. the cascode keeps vout's
 * swing off vbn and puts less gate on the bias line than stacked sets did, and
 * its output resistance adds about 1.2 dB of loop gain at 1.08 V and 105 C. its gate on en_d turns it off while parked,
 * since with its gate at vdd it leaks about 60 nA at fast_hot
 xm7a vout en_d sink vss sg13_lv_nmos w=80u l=0.3u ng=8
-xm7b sink vbn vss vss sg13_lv_nmos w=80u l=1u ng=40
+xm7b sink vbn vss vss sg13_lv_nmos w=76u l=1u ng=38
 
 * compensation
 * rz is about 0.5 kohm, 5 to 10 times 1/gm6, so its left-half-plane zero sits
