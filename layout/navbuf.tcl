@@ -1,7 +1,7 @@
 # navbuf from the kit's device generators, written to build/layout/navbuf.gds
 # run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/navbuf.tcl
 
-# device sizes, with mirror_ng a multiple of 4 and sink_units even for the a b b a patterns
+# device sizes, with mirror_ng a multiple of 4 for the a b b a pattern and sink_units even
 set pair_w 7.5
 set pair_l 0.7
 set pair_ng 2
@@ -11,7 +11,10 @@ set mirror_ng 200
 set unit_w 2
 set unit_l 1
 set tail_units 34
-set sink_units 80
+set sink_units 38
+set cascode_w 80
+set cascode_l 0.3
+set cascode_ng 8
 set foot_w 20
 set foot_l 0.13
 set foot_ng 4
@@ -22,7 +25,7 @@ set m6_w 4280
 set m6_l 0.3
 set m6_ng 856
 set cc_side 54.5
-set preset_side 30
+set preset_side 16
 set rz_w 4
 set rz_l 8
 
@@ -377,6 +380,17 @@ rect m2 [expr {$xbl - 0.1}] [expr {$yr + $uh + 0.115}] [expr {$xb + 0.15}] [expr
 via1 $xb [expr {$yr + $uh + 0.22}]
 rect m2 [expr {$xbl - 0.1}] [expr {$yr + 0.2}] [expr {$xbl + 0.1}] [expr {$yr + $uh + 0.325}]
 lone_dummy sg13_lv_nmos $unit_w $unit_l [expr {$xb + $pu + 0.9}] $yr $ytap
+set y [expr {$yr + $uh + 1.3}]
+
+# mirror bleeders, one two-finger row: nd, foot, n1
+set bleed_rows [three_buses $unit_w nd foot n1]
+set xbleed [expr {([tx 7] + [tx 8]) / 2}]
+set yr [expr {$y + $uh + 0.6}]
+lone_dummy sg13_lv_nmos $unit_w $unit_l [expr {$xbleed - 1.5 * $pu - 0.9}] $yr [expr {$yr + $uh + 1.5}]
+row sg13_lv_nmos $unit_w $unit_l 2 $xbleed $yr {nd foot n1} $bleed_rows [expr {[tx 6] - 1.2}] [expr {[tx 9] + 1.2}]
+gate_line $xbleed $yr $unit_w $unit_l 2 [gate_start vbn]
+gate_tap vbn [expr {$yr + $uh + 0.22}]
+lone_dummy sg13_lv_nmos $unit_w $unit_l [expr {$xbleed + 1.5 * $pu + 0.9}] $yr [expr {$yr + $uh + 1.5}]
 set y [expr {$yr + $uh + 1.5}]
 tap p 0.5 [expr {$right - 0.5}] $y
 lappend ptaps $y
@@ -491,17 +505,37 @@ set m6_top $y
 rect nwell 0.0 $nwell_bottom $right $y
 set y [expr {$y + 1.2}]
 
-# sink M7a over M7b, one diffusion: vss b sink a vout a sink b vss
+# sink: the cascode M7a, then the M7b units in rows of one diffusion (vss b sink b vss)
 tap p [expr {$left + 0.5}] [expr {$right - 0.5}] $y
 lappend ptaps $y
 set sink_bottom $y
 set y [expr {$y + 1.0}]
-set sink_rows [three_buses $unit_w vout sink vss]
+
+# cascode fingers with the gate line below, clear of the top of the nulling resistor in the margin
+set cfinger [expr {double($cascode_w) / $cascode_ng}]
+set ch [expr {$cfinger / 2.0}]
+set cp [pitch $cascode_l]
+set yr [expr {$y + $ch + 1.0}]
+row sg13_lv_nmos $cfinger $cascode_l $cascode_ng $xc $yr {vout sink} [two_buses $cfinger vout sink] \
+    [expr {[tx 8] - 1.2}] [expr {[tx 13] + 1.2}]
+set yg [expr {$yr - $ch - 0.22}]
+rect m2 [gate_start en_d] [expr {$yg - 0.105}] [contact_x $xc $cascode_ng $cascode_l $cascode_ng] [expr {$yg + 0.105}]
+for {set k 0} {$k < $cascode_ng} {incr k} {
+    via1 [expr {[contact_x $xc $cascode_ng $cascode_l $k] + $cp / 2}] $yg
+}
+gate_tap en_d $yg
+set en_d_top [expr {$yg + 0.3}]
+set y [expr {$yr + $ch + 0.9}]
+tap p [expr {$left + 0.5}] [expr {$right - 0.5}] [expr {$y + 0.3}]
+lappend ptaps [expr {$y + 0.3}]
+set y [expr {$y + 1.0}]
+
+set sink_rows [two_buses $unit_w sink vss]
 set vbn_lines {}
 set r 0
-foreach nf [split_rows [expr {2 * $sink_units}] [expr {($span - 2 * $pu) / $pu}] 4] {
+foreach nf [split_rows $sink_units [expr {($span - 2 * $pu) / $pu}] 2] {
     set yr [expr {$y + $uh + 0.6}]
-    row sg13_lv_nmos $unit_w $unit_l $nf $xc $yr {vss sink vout sink} $sink_rows \
+    row sg13_lv_nmos $unit_w $unit_l $nf $xc $yr {vss sink} $sink_rows \
         [expr {[contact_x $xc $nf $unit_l 0] - $pu - 0.3}] [expr {[contact_x $xc $nf $unit_l $nf] + $pu + 0.3}]
     set xl [end_dummy sg13_lv_nmos $unit_w $unit_l [contact_x $xc $nf $unit_l 0] $yr -1]
     set xr [end_dummy sg13_lv_nmos $unit_w $unit_l [contact_x $xc $nf $unit_l $nf] $yr 1]
@@ -582,6 +616,7 @@ dict for {net x} $margin {
         n1 {set y2 [expr {$rz_bottom + 0.3}]}
         nd {set y2 $mirror_top}
         en_b {set y2 $header_top}
+        en_d {set y2 $en_d_top}
         default {set y2 $pair_top}
     }
     trunk $net $x 0.0 $y2 0.6
@@ -607,9 +642,8 @@ foreach i {3 10 17} {
 }
 
 # preset bottom plate
-foreach i {0 7} {
-    via4 [tx $i] [expr {$cp_y + $cp_edge - 0.3}]
-}
+via4 [tx 0] [expr {$cp_y + $cp_edge - 0.3}]
+via4 [tx 0] [expr {$cp_y - $cp_edge + 0.3}]
 
 # tie strips onto the supply trunks
 foreach yt $ptaps {stack [expr {[tx 7] - 2.4}] $yt 4}
