@@ -17,10 +17,10 @@ set foot_l 0.13
 set foot_ng 4
 set header_w 1200
 set header_l 0.5
-set header_ng 240
+set header_ng 96
 set m6_w 4280
 set m6_l 0.3
-set m6_ng 856
+set m6_ng 400
 set cc_side 54.5
 set preset_side 30
 set rz_w 4
@@ -435,6 +435,9 @@ proc well_tie {step} {
     set y [expr {$y + $step}]
 }
 
+# rows between well ties, so that no P+ active lies more than 20 um from a tie (LU.a)
+proc tie_every {finger} {expr {max(1, int(18.0 / ($finger + 1.0)))}}
+
 # mirror M3/M4 interdigitated, a b b a along each row, with dummies at the ends
 set mp [pitch $mirror_l]
 set mfinger [expr {double($mirror_w) / $mirror_ng}]
@@ -442,6 +445,7 @@ set mirror_rows [three_buses $mfinger vdd nd n1]
 set mirror_cover [list -[reach $mfinger [expr {-[lindex [dict get $mirror_rows vdd] 0]}]] \
     +[reach $mfinger [lindex [dict get $mirror_rows nd] 1]]]
 set ph [expr {$mfinger / 2.0}]
+set every [tie_every $mfinger]
 set r 0
 foreach nf [split_rows [expr {2 * $mirror_ng}] [expr {($span - 2 * $mp) / $mp}] 8] {
     set yr [expr {$y + $ph + 0.6}]
@@ -455,11 +459,11 @@ foreach nf [split_rows [expr {2 * $mirror_ng}] [expr {($span - 2 * $mp) / $mp}] 
     gate_tap nd [expr {$yr + $ph + 0.22}]
     set y [expr {$y + 2 * $ph + 1.0}]
     incr r
-    if {$r % 3 == 0} {well_tie 1.4}
+    if {$r % $every == 0} {well_tie 1.4}
 }
 set mirror_top $y
 
-# header MH and second stage M6, rows of pmos fingers with a well tie every third row
+# header MH and second stage M6, rows of pmos fingers between well ties
 proc pmos_rows {w l ng nets gate} {
     global y xc span
     set p [pitch $l]
@@ -467,15 +471,17 @@ proc pmos_rows {w l ng nets gate} {
     set rows [two_buses $finger {*}$nets]
     set cover [list -[reach $finger -0.25] +[reach $finger -0.25]]
     set ph [expr {$finger / 2.0}]
+    set every [tie_every $finger]
+    set counts [split_rows $ng [expr {$span / $p}] 1]
     set r 0
-    foreach nf [split_rows $ng [expr {$span / $p}] 1] {
+    foreach nf $counts {
         set yr [expr {$y + $ph + 0.6}]
         row sg13_lv_pmos $finger $l $nf $xc $yr $nets $rows "" "" $cover 0
         gate_line $xc $yr $finger $l $nf [gate_start $gate]
         gate_tap $gate [expr {$yr + $ph + 0.22}]
         set y [expr {$y + 2 * $ph + 1.0}]
         incr r
-        if {$r % 3 == 0} {well_tie 1.4}
+        if {$r % $every == 0 && $r < [llength $counts]} {well_tie 1.4}
     }
     well_tie 0
 }

@@ -27,10 +27,10 @@ xsf foot en_d vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * second stage
 * the header degenerates m6, so its drop is held to 3 to 4 mV. leaks about 0.6 ua at fast_hot
-xmh hdr en_b vdd vdd sg13_lv_pmos w=1200u l=0.5u ng=240
+xmh hdr en_b vdd vdd sg13_lv_pmos w=1200u l=0.5u ng=96
 * weak inversion for the 180 mV above vout at 1.08 V. wide, so that vsg6 leaves
 * m2 its drain margin and gm6 pushes the output pole above the crossover
-xm6 vout n1 hdr vdd sg13_lv_pmos w=4280u l=0.3u ng=856
+xm6 vout n1 hdr vdd sg13_lv_pmos w=4280u l=0.3u ng=400
 * two stacked sets of 80 bias units, about 440 ua, cut the sink's output
 * conductance, which with the string limits the second-stage gain
 xm7a vout vbn sink vss sg13_lv_nmos w=160u l=1u ng=80

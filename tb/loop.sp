@@ -21,7 +21,7 @@ vprobe vfb vout dc 0 ac 1
 * probed there. sizes follow spice/navbuf_ota.sp
 xrep1 rd1 rg1 rs 0 sg13_lv_nmos w=7.5u l=0.7u ng=2
 xrep2 rd2 rg2 rs 0 sg13_lv_nmos w=7.5u l=0.7u ng=2
-xrep6 rd6 rg6 rs6 rb6 sg13_lv_pmos w=4280u l=0.3u ng=856
+xrep6 rd6 rg6 rs6 rb6 sg13_lv_pmos w=4280u l=0.3u ng=400
 xrepz rza rzb 0 rppd w=4u l=8u b=0
 erd1 rd1 0 xdut.nd 0 1
 erg1 rg1 0 vfb 0 1
