@@ -42,6 +42,6 @@ xm7b sink vbn vss vss sg13_lv_nmos w=160u l=1u ng=80
 * ff, -40 C and res wcs, where its pole with c1 nears the crossover
 xrz n1 nz vss rppd w=4u l=8u b=0
 * 4.5 pF, set with gm1 for 30 MHz at slow_hot and 55 deg at ff, -40 C, cap bcs
-xcc nz vout cap_cmim w=54.5u l=54.5u
+xcc nz vout cap_cmim w=54.6u l=54.6u
 
 .ends navbuf_ota
