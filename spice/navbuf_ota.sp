@@ -35,14 +35,15 @@ xbl2 n1 vbn foot vss sg13_lv_nmos w=2u l=1u
 
 * second stage
 * the header degenerates m6, so its drop is held to 3 to 4 mV. leaks about 0.6 ua at fast_hot
-xmh hdr en_b vdd vdd sg13_lv_pmos w=1200u l=0.5u ng=240
+xmh hdr en_b vdd vdd sg13_lv_pmos w=1200u l=0.5u ng=96
 * weak inversion for the 180 mV above vout at 1.08 V. wide, so that vsg6 leaves
 * m2 its drain margin and gm6 pushes the output pole above the crossover
-xm6 vout n1 hdr vdd sg13_lv_pmos w=4280u l=0.3u ng=856
+xm6 vout n1 hdr vdd sg13_lv_pmos w=4280u l=0.3u ng=400
 * sink, 38 bias units under a cascode, about 420 ua. the cascode keeps vout's
 * swing off vbn and puts less gate on the bias line than stacked sets did, and
-* its output resistance adds about 1.2 dB of loop gain at 1.08 V and 105 C. its gate on en_d turns it off while parked,
-* since with its gate at vdd it leaks about 60 nA at fast_hot
+* its output resistance adds about 1.2 dB of loop gain at 1.08 V and 105 C.
+* its gate on en_d turns it off while parked, since with its gate at vdd it
+* leaks about 60 nA at fast_hot
 xm7a vout en_d sink vss sg13_lv_nmos w=80u l=0.3u ng=8
 xm7b sink vbn vss vss sg13_lv_nmos w=76u l=1u ng=38
 
@@ -52,6 +53,6 @@ xm7b sink vbn vss vss sg13_lv_nmos w=76u l=1u ng=38
 * ff, -40 C and res wcs, where its pole with c1 nears the crossover
 xrz n1 nz vss rppd w=4u l=8u b=0
 * 4.5 pF, set with gm1 for 30 MHz at slow_hot and 55 deg at ff, -40 C, cap bcs
-xcc nz vout cap_cmim w=54.5u l=54.5u
+xcc nz vout cap_cmim w=54.6u l=54.6u
 
 .ends navbuf_ota
