@@ -7,7 +7,7 @@ set pair_l 0.7
 set pair_ng 2
 set mirror_w 1000
 set mirror_l 0.4
-set mirror_ng 200
+set mirror_ng 100
 set unit_w 2
 set unit_l 1
 set tail_units 34

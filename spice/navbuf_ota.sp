@@ -16,8 +16,8 @@ xm2d n1 vin tail vss sg13_lv_nmos w=7.5u l=0.7u ng=2
 
 * mirror load
 * weak inversion, vsg3 near vsg6 plus the header drop so that nd follows n1
-xm3 nd nd vdd vdd sg13_lv_pmos w=1000u l=0.4u ng=200
-xm4 n1 nd vdd vdd sg13_lv_pmos w=1000u l=0.4u ng=200
+xm3 nd nd vdd vdd sg13_lv_pmos w=1000u l=0.4u ng=100
+xm4 n1 nd vdd vdd sg13_lv_pmos w=1000u l=0.4u ng=100
 
 * tail
 * 34 bias units, about 320 ua, for gm1 at slow_hot against cc
