@@ -136,3 +136,35 @@ Model bench blocks that stalled or lost their nets
 --------------------------------------------------
 
 The first step run took its operating point with vout held 500 mV below vin, and at fs_low_hot with vref 0.9 it spent over ten minutes in gmin stepping. The operating point is now taken in unity gain, and vout is stepped down and back up in the transient. Under the half-tail fault the model bench first failed in every run with "no such vector xdut.vbn", because a fault copy is extracted without the net matching that names inner nets, so only labelled nets keep their names. The layout script now labels vbn, nd and n1 on their margin trunks. The first layout patch of that fault also opened the tail's foot and drain buses, since the buses of a 17-unit row no longer reached the trunks at tracks 2, 6 and 13, and LVS of the patched copy failed. The patch keeps the buses at the length of 34 units, and the patched netlist and layout match.
+
+Slow tail of the bias line
+--------------------------
+
+On commit c37abae vbn settled with a time constant of 50 to 60 ns after the preset had landed. One 2/1 um diode at 10 uA drove about 390 um2 of gate on the mirror line (34 tail units and two stacked sets of 80 sink units) together with the 30 x 30 um preset, so the line's own time constant was near 45 ns. As vout slewed, the gates of the upper sink set coupled it onto vbn, which rose 10 to 18% above its level 30 ns after the edge (wake bench circuit on the schematic, tt, ff_low_hot, fast_hot and fs_low_hot). vout rode that tail, and the last exit from the 0.5 mV band came 23 to 42 ns after the exit from 1 mV. The attempts, each with the wake deck on the schematic at tt, slow_cold_bcs, ff_low_hot, fast_hot and fs_low_hot:
+
+1. The sink's gates driven from an ideal copy of vbn, to separate the two causes. The tail fell to 11 to 16 ns, but the 30 um preset then landed vbn 18 to 22% high at the hot corners, since the line had lost 60% of its gate.
+2. The sink split into 40 units on vbn under a cascode with its gate on vin. The tail was 17 to 22 ns with the old preset, and the cascode added 1.2 dB of loop gain at ff_low_hot, but the phase margin at fast_cold_rw_cb fell by 1 degree, because the cascode's gate couples vout into vin through the reference's 1 kOhm source and the path is positive feedback. The loss grows with the source resistance of the reference, so the gate was moved.
+3. The cascode's gate at vdd. The phase margin rose by 0.6 degrees and the bandwidth by 0.5 MHz over the old sink, but the disabled current at fast_hot rose from 0.90 to 1.03 uA, since the cascode's gate leaks about 60 nA through its oxide while the sink is parked at vss.
+4. The cascode's gate on en_d, which is at vdd when enabled and at vss when parked. The disabled current is back at 0.90 uA on the schematic.
+5. The preset at 15, 17, 19, 20 and 30 um with the new line of 75 units. At 30 um vbn landed 15 to 25% high and the tail was 17 to 22 ns, at 19 and 20 um the tail at fast_hot was 17 to 19 ns, and 15 to 17 um landed vbn within 5% of its level 30 ns after the edge at every corner, with tails of 0 to 10 ns.
+
+The sink is now 38 units (M7b) under an 80/0.3 um cascode (M7a) gated by en_d, and the preset is 16 x 16 um. On the extracted cell of commit 6eaa188 (``signoff sim signoff/navbuf.toml wake`` at every corner) the tail is at most 12.9 ns (fast_cold_wcs, against the 20 ns of the project's row wake_tail) and 0.6 to 10.3 ns elsewhere. The cascode also added about 0.7 dB of loop gain at ff_low_hot on the extracted cell.
+
+Overshoot from the parked mirror
+--------------------------------
+
+nd is parked at vdd, and M1 stays off while vout slews up from vss, so the mirror carries nothing until vout nears vin. M1 then has to pull the mirror's gates down by 0.3 to 0.45 V, and M2 meanwhile keeps n1 low, so vout overshot by 32 to 75 mV on the schematic. A bias unit from nd to the tail's foot (and its twin on n1, which keeps the first stage balanced) lets the mirror conduct about 10 uA during the slew. With 2/1 um bleeders the overshoot at tt fell from 55 to 30 mV and at slow_cold_bcs from 75 to 55 mV, for 24 uW. Bleeders of 2/2 um gave half of that. The sink went from 40 to 38 units to pay for the bleeders' power, which costs 0.25 degrees at fast_cold_rw_cb.
+
+The overshoot is still 18 to 63 mV and the wake-up 45 to 76 ns on the extracted cell of commit 6eaa188, against the aim of about 20 mV and 40 ns. At slow_cold_bcs the bleeder's 10 uA has pulled nd only from 1.08 to about 0.93 V by the end of the slew, and n1 takes about 25 ns to fall from vdd to the turn-on of M6, because the preset lands vbn 30% low 5 ns after the edge at 1.08 V. Parking n1 lower needs either a defined level with no current or a charge preset of about 5 pF on n1, and a larger bias preset lands vbn high enough at 1.32 V to bring the tail back. Neither was found, and the overshoot and the wake-up time stay listed as open.
+
+Finger width and extraction time
+--------------------------------
+
+Magic extracts every finger as its own device, so the drawn cell of commit c37abae gave 1762 MOS and a wake-up transient took 51 s against 3 s on the schematic. Wider fingers cut the count, with these failures on the way (loop bench on the extracted cell):
+
+1. M6 at 26.75 um, the header at 30 um and the mirror at 25 um a finger put the pair in triode at slow_hot_rb_cw (-6 mV of margin), with 46.3 dB of loop gain there and 53.4 degrees at fast_cold_rw_cb. The kit's PMOS model gives 3 to 5% less current a micron at 10.7 to 12.5 um a finger than at 5 um, 10 to 12% less at 15 um and about 65% less at 20 um, in weak inversion at tt, ss 105 C and ff at both temperatures. No PMOS finger is now wider than 12.5 um.
+2. The mirror at 12.5 um lowered nd by about 2.5 mV and cost 0.056 dB at ff_low_hot, which the old sink could not spare. With the cascoded sink the mirror is drawn at 10 um.
+3. The header at 20 um cost 0.041 dB in triode, so it is drawn at 12.5 um.
+4. Rows of 25 um fingers with a tie every third row left P+ more than 20 um from an N-well tie. A tie now follows every group of rows up to 18 um tall.
+
+M6 is now 400 fingers of 10.7 um, the header 96 of 12.5 um and the mirror 200 of 10 um, and Cc 54.6 um to keep the phase margin. The extracted cell holds 840 devices, and a wake-up transient takes 28 s.
