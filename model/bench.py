@@ -1,8 +1,12 @@
 """Model bench: block runs of navbuf at one corner, the model's parameters
 fitted to them, and the model's wake-up against the transistors'.
 
-Runs under signoff as a command bench, which sets SIGNOFF_DIR, SIGNOFF_HEADER
-and SIGNOFF_NETLIST. Figures go to stdout, everything else to stderr."""
+usage: python3 model/bench.py [loop]
+
+With loop, only the loop block runs, and the bench prints the unity-gain
+bandwidth at 5 pF that the model takes from it. Runs under signoff as a
+command bench, which sets SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST.
+Figures go to stdout, everything else to stderr."""
 
 import os
 import sys
@@ -16,19 +20,18 @@ ROOT = Path(__file__).resolve().parents[1]
 # decks of the transistor runs
 BLOCKS = {
     "loop": ROOT / "model" / "loop.sp",
-    "slew": ROOT / "model" / "slew.sp",
-    "start": ROOT / "model" / "start.sp",
-    "mirror": ROOT / "model" / "mirror.sp",
-    "park": ROOT / "model" / "park.sp",
-    "rewake": ROOT / "model" / "rewake.sp",
-    "wake": ROOT / "tb" / "wake.sp",
+    "cycle": ROOT / "model" / "cycle.sp",
+    "balance": ROOT / "model" / "balance.sp",
 }
-MODEL_DECK = ROOT / "model" / "wake.sp"
-# enable low in the rewake run, too short for the bias source to recharge the preset
-REWAKE_OFF = 10e-9
+MODEL_DECK = ROOT / "model" / "model.sp"
 # rounds of the n1 fall fit, and how close its start delay must come
 START_ROUNDS = 8
 START_TOLERANCE = 0.1e-9
+# rounds of the bleeder fit, how close the overshoot must come, and the
+# largest bleeder, as strong as M1 with the pair balanced
+BLEED_ROUNDS = 16
+BLEED_TOLERANCE = 0.5e-3
+BLEED_MAX = 1.0
 
 
 class BenchError(Exception):
@@ -77,7 +80,7 @@ def run_model(folder, header, parameters):
 
 def fit_start(folder, header, parameters, target):
     """Set t_n1 by the secant method so that the model's vout starts to rise
-    as late after the edge as the transistors' does with the loop open."""
+    as late after the edge as the transistors' does."""
     previous = None
     for _ in range(START_ROUNDS):
         miss = target - fit.read_model_start(run_model(folder, header, parameters))
@@ -91,41 +94,84 @@ def fit_start(folder, header, parameters, target):
     raise BenchError(f"the n1 fall did not fit: the model starts {miss * 1e9:.2f} ns off after {START_ROUNDS} rounds")
 
 
+def fit_bleed(folder, header, parameters, target):
+    """Set bleed by false position so that the model overshoots as far as
+    the transistors. The overshoot falls as bleed rises. Where even BLEED_MAX
+    overshoots too far, the second pole and not nd sets the overshoot, and
+    bleed stays at BLEED_MAX."""
+    def miss(bleed):
+        parameters["bleed"] = bleed
+        return fit.read_wake(run_model(folder, header, parameters))[1] - target
+
+    low, high = 0.0, BLEED_MAX
+    miss_low = miss(low)
+    if miss_low <= BLEED_TOLERANCE:
+        parameters["bleed"] = low
+        return parameters
+    miss_high = miss(high)
+    if miss_high >= -BLEED_TOLERANCE:
+        return parameters
+    for _ in range(BLEED_ROUNDS):
+        bleed = low + (high - low) * miss_low / (miss_low - miss_high)
+        error = miss(bleed)
+        if abs(error) < BLEED_TOLERANCE:
+            return parameters
+        if error > 0:
+            low, miss_low = bleed, error
+        else:
+            high, miss_high = bleed, error
+    raise BenchError(f"the bleeder did not fit: the model overshoots {error * 1e3:.1f} mV off after {BLEED_ROUNDS} rounds")
+
+
+def loop_figures(folder):
+    """Loop figures of the loop block: the gain, crossing and phase margin
+    at 10 and 5 pF, and the two-pole equivalent at 10 pF."""
+    gain_db, crossing10, margin10 = fit.read_loop(folder / "loop10.dat")
+    _, crossing5, margin5 = fit.read_loop(folder / "loop5.dat")
+    ugb, pole = fit.two_pole(crossing10, margin10)
+    return {
+        "ugb_mhz": crossing5 * 1e-6,
+        "pm5_deg": margin5,
+        "ugb10_mhz": crossing10 * 1e-6,
+        "pm10_deg": margin10,
+        "gain_db": gain_db,
+    }, ugb, pole
+
+
 def fit_and_compare(folder, header):
     """Fit the model to the block runs in FOLDER, run its wake-up, and
     return the figures."""
     gain_error, offset = fit.read_settled(folder / "settled.dat")
-    bias_slope = fit.read_bias(folder / "bias.dat")
-    gain10_db, crossing10, margin10 = fit.read_loop(folder / "loop10.dat")
-    _, crossing5, margin5 = fit.read_loop(folder / "loop5.dat")
-    ugb10, pole10 = fit.two_pole(crossing10, margin10)
-    slew, bias_gain, tau_kick = fit.read_slew(folder / "slew.dat", bias_slope, ugb10)
-    tau_bias, start, kick, preset = fit.read_start(folder / "start.dat", tau_kick)
-    t_mirror = fit.read_mirror(folder / "mirror.dat", tau_bias)
-    tau_out, tau_recharge = fit.read_park(folder / "park.dat")
-    tau_fill = fit.read_rewake(folder / "rewake.dat", REWAKE_OFF, tau_recharge)
-    t_transistor, overshoot = fit.read_wake(folder / "wake.dat")
+    level, slope = fit.read_bias(folder / "bias.dat")
+    figures, ugb, pole = loop_figures(folder)
+    wake, park, fall = fit.split_cycle(folder / "cycle.dat")
+    t_transistor, overshoot = fit.read_wake(fit.write_wake(folder / "wake.dat", wake))
+    rise = fit.wake_figures(wake, level, slope)
+    parked = fit.park_figures(park, fall)
+    t_mirror = fit.read_balance(folder / "balance.dat", rise["tau_bias"])
 
     compile_model(folder)
     parameters = {
-        "tau_bias": tau_bias,
-        "kick": kick,
-        "preset": preset,
-        "tau_kick": tau_kick,
-        "bias_slope": bias_slope,
-        "bias_gain": bias_gain,
-        "t_n1": max(start - tau_bias, 0.1e-9),
+        "tau_bias": rise["tau_bias"],
+        "tau_recharge": parked["tau_recharge"],
+        "land": rise["land"],
+        "tau_fill": rise["tau_fill"],
+        "kick": rise["kick"],
+        "kick_swing": rise["kick_swing"],
+        "vbn": level,
+        "bias_slope": slope,
+        "t_n1": max(rise["start"] - rise["tau_bias"], 0.1e-9),
         "t_mirror": t_mirror,
-        "tau_out": tau_out,
-        "tau_recharge": tau_recharge,
-        "tau_fill": tau_fill,
-        "slew_rate": slew,
-        "ugb": ugb10,
-        "fp2": pole10,
+        "bleed": 0.0,
+        "slew_rate": rise["slew_rate"],
+        "ugb": ugb,
+        "fp2": pole,
         "offset": offset,
         "gain_error": gain_error,
+        "tau_out": parked["tau_out"],
     }
-    parameters = fit_start(folder, header, parameters, start)
+    parameters = fit_start(folder, header, parameters, rise["start"])
+    parameters = fit_bleed(folder, header, parameters, overshoot)
     t_model, model_overshoot = fit.read_wake(run_model(folder, header, parameters))
 
     figures = {
@@ -134,31 +180,36 @@ def fit_and_compare(folder, header):
         "t_model_ns": t_model * 1e9,
         "overshoot_mv": overshoot * 1e3,
         "model_overshoot_mv": model_overshoot * 1e3,
-        "start_ns": start * 1e9,
-        "ugb_mhz": crossing5 * 1e-6,
-        "pm5_deg": margin5,
-        "ugb10_mhz": crossing10 * 1e-6,
-        "pm10_deg": margin10,
-        "gain_db": gain10_db,
+        "start_ns": rise["start"] * 1e9,
+        **figures,
     }
     for name, (figure, scale) in PARAMETERS.items():
         figures[figure] = parameters[name] * scale
     return figures
 
 
-def main():
-    folder, header, netlist = environment()
-    # the 1 mV band is about 0.1% of vout, so the block runs take a reltol ten times finer than the benches
-    transistor = [f".include {header}", f".include {netlist}", ".option reltol=1e-4", f".param rewake_off={REWAKE_OFF:g}"]
-    for name, deck in BLOCKS.items():
-        run(folder, name, compose(deck, transistor))
-    for name, value in fit_and_compare(folder, header).items():
+def main(argv):
+    if argv[1:] not in ([], ["loop"]):
+        print(__doc__.split("\n\n")[1], file=sys.stderr)
+        return 2
+    try:
+        folder, header, netlist = environment()
+        # the 1 mV band is about 0.1% of vout, so the block runs take a reltol ten times finer than the benches
+        transistor = [f".include {header}", f".include {netlist}", ".option reltol=1e-4"]
+        names = ["loop"] if argv[1:] == ["loop"] else list(BLOCKS)
+        for name in names:
+            run(folder, name, compose(BLOCKS[name], transistor))
+        if argv[1:] == ["loop"]:
+            figures = loop_figures(folder)[0]
+        else:
+            figures = fit_and_compare(folder, header)
+    except (BenchError, RunError, MeasureError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, RunError, MeasureError) as error:
-        print(f"model bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main(sys.argv))

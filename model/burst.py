@@ -29,7 +29,9 @@ OUTPUT = ROOT / "build" / "burst"
 
 # figure of the model bench: parameter of navbuf_model, scale
 FIGURES = {figure: (name, 1 / scale) for name, (figure, scale) in PARAMETERS.items()}
-POSITIVE = {"tau_bias", "tau_kick", "t_n1", "t_mirror", "tau_out", "tau_fill", "tau_recharge", "slew_rate", "ugb", "fp2"}
+POSITIVE = {"tau_bias", "tau_recharge", "land", "tau_fill", "kick_swing", "vbn", "t_n1", "t_mirror", "slew_rate",
+            "ugb", "fp2", "tau_out"}
+NON_NEGATIVE = {"bias_slope", "bleed"}
 
 # Upstream bursts in a burst-mode optical link last a few us and follow each
 # other after guard times of tens of ns or idle gaps of several us. On times
@@ -98,6 +100,8 @@ def read_figures(path):
         parameters[parameter] = found[name] * scale
         if parameter in POSITIVE and parameters[parameter] <= 0:
             raise BurstError(f"{path}: {name} must be positive, reads {found[name]:g}")
+        if parameter in NON_NEGATIVE and parameters[parameter] < 0:
+            raise BurstError(f"{path}: {name} must not be negative, reads {found[name]:g}")
     return parameters
 
 

@@ -13,6 +13,9 @@ from loop import loop_figures  # noqa: E402
 from wake import rising_edge, wake_time  # noqa: E402
 from wrdata import MeasureError, read_table  # noqa: E402
 
+CYCLE_COLUMNS = ["time", "v(en)", "v(vout)", "v(vdd)", "v(xdut.vbn)", "v(ibias)", "v(xdut.nd)"]
+WAKE_COLUMNS = ["time", "v(en)", "v(vout)", "v(vdd)"]
+
 # 1 - 1/e of a first-order step
 SETTLED_SHARE = 1 - math.exp(-1)
 # share of the fall of nd at which the mirror counts as conducting, one
@@ -22,14 +25,14 @@ MIRROR_SHARE = 0.25
 START_RISE = 0.05
 # secant over which the slew rate is taken
 SLEW_WINDOW = 2e-9
-# time constants tried for the recovery of the bias line
-KICK_TAUS = np.geomspace(2e-9, 500e-9, 120)
-# resampling step of the kick fit, and how long before the start delay it begins
-KICK_STEP = 0.1e-9
-KICK_LEAD = 3e-9
-# the tail fit starts TAIL_LAG after the last exit from TAIL_BAND
-TAIL_BAND = 3e-3
-TAIL_LAG = 10e-9
+# grids of the bias-line fit: landing and fill time constants, and the swing
+# of vout over which the sink's drain leaves vss
+LAND_TAUS = np.geomspace(0.3e-9, 20e-9, 24)
+FILL_TAUS = np.geomspace(2e-9, 500e-9, 60)
+KICK_SWINGS = np.array([0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.5])
+# resampling step and length of the bias-line fit after the edge
+FIT_STEP = 0.1e-9
+FIT_SPAN = 200e-9
 
 
 def share_time(time, signal, start, share):
@@ -100,43 +103,6 @@ def high_pass(time, signal, tau):
     return out
 
 
-def kick_fit(time, bias, vout, start):
-    """Coupling of vout into the bias line after START: the gain and time
-    constant of bias - bias_end = kick * high_pass(vout, tau) + constant,
-    fitted by least squares over the time constants in KICK_TAUS."""
-    if not time[0] <= start < time[-1] - 10 * KICK_STEP:
-        raise MeasureError(f"the kick fit window at {start * 1e9:.1f} ns lies outside the record")
-    grid = np.arange(start, time[-1], KICK_STEP)
-    deviation = np.interp(grid, time, bias) - bias[-1]
-    swing = np.interp(grid, time, vout)
-    if np.ptp(swing) < 0.05:
-        raise MeasureError("vout does not move in the kick fit window")
-    best = None
-    for tau in KICK_TAUS:
-        basis = np.column_stack([high_pass(grid, swing, tau), np.ones_like(grid)])
-        coefficients, residual, _, _ = np.linalg.lstsq(basis, deviation, rcond=None)
-        error = float(np.sum((basis @ coefficients - deviation) ** 2))
-        if best is None or error < best[0]:
-            best = (error, float(coefficients[0]), float(tau))
-    return best[1], best[2]
-
-
-def preset_fit(time, bias, vout, edge, start, tau):
-    """Kick of vout into the bias line and the excess of the preset at the
-    enable EDGE, from bias - bias_end = kick high_pass(vout, tau) + preset
-    exp(-(t - EDGE) / tau) + constant, fitted by least squares after START."""
-    if not time[0] <= edge <= start < time[-1] - 10 * KICK_STEP:
-        raise MeasureError(f"the preset fit window at {start * 1e9:.1f} ns lies outside the record")
-    grid = np.arange(start, time[-1], KICK_STEP)
-    swing = np.interp(grid, time, vout)
-    if np.ptp(swing) < 0.05:
-        raise MeasureError("vout does not move in the preset fit window")
-    deviation = np.interp(grid, time, bias) - bias[-1]
-    basis = np.column_stack([high_pass(grid, swing, tau), np.exp(-(grid - edge) / tau), np.ones_like(grid)])
-    kick, preset, _ = np.linalg.lstsq(basis, deviation, rcond=None)[0]
-    return float(kick), float(preset)
-
-
 def bias_slope(bias, current):
     """d ln(I) / d bias in 1/V, from settled runs at several bias currents."""
     if len(bias) < 2 or np.ptp(bias) <= 0:
@@ -146,26 +112,54 @@ def bias_slope(bias, current):
     return float(np.polyfit(bias, np.log(current), 1)[0])
 
 
-def tail_gain(time, bias, vout, ugb_hz):
-    """Output error per volt on the bias line inside a loop of unity-gain
-    frequency UGB_HZ: the gain of vout - vout_end = gain * high_pass(bias -
-    bias_end, 1 / (2 pi UGB_HZ)), fitted over the tail that follows the last
-    exit from TAIL_BAND, once the ringing has had TAIL_LAG to decay."""
-    error = vout - vout[-1]
-    outside = np.flatnonzero(np.abs(error) > TAIL_BAND)
-    if len(outside) == 0:
-        raise MeasureError("vout never steps in the tail fit")
-    begin = time[outside[-1]] + TAIL_LAG
-    if begin >= time[-1] - 10 * KICK_STEP:
-        raise MeasureError("vout settles too late for the tail fit")
-    grid = np.arange(time[0], time[-1], KICK_STEP)
-    response = high_pass(grid, np.interp(grid, time, bias) - bias[-1], 1 / (2 * math.pi * ugb_hz))
-    window = grid >= begin
-    basis = response[window]
-    if not np.any(basis):
-        raise MeasureError("the bias line does not move in the tail fit")
-    target = np.interp(grid[window], time, error)
-    return float(basis @ target / (basis @ basis))
+def landing(time, tau_bias, tau_fill):
+    """Bias line after the edge for a preset that lands it at 1 with no fill:
+    the response of db/dt = exp(-t / tau_bias) / tau_bias - b / tau_fill."""
+    if math.isclose(tau_bias, tau_fill, rel_tol=1e-6):
+        return time / tau_bias * np.exp(-time / tau_bias)
+    return (np.exp(-time / tau_fill) - np.exp(-time / tau_bias)) * tau_fill / (tau_fill - tau_bias)
+
+
+def bias_fit(time, bias, vout, edge):
+    """Landing and fill of the bias line BIAS, 0 parked and 1 at its working
+    level, after the enable EDGE: the least-squares fit of
+    b = land landing(t) + 1 - exp(-t / tau_fill) + kick high_pass(tanh(vout / swing), tau_fill)
+    over the grids of time constants and swings. Returns land, tau_bias,
+    tau_fill, kick and swing."""
+    if not time[0] <= edge < time[-1] - FIT_SPAN:
+        raise MeasureError(f"the bias fit window at {edge * 1e9:.1f} ns lies outside the record")
+    grid = np.arange(edge, edge + FIT_SPAN, FIT_STEP)
+    after = grid - edge
+    level = np.interp(grid, time, bias)
+    swing = np.interp(grid, time, vout)
+    if np.ptp(swing) < 0.1:
+        raise MeasureError("vout does not move in the bias fit window")
+    # the fit starts once the bias line is half up, since the switches and
+    # the enable buffer delay the landing by a few ns, which no first-order
+    # landing follows
+    landed = np.flatnonzero(level >= 0.5)
+    if len(landed) == 0:
+        raise MeasureError("the bias line never reaches half its level after the edge")
+    window = slice(landed[0], None)
+
+    best = None
+    for tau_fill in FILL_TAUS:
+        fill = (1 - np.exp(-after / tau_fill))[window]
+        kicks = [high_pass(grid, np.tanh(swing / width), tau_fill)[window] for width in KICK_SWINGS]
+        for tau_bias in LAND_TAUS:
+            land = landing(after, tau_bias, tau_fill)[window]
+            for width, kick in zip(KICK_SWINGS, kicks):
+                basis = np.column_stack([land, kick])
+                target = level[window] - fill
+                coefficients = np.linalg.lstsq(basis, target, rcond=None)[0]
+                error = float(np.sum((basis @ coefficients - target) ** 2))
+                if best is None or error < best[0]:
+                    best = (error, float(coefficients[0]), float(tau_bias), float(tau_fill),
+                            float(coefficients[1]), float(width))
+    _, land, tau_bias, tau_fill, kick, width = best
+    if land <= 0:
+        raise MeasureError(f"the preset lands the bias line at {land:.2f} of its level")
+    return land, tau_bias, tau_fill, kick, width
 
 
 def two_pole(crossing_hz, margin_deg):
@@ -196,68 +190,63 @@ def agreement_pct(model_s, transistor_s):
     return 100 * abs(model_s - transistor_s) / transistor_s
 
 
-def read_start(path, tau_kick):
-    """From the open-loop start run: the bias time constant, the start delay,
-    the kick of vout into the bias line and the excess of the preset."""
-    data = read_table(path, ["time", "v(en)", "v(xdut.vbn)", "v(vout)", "v(vdd)"])
-    time, en, vbn, vout, vdd = data.T
+def split_cycle(path):
+    """The wake-up and the park of cycle.dat: the rows up to the falling edge
+    of en and the rows after it, with that edge."""
+    data = read_table(path, CYCLE_COLUMNS)
+    time, en, vdd = data[:, 0], data[:, 1], data[:, 3]
+    threshold = float(np.median(vdd)) / 2
+    high = np.flatnonzero(en >= threshold)
+    if len(high) == 0:
+        raise MeasureError(f"{path}: en never rises through vdd/2")
+    falls = np.flatnonzero((en[:-1] >= threshold) & (en[1:] < threshold))
+    falls = falls[falls > high[0]]
+    if len(falls) != 1:
+        raise MeasureError(f"{path}: en falls through vdd/2 {len(falls)} times after it rises, expected once")
+    i = falls[0]
+    share = (en[i] - threshold) / (en[i] - en[i + 1])
+    edge = time[i] + share * (time[i + 1] - time[i])
+    return data[:i + 1], data[i:], edge
+
+
+def write_wake(path, wake):
+    """The wake-up rows in the columns of the wake bench's wake.dat."""
+    lines = [" ".join(WAKE_COLUMNS)]
+    lines += [" ".join(f"{value:.12e}" for value in row[:4]) for row in wake]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def wake_figures(wake, level, slope):
+    """From the wake-up rows of cycle.dat, with the bias line's working
+    LEVEL and its SLOPE d ln(I) / d vbn: the start delay of vout, the fit of
+    the bias line, and the slew rate referred to the working tail current."""
+    time, en, vout, vdd, vbn = wake[:, :5].T
     edge = rising_edge(time, en, float(np.median(vdd)) / 2)
-    delay = rise_delay(time, vout, edge)
-    kick, preset = preset_fit(time, vbn, vout, edge, edge + delay - KICK_LEAD, tau_kick)
-    return step_time_constant(time, vbn, edge), delay, kick, preset
+    start = rise_delay(time, vout, edge)
+    land, tau_bias, tau_fill, kick, swing = bias_fit(time, vbn / level, vout, edge)
+    steepest, at = slew_rate(time[time > edge], vout[time > edge])
+    referred = steepest / math.exp(slope * (np.interp(at, time, vbn) - level))
+    return {"start": start, "land": land, "tau_bias": tau_bias, "tau_fill": tau_fill,
+            "kick": kick, "kick_swing": swing, "slew_rate": referred}
 
 
-def read_mirror(path, tau_bias):
+def park_figures(park, edge):
+    """Time constants of vout and of the bias pin after en falls at EDGE: the
+    clamp and the string discharge the load, and the bias source recharges
+    the preset."""
+    time, vout, ibias = park[:, 0], park[:, 2], park[:, 5]
+    return {"tau_out": step_time_constant(time, vout, edge),
+            "tau_recharge": step_time_constant(time, ibias, edge)}
+
+
+def read_balance(path, tau_bias):
     """Time for M1 to discharge nd from vdd, with the pair balanced, less the
-    bias time constant that the model adds in front of it."""
+    landing time constant that the model adds in front of it."""
     data = read_table(path, ["time", "v(en)", "v(xdut.nd)", "v(vdd)"])
     time, en, nd, vdd = data.T
     edge = rising_edge(time, en, float(np.median(vdd)) / 2)
     return max(share_time(time, nd, edge, MIRROR_SHARE) - tau_bias, 0.1e-9)
-
-
-def read_park(path):
-    """Time constants of vout and of the bias pin after en falls: the clamp
-    and the string discharge the load, and the bias source recharges the
-    preset."""
-    data = read_table(path, ["time", "v(en)", "v(vout)", "v(ibias)", "v(vdd)"])
-    time, en, vout, ibias, vdd = data.T
-    edge = rising_edge(time, -en, -float(np.median(vdd)) / 2)
-    return step_time_constant(time, vout, edge), step_time_constant(time, ibias, edge)
-
-
-def fill_time_constant(time, bias, edge, charge):
-    """Time constant in which the bias current alone fills the bias line,
-    from its 1 - 1/e time after an EDGE at which the preset held only CHARGE
-    of its full charge: bias = charge + (1 - charge) (1 - exp(-t / tau))."""
-    if not 0 <= charge < SETTLED_SHARE:
-        raise MeasureError(f"the preset holds {charge:.2f} of its charge, too much to see the bias current fill the line")
-    return share_time(time, bias, edge, SETTLED_SHARE) / math.log((1 - charge) / (1 - SETTLED_SHARE))
-
-
-def read_rewake(path, off, tau_recharge):
-    """Fill time constant of the bias line from the run whose enable is low
-    for OFF seconds, with the preset recharging in TAU_RECHARGE."""
-    data = read_table(path, ["time", "v(en)", "v(xdut.vbn)", "v(vdd)"])
-    time, en, vbn, vdd = data.T
-    supply = float(np.median(vdd))
-    low = np.flatnonzero(en < supply / 2)
-    if len(low) == 0:
-        raise MeasureError("en never falls through vdd/2")
-    edge = rising_edge(time[low[0]:], en[low[0]:], supply / 2)
-    return fill_time_constant(time, vbn, edge, 1 - math.exp(-off / tau_recharge))
-
-
-def read_slew(path, slope, ugb_hz):
-    """From the step run in unity gain: the slew rate referred to the settled
-    bias line, the output error per volt on the bias line, and the time
-    constant in which the bias line recovers from the kick of vout."""
-    data = read_table(path, ["time", "v(xdut.vbn)", "v(vout)"])
-    time, vbn, vout = data.T
-    steepest, at = slew_rate(time, vout)
-    referred = steepest / math.exp(slope * (np.interp(at, time, vbn) - vbn[-1]))
-    _, tau_kick = kick_fit(time, vbn, vout, at - SLEW_WINDOW)
-    return referred, tail_gain(time, vbn, vout, ugb_hz), tau_kick
 
 
 def read_loop(path):
@@ -273,15 +262,16 @@ def read_settled(path):
 
 
 def read_bias(path):
-    """Bias-line slope of the mirrored currents, from settled runs at
-    several bias currents."""
+    """Working level of the bias line at the middle current of the sweep,
+    and the slope of the mirrored currents against it."""
     data = read_table(path, ["i-sweep", "v(xdut.vbn)"])
-    return bias_slope(data[:, 1], data[:, 0])
+    current, bias = data[:, 0], data[:, 1]
+    return float(np.interp(np.median(current), current, bias)), bias_slope(bias, current)
 
 
 def read_wake(path):
     """Wake-up time and overshoot of a wake.dat or model.dat."""
-    data = read_table(path, ["time", "v(en)", "v(vout)", "v(vdd)"])
+    data = read_table(path, WAKE_COLUMNS)
     return wake_time(*data.T)
 
 

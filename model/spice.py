@@ -12,21 +12,22 @@ FAILURE = re.compile(r"^\s*(error|.*timestep too small|.*simulation\(s\) aborted
 # from the parameter to the figure
 PARAMETERS = {
     "tau_bias": ("tau_bias_ns", 1e9),
-    "kick": ("kick_mvpv", 1e3),
-    "preset": ("preset_mv", 1e3),
-    "tau_kick": ("tau_kick_ns", 1e9),
+    "tau_recharge": ("tau_recharge_ns", 1e9),
+    "land": ("land", 1.0),
+    "tau_fill": ("tau_fill_ns", 1e9),
+    "kick": ("kick", 1.0),
+    "kick_swing": ("kick_swing_mv", 1e3),
+    "vbn": ("vbn_mv", 1e3),
     "bias_slope": ("bias_slope_pv", 1.0),
-    "bias_gain": ("bias_gain", 1.0),
     "t_n1": ("t_n1_ns", 1e9),
     "t_mirror": ("t_mirror_ns", 1e9),
-    "tau_out": ("tau_out_ns", 1e9),
-    "tau_recharge": ("tau_recharge_ns", 1e9),
-    "tau_fill": ("tau_fill_ns", 1e9),
+    "bleed": ("bleed", 1.0),
     "slew_rate": ("sr_vus", 1e-6),
     "ugb": ("fu_mhz", 1e-6),
     "fp2": ("fp2_mhz", 1e-6),
     "offset": ("offset_mv", 1e3),
     "gain_error": ("gain_error_pct", 1e2),
+    "tau_out": ("tau_out_ns", 1e9),
 }
 
 
