@@ -84,10 +84,9 @@ def test_wrong_count_of_periods_fails(tmp_path):
 def test_figures_are_scaled():
     parameters = burst.read_figures(CASES / "figures.txt")
     assert parameters == pytest.approx({
-        "tau_bias": 1.5e-9, "preset": -20e-3, "kick": 35e-3, "tau_kick": 43e-9,
-        "bias_slope": 9.5, "bias_gain": -0.43, "t_n1": 20e-9, "t_mirror": 4e-9,
-        "tau_out": 18e-9, "tau_fill": 150e-9, "tau_recharge": 60e-9, "slew_rate": 65e6, "ugb": 45e6, "fp2": 70e6,
-        "offset": 0.3e-3, "gain_error": -0.05e-2,
+        "tau_bias": 2.2e-9, "tau_recharge": 26.5e-9, "land": 0.87, "tau_fill": 23e-9, "kick": 0.066,
+        "kick_swing": 0.15, "vbn": 0.423, "bias_slope": 10.3, "t_n1": 9.8e-9, "t_mirror": 3.7e-9, "bleed": 0.065,
+        "slew_rate": 54e6, "ugb": 49e6, "fp2": 87e6, "offset": 0.66e-3, "gain_error": 0.0056e-2, "tau_out": 18.5e-9,
     })
 
 
@@ -112,7 +111,15 @@ def test_time_and_rate_figures_must_be_positive(tmp_path, name, value):
 
 
 @pytest.mark.parametrize("name", [name for name, (parameter, _) in burst.FIGURES.items()
-                                  if parameter not in burst.POSITIVE])
+                                  if parameter in burst.NON_NEGATIVE])
+def test_slope_and_bleed_must_not_be_negative(tmp_path, name):
+    with pytest.raises(burst.BurstError, match=f"{name} must not be negative"):
+        burst.read_figures(replaced(tmp_path, name, -1))
+    assert burst.read_figures(replaced(tmp_path, name, 0))[burst.FIGURES[name][0]] == 0
+
+
+@pytest.mark.parametrize("name", [name for name, (parameter, _) in burst.FIGURES.items()
+                                  if parameter not in burst.POSITIVE | burst.NON_NEGATIVE])
 def test_other_figures_may_be_negative(tmp_path, name):
     parameter, scale = burst.FIGURES[name]
     assert burst.read_figures(replaced(tmp_path, name, -2))[parameter] == pytest.approx(-2 * scale)
@@ -192,7 +199,7 @@ def run(*arguments):
 
 @pytest.mark.parametrize("figures, message", [
     ("nothing.txt", "cannot read"),
-    ("figures_garbled.txt", "sr_vus reads '65 V/us', not a number"),
+    ("figures_garbled.txt", "sr_vus reads '54 V/us', not a number"),
     ("figures_missing.txt", "lacks fp2_mhz"),
     ("figures_negative.txt", "fp2_mhz must be positive"),
     ("figures_failed.txt", "holds no model-bench figures; it begins 'model bench: loop run failed"),

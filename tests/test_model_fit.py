@@ -64,35 +64,76 @@ def test_share_of_a_falling_node():
     assert fit.share_time(time, node, 20e-9, 0.8) == pytest.approx(6e-9 * math.log(5), rel=0.01)
 
 
+def cycle_record(land=0.9, tau_bias=2e-9, tau_fill=25e-9, kick=0.06, swing=0.15, level=0.42):
+    """en high from 20 ns to 1.27 us, vout waking as in wake_record and then
+    parking with 20 ns, the bias line as the model draws it, the bias pin
+    recharging with 30 ns and nd falling once vout nears vin."""
+    time = np.linspace(0, 1.45e-6, 29001)
+    edge, fall = 20e-9, 1.27e-6
+    en = np.where((time >= edge) & (time < fall), VDD, 0.0)
+    after = np.clip(time - edge, 0, None)
+    vout = np.where(time < edge, 0.0, FINAL * (1 - np.exp(-np.clip(after - 15e-9, 0, None) / 8e-9)))
+    vout = np.where(time < fall, vout, vout[time < fall][-1] * np.exp(-(time - fall) / 20e-9))
+    bias = (land * fit.landing(after, tau_bias, tau_fill) + 1 - np.exp(-after / tau_fill)
+            + kick * fit.high_pass(time, np.tanh(vout / swing), tau_fill))
+    bias = np.where(time < edge, 0.0, bias)
+    ibias = np.where(time < fall, 0.42, VDD - (VDD - 0.42) * np.exp(-(time - fall) / 30e-9))
+    nd = np.where(time < edge + 30e-9, VDD, 0.84)
+    return time, en, vout, np.full_like(time, VDD), level * bias, ibias, nd
+
+
+def test_cycle_splits_at_the_falling_edge(tmp_path):
+    path = write_table(tmp_path / "cycle.dat", fit.CYCLE_COLUMNS, cycle_record())
+    wake, park, fall = fit.split_cycle(path)
+    assert fall == pytest.approx(1.27e-6, abs=0.1e-9)
+    assert wake[-1, 0] <= fall <= park[0, 0] + 0.1e-9
+    t_wake, overshoot = fit.read_wake(fit.write_wake(tmp_path / "wake.dat", wake))
+    assert t_wake == pytest.approx(15e-9 + 8e-9 * math.log(FINAL / 1e-3), rel=0.01)
+
+
 def test_park_and_recharge_after_en_falls(tmp_path):
-    time = np.linspace(0, 500e-9, 5001)
-    en = np.where(time < 20e-9, VDD, 0.0)
-    vout = np.where(time < 20e-9, FINAL, FINAL * np.exp(-(time - 20e-9) / 80e-9))
-    ibias = np.where(time < 20e-9, 0.45, VDD - (VDD - 0.45) * np.exp(-(time - 20e-9) / 30e-9))
-    path = write_table(tmp_path / "park.dat", ["time", "v(en)", "v(vout)", "v(ibias)", "v(vdd)"],
-                       (time, en, vout, ibias, np.full_like(time, VDD)))
-    tau_out, tau_recharge = fit.read_park(path)
-    assert tau_out == pytest.approx(80e-9, rel=0.02)
-    assert tau_recharge == pytest.approx(30e-9, rel=0.02)
+    path = write_table(tmp_path / "cycle.dat", fit.CYCLE_COLUMNS, cycle_record())
+    _, park, fall = fit.split_cycle(path)
+    parked = fit.park_figures(park, fall)
+    assert parked["tau_out"] == pytest.approx(20e-9, rel=0.02)
+    assert parked["tau_recharge"] == pytest.approx(30e-9, rel=0.02)
 
 
-def test_fill_of_the_bias_line_after_a_short_park(tmp_path):
-    time = np.linspace(0, 500e-9, 50001)
-    off, tau_recharge, tau_fill = 10e-9, 40e-9, 120e-9
-    charge = 1 - math.exp(-off / tau_recharge)
-    en = np.where((time > 20e-9) & (time < 30e-9), 0.0, VDD)
-    after = np.clip(time - 30e-9, 0, None)
-    vbn = 0.42 * (charge * (1 - np.exp(-after / 1e-9)) + (1 - charge) * (1 - np.exp(-after / tau_fill)))
-    vbn = np.where(time < 20e-9, 0.42, vbn)
-    path = write_table(tmp_path / "rewake.dat", ["time", "v(en)", "v(xdut.vbn)", "v(vdd)"],
-                       (time, en, vbn, np.full_like(time, VDD)))
-    assert fit.read_rewake(path, off, tau_recharge) == pytest.approx(tau_fill, rel=0.04)
+def test_cycle_with_a_second_fall_fails(tmp_path):
+    time, en, *rest = cycle_record()
+    en = np.where((time > 0.5e-6) & (time < 0.6e-6), 0.0, en)
+    path = write_table(tmp_path / "cycle.dat", fit.CYCLE_COLUMNS, (time, en, *rest))
+    with pytest.raises(MeasureError, match="falls through vdd/2 2 times"):
+        fit.split_cycle(path)
 
 
-def test_full_preset_leaves_no_fill_to_measure():
-    time = np.linspace(0, 100e-9, 1001)
-    with pytest.raises(MeasureError, match="too much"):
-        fit.fill_time_constant(time, 1 - np.exp(-time / 5e-9), 0.0, 0.9)
+@pytest.mark.parametrize("land, tau_bias, tau_fill, kick, swing", [
+    (0.9, 2.2e-9, 25e-9, 0.06, 0.15),
+    (0.8, 4.0e-9, 40e-9, 0.05, 0.05),
+    (1.05, 1.5e-9, 15e-9, 0.09, 0.2),
+])
+def test_bias_line_is_fitted_back(land, tau_bias, tau_fill, kick, swing):
+    time, en, vout, vdd, vbn, _, _ = cycle_record(land, tau_bias, tau_fill, kick, swing)
+    fitted = fit.bias_fit(time, vbn / 0.42, vout, 20e-9)
+    assert fitted[0] == pytest.approx(land, rel=0.03)
+    assert fitted[2] == pytest.approx(tau_fill, rel=0.1)
+    assert fitted[3] == pytest.approx(kick, rel=0.1)
+
+
+def test_bias_line_that_never_lands_fails():
+    time, en, vout, vdd, vbn, _, _ = cycle_record()
+    with pytest.raises(MeasureError, match="never reaches half"):
+        fit.bias_fit(time, 0.3 * vbn / 0.42, vout, 20e-9)
+
+
+def test_wake_figures_refer_the_slew_rate_to_the_working_tail():
+    time, en, vout, vdd, vbn, ibias, nd = cycle_record()
+    wake = np.column_stack([time, en, vout, vdd, vbn, ibias, nd])[time < 1.27e-6]
+    rise = fit.wake_figures(wake, 0.42, 10.0)
+    steepest, at = fit.slew_rate(time[time > 20e-9], vout[time > 20e-9])
+    level = np.interp(at, time, vbn)
+    assert rise["slew_rate"] == pytest.approx(steepest / math.exp(10 * (level - 0.42)), rel=0.02)
+    assert rise["start"] == pytest.approx(15e-9 + 8e-9 * math.log(FINAL / (FINAL - 0.05)), abs=0.1e-9)
 
 
 def test_slew_rate_of_a_ramp_that_settles():
@@ -137,34 +178,10 @@ def test_two_pole_needs_a_margin_between_0_and_90(margin):
         fit.two_pole(40e6, margin)
 
 
-def test_kick_and_recovery_of_the_bias_line():
-    time = np.linspace(0, 500e-9, 5001)
-    vout = np.clip((time - 100e-9) * 5e7, 0, 0.5) + 0.4
-    bias = 0.42 + 0.03 * fit.high_pass(time, vout, 45e-9)
-    kick, tau = fit.kick_fit(time, bias, vout, 95e-9)
-    assert kick == pytest.approx(0.03, rel=0.03)
-    assert tau == pytest.approx(45e-9, rel=0.05)
-
-
-def test_kick_and_preset_on_the_bias_line():
-    time = np.linspace(0, 450e-9, 4501)
-    edge, tau = 300e-9, 40e-9
-    vout = np.clip((time - 315e-9) * 6e7, 0, 0.9)
-    bias = (0.42 + 0.05 * fit.high_pass(time, vout, tau)
-            + np.where(time < edge, 0.0, -0.02 * np.exp(-(time - edge) / tau)))
-    kick, preset = fit.preset_fit(time, bias, vout, edge, 312e-9, tau)
-    assert kick == pytest.approx(0.05, rel=0.02)
-    assert preset == pytest.approx(-0.02, rel=0.02)
-
-
-def test_tail_of_the_loop_follows_the_bias_line():
-    time = np.linspace(0, 500e-9, 5001)
-    bias = 0.42 + 0.012 * np.clip(time - 110e-9, 0, None) / 5e-9 * np.exp(-np.clip(time - 110e-9, 0, None) / 40e-9)
-    bias = np.where(time < 110e-9, 0.42, bias)
-    response = fit.high_pass(time, bias - bias[-1], 1 / (2 * math.pi * 45e6))
-    vout = 0.9 - 0.45 * response
-    vout = np.where(time < 100e-9, 0.4, vout)
-    assert fit.tail_gain(time, bias, vout, 45e6) == pytest.approx(-0.45, rel=0.03)
+def test_landing_with_equal_time_constants_is_finite():
+    time = np.linspace(0, 100e-9, 1001)
+    near = fit.landing(time, 5e-9, 5.0001e-9)
+    assert np.allclose(fit.landing(time, 5e-9, 5e-9), near, atol=1e-4)
 
 
 def test_bias_slope_of_a_weak_inversion_mirror():
@@ -218,16 +235,16 @@ def test_missing_run_fails_with_its_name(tmp_path):
 
 
 def test_garbled_run_fails(tmp_path):
-    (tmp_path / "slew.dat").write_text(" time v(xdut.vbn) v(vout)\n 0 0.42 0.4\n 1e-9 0.42 garbled\n")
+    (tmp_path / "balance.dat").write_text(" time v(en) v(xdut.nd) v(vdd)\n 0 0 1.2 1.2\n 1e-9 1.2 garbled 1.2\n")
     with pytest.raises(MeasureError, match="not a number"):
-        fit.read_slew(tmp_path / "slew.dat", 10.0, 45e6)
+        fit.read_balance(tmp_path / "balance.dat", 2e-9)
 
 
 def test_run_with_other_columns_fails(tmp_path):
-    columns = ["time", "v(en)", "v(vout)"]
-    path = write_table(tmp_path / "start.dat", columns, wake_record(80e-9)[:3])
-    with pytest.raises(MeasureError, match="expected time v\\(en\\) v\\(xdut.vbn\\)"):
-        fit.read_start(path, 45e-9)
+    columns = ["time", "v(en)", "v(vout)", "v(vdd)"]
+    path = write_table(tmp_path / "cycle.dat", columns, wake_record(80e-9))
+    with pytest.raises(MeasureError, match="expected time v\\(en\\) v\\(vout\\) v\\(vdd\\) v\\(xdut.vbn\\)"):
+        fit.split_cycle(path)
 
 
 def test_bench_outside_signoff_fails():
