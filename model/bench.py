@@ -95,7 +95,7 @@ def fit_start(folder, header, parameters, target):
 
 
 def fit_bleed(folder, header, parameters, target):
-    """Set bleed by false position so that the model overshoots as far as
+    """Set bleed by the Illinois method so that the model overshoots as far as
     the transistors. The overshoot falls as bleed rises. Where even BLEED_MAX
     overshoots too far, the second pole and not nd sets the overshoot, and
     bleed stays at BLEED_MAX."""
@@ -111,6 +111,9 @@ def fit_bleed(folder, header, parameters, target):
     miss_high = miss(high)
     if miss_high >= -BLEED_TOLERANCE:
         return parameters
+    # the Illinois step halves the miss kept at the end that does not move, so
+    # that a curved overshoot does not pin false position to one side
+    side = 0
     for _ in range(BLEED_ROUNDS):
         bleed = low + (high - low) * miss_low / (miss_low - miss_high)
         error = miss(bleed)
@@ -118,8 +121,14 @@ def fit_bleed(folder, header, parameters, target):
             return parameters
         if error > 0:
             low, miss_low = bleed, error
+            if side > 0:
+                miss_high /= 2
+            side = 1
         else:
             high, miss_high = bleed, error
+            if side < 0:
+                miss_low /= 2
+            side = -1
     raise BenchError(f"the bleeder did not fit: the model overshoots {error * 1e3:.1f} mV off after {BLEED_ROUNDS} rounds")
 
 
