@@ -178,6 +178,9 @@ def fit_and_compare(folder, header):
         "offset": offset,
         "gain_error": gain_error,
         "tau_out": parked["tau_out"],
+        "park_bias": parked["park_bias"],
+        "park_nd": parked["park_nd"],
+        "park_n1": parked["park_n1"],
     }
     parameters = fit_start(folder, header, parameters, rise["start"])
     parameters = fit_bleed(folder, header, parameters, overshoot)

@@ -17,6 +17,6 @@ tran 0.1n 1.45u 0 1n
 
 set wr_singlescale
 set wr_vecnames
-wrdata cycle.dat v(en) v(vout) v(vdd) v(xdut.vbn) v(ibias) v(xdut.nd)
+wrdata cycle.dat v(en) v(vout) v(vdd) v(xdut.vbn) v(ibias) v(xdut.nd) v(xdut.n1)
 .endc
 .end

@@ -13,7 +13,7 @@ from loop import loop_figures  # noqa: E402
 from wake import rising_edge, wake_time  # noqa: E402
 from wrdata import MeasureError, read_table  # noqa: E402
 
-CYCLE_COLUMNS = ["time", "v(en)", "v(vout)", "v(vdd)", "v(xdut.vbn)", "v(ibias)", "v(xdut.nd)"]
+CYCLE_COLUMNS = ["time", "v(en)", "v(vout)", "v(vdd)", "v(xdut.vbn)", "v(ibias)", "v(xdut.nd)", "v(xdut.n1)"]
 WAKE_COLUMNS = ["time", "v(en)", "v(vout)", "v(vdd)"]
 
 # 1 - 1/e of a first-order step
@@ -232,12 +232,12 @@ def wake_figures(wake, level, slope):
 
 
 def park_figures(park, edge):
-    """Time constants of vout and of the bias pin after en falls at EDGE: the
-    clamp and the string discharge the load, and the bias source recharges
-    the preset."""
-    time, vout, ibias = park[:, 0], park[:, 2], park[:, 5]
-    return {"tau_out": step_time_constant(time, vout, edge),
-            "tau_recharge": step_time_constant(time, ibias, edge)}
+    """Time constants of the park after en falls at EDGE: vout by the clamp
+    and the string, the bias pin recharging the preset from the bias source,
+    and vbn, nd and n1 by their switches."""
+    time = park[:, 0]
+    columns = {"tau_out": 2, "tau_recharge": 5, "park_bias": 4, "park_nd": 6, "park_n1": 7}
+    return {name: step_time_constant(time, park[:, column], edge) for name, column in columns.items()}
 
 
 def read_balance(path, tau_bias):

@@ -38,9 +38,11 @@ module navbuf_model(vdd, vss, en, vin, vout);
     // settled vout = (1 + gain_error) vin + offset
     parameter real offset = 0.0;
     parameter real gain_error = 0.0;
-    // parking of vout by the clamp and the string, and of the inner nodes
+    // parking of vout by the clamp and the string, and of vbn, nd and n1 by their switches
     parameter real tau_out = 50e-9 from (0:inf);
-    parameter real tau_park = 2e-9 from (0:inf);
+    parameter real park_bias = 5e-9 from (0:inf);
+    parameter real park_nd = 10e-9 from (0:inf);
+    parameter real park_n1 = 30e-9 from (0:inf);
     // width of the enable threshold
     parameter real en_width = 0.02 from (0:inf);
 
@@ -60,13 +62,13 @@ module navbuf_model(vdd, vss, en, vin, vout);
         // bias line, 0 parked and 1 at its working level
         I(bias) <+ ddt(V(bias)) - enable * (land * V(charge) / tau_bias + (1 - V(bias)) / tau_fill)
                    - kick * ddt(tanh(V(stage2) / kick_swing))
-                   + (1 - enable) * V(bias) / tau_park;
+                   + (1 - enable) * V(bias) / park_bias;
         tail = exp(bias_slope * vbn * (V(bias) - 1));
 
         // n1 fall, 1 where M6 turns on; the tail current discharges it
         on = 0.5 * (1 + tanh((V(fall) - 1) / 0.02));
         I(fall) <+ t_n1 * ddt(V(fall)) - enable * tail * (1 - on)
-                   + (1 - enable) * V(fall) * t_n1 / tau_park;
+                   + (1 - enable) * V(fall) * t_n1 / park_n1;
 
         // pair share, +1 with the whole tail current in M2. the 1e-3 V/s floor
         // keeps it finite while the tail is off
@@ -76,7 +78,7 @@ module navbuf_model(vdd, vss, en, vin, vout);
         // nd, parked at vdd, discharged by M1 and the bleeder before the mirror conducts
         conducts = 0.5 * (1 + tanh((V(mirror) - 1) / 0.02));
         I(mirror) <+ t_mirror * ddt(V(mirror)) - enable * tail * (1 - share + bleed) * (1 - conducts)
-                     + (1 - enable) * V(mirror) * t_mirror / tau_park;
+                     + (1 - enable) * V(mirror) * t_mirror / park_nd;
 
         // first stage into Cc: M2 sinks from n1, the mirror sources what M1 takes
         drive = on * tail * slew_rate * ((1 + share) - conducts * (1 - share)) / 2;

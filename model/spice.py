@@ -28,6 +28,9 @@ PARAMETERS = {
     "offset": ("offset_mv", 1e3),
     "gain_error": ("gain_error_pct", 1e2),
     "tau_out": ("tau_out_ns", 1e9),
+    "park_bias": ("park_bias_ns", 1e9),
+    "park_nd": ("park_nd_ns", 1e9),
+    "park_n1": ("park_n1_ns", 1e9),
 }
 
 

@@ -79,7 +79,11 @@ def cycle_record(land=0.9, tau_bias=2e-9, tau_fill=25e-9, kick=0.06, swing=0.15,
     bias = np.where(time < edge, 0.0, bias)
     ibias = np.where(time < fall, 0.42, VDD - (VDD - 0.42) * np.exp(-(time - fall) / 30e-9))
     nd = np.where(time < edge + 30e-9, VDD, 0.84)
-    return time, en, vout, np.full_like(time, VDD), level * bias, ibias, nd
+    n1 = np.where(time < edge + 15e-9, VDD, 0.85)
+    nd, n1 = [np.where(time < fall, node, VDD - (VDD - node) * np.exp(-(time - fall) / tau))
+              for node, tau in ((nd, 12e-9), (n1, 38e-9))]
+    bias = np.where(time < fall, bias, bias * np.exp(-(time - fall) / 6e-9))
+    return time, en, vout, np.full_like(time, VDD), level * bias, ibias, nd, n1
 
 
 def test_cycle_splits_at_the_falling_edge(tmp_path):
@@ -95,8 +99,8 @@ def test_park_and_recharge_after_en_falls(tmp_path):
     path = write_table(tmp_path / "cycle.dat", fit.CYCLE_COLUMNS, cycle_record())
     _, park, fall = fit.split_cycle(path)
     parked = fit.park_figures(park, fall)
-    assert parked["tau_out"] == pytest.approx(20e-9, rel=0.02)
-    assert parked["tau_recharge"] == pytest.approx(30e-9, rel=0.02)
+    assert parked == pytest.approx({"tau_out": 20e-9, "tau_recharge": 30e-9, "park_bias": 6e-9,
+                                    "park_nd": 12e-9, "park_n1": 38e-9}, rel=0.02)
 
 
 def test_cycle_with_a_second_fall_fails(tmp_path):
@@ -113,7 +117,7 @@ def test_cycle_with_a_second_fall_fails(tmp_path):
     (1.05, 1.5e-9, 15e-9, 0.09, 0.2),
 ])
 def test_bias_line_is_fitted_back(land, tau_bias, tau_fill, kick, swing):
-    time, en, vout, vdd, vbn, _, _ = cycle_record(land, tau_bias, tau_fill, kick, swing)
+    time, en, vout, vdd, vbn, *_ = cycle_record(land, tau_bias, tau_fill, kick, swing)
     fitted = fit.bias_fit(time, vbn / 0.42, vout, 20e-9)
     assert fitted[0] == pytest.approx(land, rel=0.03)
     assert fitted[2] == pytest.approx(tau_fill, rel=0.1)
@@ -121,14 +125,14 @@ def test_bias_line_is_fitted_back(land, tau_bias, tau_fill, kick, swing):
 
 
 def test_bias_line_that_never_lands_fails():
-    time, en, vout, vdd, vbn, _, _ = cycle_record()
+    time, en, vout, vdd, vbn, *_ = cycle_record()
     with pytest.raises(MeasureError, match="never reaches half"):
         fit.bias_fit(time, 0.3 * vbn / 0.42, vout, 20e-9)
 
 
 def test_wake_figures_refer_the_slew_rate_to_the_working_tail():
-    time, en, vout, vdd, vbn, ibias, nd = cycle_record()
-    wake = np.column_stack([time, en, vout, vdd, vbn, ibias, nd])[time < 1.27e-6]
+    wake = np.column_stack(cycle_record())[cycle_record()[0] < 1.27e-6]
+    time, en, vout, vdd, vbn = wake[:, :5].T
     rise = fit.wake_figures(wake, 0.42, 10.0)
     steepest, at = fit.slew_rate(time[time > 20e-9], vout[time > 20e-9])
     level = np.interp(at, time, vbn)
