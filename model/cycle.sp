@@ -5,7 +5,8 @@ navbuf wake-up from the parked state and the park that follows
 .include tb/fixture.sp
 
 * enable high from 20 ns for 1.25 us, long enough for the 1 us settled
-* stretch of the wake-up measure, then low to the end
+* stretch of the wake-up measure, then low to the end. the steps are those of
+* tb/wake.sp, so that the wake-up is measured as on the wake bench
 vstep step 0 pulse({vdd} 0 20n 0.2n 0.2n 1.25u 5u)
 
 * unity gain at the load
@@ -13,7 +14,7 @@ vsense vfb vout 0
 
 .control
 set num_threads=1
-tran 0.1n 1.45u 0 1n
+tran 0.2n 1.45u 0 2n
 
 set wr_singlescale
 set wr_vecnames
