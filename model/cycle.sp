@@ -5,8 +5,7 @@ navbuf wake-up from the parked state and the park that follows
 .include tb/fixture.sp
 
 * enable high from 20 ns for 1.25 us, long enough for the 1 us settled
-* stretch of the wake-up measure, then low to the end. the steps are those of
-* tb/wake.sp, so that the wake-up is measured as on the wake bench
+* stretch of the wake-up measure, then low to the end
 vstep step 0 pulse({vdd} 0 20n 0.2n 0.2n 1.25u 5u)
 
 * unity gain at the load
@@ -14,7 +13,9 @@ vsense vfb vout 0
 
 .control
 set num_threads=1
-tran 0.2n 1.45u 0 2n
+* steps of at most 1 ns. with the 2 ns of tb/wake.sp the last exit from the
+* 1 mV band moves by up to 7 ns at fs_low_hot, and 0.5 ns moves it by 1 ns
+tran 0.1n 1.45u 0 1n
 
 set wr_singlescale
 set wr_vecnames
