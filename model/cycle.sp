@@ -13,9 +13,8 @@ vsense vfb vout 0
 
 .control
 set num_threads=1
-* steps of at most 1 ns. with the 2 ns of tb/wake.sp the last exit from the
-* 1 mV band moves by up to 7 ns at fs_low_hot, and 0.5 ns moves it by 1 ns
-tran 0.1n 1.45u 0 1n
+* steps of at most 0.5 ns, as in tb/wake.sp
+tran 0.1n 1.45u 0 0.5n
 
 set wr_singlescale
 set wr_vecnames

@@ -32,7 +32,7 @@ pre_osdi navbuf.osdi
 * the 1 mV band is about 0.1% of vout, finer than the default reltol
 option reltol=1e-5
 set num_threads=1
-tran 0.1n 1.25u 0 1n
+tran 0.1n 1.25u 0 0.5n
 
 set wr_singlescale
 set wr_vecnames

@@ -16,7 +16,7 @@ vsense vfb vout 0
 
 .control
 set num_threads=1
-tran 0.2n 5.42u 0 2n
+tran 0.2n 5.42u 0 0.5n
 
 set wr_singlescale
 set wr_vecnames

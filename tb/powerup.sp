@@ -18,7 +18,7 @@ set num_threads=1
 let supply = @vdd[dc]
 alter @vdd[pwl] = [ 0 0 1u $&supply ]
 alter @vbench[pwl] = [ 0 0 1u $&supply ]
-tran 0.2n 4u 0 2n
+tran 0.2n 4u 0 0.5n
 
 set wr_singlescale
 set wr_vecnames

@@ -12,7 +12,9 @@ vsense vfb vout 0
 
 .control
 set num_threads=1
-tran 0.2n 3.3u 0 2n
+* steps of at most 0.5 ns. with 2 ns the last exit from the 1 mV band moved
+* by up to 9 ns at fs_low_hot, and 0.25 ns moves it by under 1 ns
+tran 0.1n 1.8u 0 0.5n
 
 let last = length(time) - 1
 let err_mv = 1000*abs(v(vout)[last] - v(vin)[last])
