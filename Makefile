@@ -70,3 +70,46 @@ records:
 	  signoff sim sweeps/records.toml $$bench --corner $$corner --at vref=$(VREF) -j 1 \
 	    --out build/signoff/navbuf-records.sim.$$bench.$$corner || exit 1; \
 	done; done
+
+# datasheet records outside CI, each rerun by its own target; doc/records.py reads the
+# run folders under build/rec, writes the record's results file and plot in doc/records
+# and rebuilds doc/records.rst from every results file there
+RECORD_CONFIG := sweeps/records.toml
+SPEC_CORNERS := tt,slow_cold,slow_hot,fast_hot,slow_cold_bcs,fast_cold,fast_cold_wcs,fast_cold_rw_cb,slow_hot_rb_cw,typical_low_hot,fs_low_hot,ff_low_hot
+TOLERANCE_CORNERS := slow_cold_bcs,fast_hot
+RECORD_PAGE := python3 doc/records.py
+
+.PHONY: psrr noise nobias overdrive loop-samples tolerance
+
+PSRR_RUN = signoff sim $(RECORD_CONFIG) psrr --corner $(SPEC_CORNERS) --at vref=0.8,0.9 -j 3 --out build/rec/psrr
+psrr:
+	$(PSRR_RUN)
+	$(RECORD_PAGE) psrr --command "$(PSRR_RUN)"
+
+NOISE_RUN = signoff sim $(RECORD_CONFIG) noise --corner $(SPEC_CORNERS) --at vref=0.8,0.9 --at cload=2p,10p -j 3 --out build/rec/noise
+noise:
+	$(NOISE_RUN)
+	$(RECORD_PAGE) noise --command "$(NOISE_RUN)"
+
+NOBIAS_RUN = signoff sim $(RECORD_CONFIG) nobias nobias_open --corner tt,fast_hot --at vref=0.9 -j 3 --out build/rec/nobias
+nobias:
+	$(NOBIAS_RUN)
+	$(RECORD_PAGE) nobias --command "$(NOBIAS_RUN)"
+
+OVERDRIVE_RUN = signoff sim $(RECORD_CONFIG) overdrive --corner tt,slow_hot --at vdd=1.08 --at vref=0.9 -j 2 --out build/rec/overdrive
+overdrive:
+	$(OVERDRIVE_RUN)
+	$(RECORD_PAGE) overdrive --command "$(OVERDRIVE_RUN)"
+
+# each loop row at its worst corner with 30 fixed-seed mismatch samples
+LOOP_SAMPLES_RUN = signoff sim $(RECORD_CONFIG) loop_samples --samples 30 -j 3
+loop-samples:
+	$(LOOP_SAMPLES_RUN) --corner ff_low_hot --at vref=0.9 --at cload=10p --out build/rec/loop_samples/loop_gain
+	$(LOOP_SAMPLES_RUN) --corner fast_cold_rw_cb --at vref=0.8 --at cload=10p --out build/rec/loop_samples/phase_margin
+	$(LOOP_SAMPLES_RUN) --corner slow_hot_rb_cw --at vref=0.9 --at cload=5p --out build/rec/loop_samples/ugb
+	$(RECORD_PAGE) loop_samples --command "$(LOOP_SAMPLES_RUN) --corner CORNER --at vref=VREF --at cload=CLOAD --out build/rec/loop_samples/ROW"
+
+TOLERANCE_RUN = signoff sim $(RECORD_CONFIG) tolerance --corner $(TOLERANCE_CORNERS) --at vref=0.8,0.9 -j 3 --out build/rec/tolerance
+tolerance:
+	$(TOLERANCE_RUN)
+	$(RECORD_PAGE) tolerance --command "$(TOLERANCE_RUN)"
