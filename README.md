@@ -112,6 +112,15 @@ make check    # the tests, the layout and its rule check, both signoff runs, the
 
 Three targets make records that CI does not hold, for the datasheet. `make plots` runs the loop, offset and model benches at the corners that bound each curve and draws the PNG plots in `doc/` with `doc/plots.py`. `make burst` runs the model bench at `CORNER` and then the model through 1000 enable cycles with `model/burst.py` (on times of 1 to 10 us and off times of 10 ns to 5 us from a fixed seed), reporting the worst wake-up to 1 mV. `make records` runs the power-up and burst benches of `sweeps/records.toml` on the transistors at tt, slow_cold_bcs and fast_hot. `python3 doc/results.py "RUN"` writes the datasheet's results tables (`doc/results.rst`) from the last `signoff run signoff/navbuf.toml`.
 
+Six more targets make the records of `doc/records.rst` from benches in `sweeps/records.toml`, each run in its own folder under `build/rec`. After the runs, `doc/records.py` writes the record's results file in `doc/records/`, with the commit and the command of the run, and its plot, and then rewrites the page from every results file. A missing run folder, an unread figure or a failed run fails the target.
+
+- `make psrr` runs `tb/psrr.sp` at every corner with vref 0.8 and 0.9 V and reports the supply rejection at tt and at the corner with the least rejection over 1 Hz to 100 MHz.
+- `make noise` runs `tb/noise.sp` at every corner, vref 0.8 and 0.9 V and loads of 2 and 10 pF, and reports the output noise from 1 kHz to 1 GHz and the density at 1 MHz at tt and at the noisiest corner.
+- `make loop-samples` runs `tb/loop_samples.sp`, the loop bench with n1 set beside vout in its nodeset, with 30 mismatch samples at the worst corner of each loop row, and reports each row's worst sample and its margin.
+- `make tolerance` runs the wake deck with reltol 1e-4 and 1e-5 at `TOLERANCE_CORNERS` (slow_cold_bcs and fast_hot by default) through `meas/tolerance.py`, and reports the move of t_wake_ns between the two.
+- `make overdrive` runs `tb/overdrive.sp` at tt and slow_hot with vdd at 1.08 V, and reports where vout stops following vin above 0.90 V, the settled error at 0.95 and 1.00 V and the recovery after vin returns.
+- `make nobias` runs `tb/nobias_open.sp` and `tb/nobias.sp` at tt and fast_hot, and reports vout, the supply current and vbn when en is high and no bias current flows.
+
 CI (`.ci/run`) installs the packages, checks that ngspice, Magic, OpenVAF, signoff and the kit are present, and runs `make check`. It takes longer than the 30 minutes that it aims at: `signoff run signoff/navbuf.toml` alone took 42 minutes on the 8 cores of this machine for commit 54c08a5, because the model bench runs eight decks of the extracted cell at each of the 24 corner and reference pairs, and again under the tail fault.
 
 ## Files
