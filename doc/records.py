@@ -385,8 +385,8 @@ def page_tolerance(result):
     lines = ["Solver tolerance of the wake-up", "-------------------------------", "",
              "The wake bench was run with reltol 1e-4 and 1e-5 on top of the project's own options. The move is "
              "the coarse figure less the fine one, in percent of the fine one. "
-             f"The largest move is {number(largest['figures']['move_pct'])}% at {where(largest)}, against "
-             f"{TOLERANCE_GOAL_PCT:g}% for a circuit whose settling no longer rests on the bias line's tail. "
+             f"The largest move is {number(largest['figures']['move_pct'])}% at {where(largest)}, and the figure "
+             f"should move by less than {TOLERANCE_GOAL_PCT:g}%. "
              + source(result), ""]
     rows = [[where(run), number(run["figures"]["t_wake_coarse_ns"], 4), number(run["figures"]["t_wake_fine_ns"], 4),
              number(run["figures"]["move_pct"])] for run in result["runs"]]
