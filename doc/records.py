@@ -374,7 +374,7 @@ def page_loop_samples(result):
               "then stalled in gmin stepping. Holding vout at vref opens the loop while the nodeset is applied, "
               "and each sample's own offset drives n1 towards a rail, from where the Newton steps and the gmin "
               "steps that follow start far from the solution. Which samples stall depends on where n1 lands, not "
-              "on the size of the offset. The deck of this record (tb/loop_samples.sp) sets n1 beside vout, so "
+              "on the size of the offset. The loop bench (tb/loop.sp) now sets n1 beside vout, so "
               "the first stage's error lands in the nodeset and no node is driven to a rail, and every sample "
               "converges.", ""]
     return lines
@@ -462,7 +462,7 @@ def write_page(results=RESULTS, page=PAGE):
             sections[name] = PAGES[name](loaded[name])
         except (KeyError, TypeError) as error:
             raise RecordError(f"{results / (name + '.json')} lacks {error}") from None
-    decks = {"psrr": "tb/psrr.sp", "noise": "tb/noise.sp", "loop_samples": "tb/loop_samples.sp",
+    decks = {"psrr": "tb/psrr.sp", "noise": "tb/noise.sp", "loop_samples": "tb/loop.sp",
              "tolerance": "tb/wake.sp", "overdrive": "tb/overdrive.sp", "nobias": "tb/nobias.sp, tb/nobias_open.sp"}
     lines = list(INTRODUCTION)
     for name in RECORDS:

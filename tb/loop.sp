@@ -12,8 +12,10 @@ vstep step 0 0
 vprobe vfb vout dc 0 ac 1
 
 * start the operating point at the reference, since the extracted netlist can
-* otherwise spend many minutes in gmin stepping
-.nodeset v(vout)={vref}
+* otherwise spend many minutes in gmin stepping. n1 is set beside vout because
+* vout held alone opens the loop while the nodeset is applied, and a mismatch
+* sample's offset then drives n1 to a rail, from where some never converge
+.nodeset v(vout)={vref} v(xdut.n1)={vdd-0.3}
 
 * replicas of one pair instance on each side, of m6 and of rz, held by
 * controlled sources at the voltages of the real devices. extraction renumbers

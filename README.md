@@ -116,7 +116,7 @@ Six more targets make the records of `doc/records.rst` from benches in `sweeps/r
 
 - `make psrr` runs `tb/psrr.sp` at every corner with vref 0.8 and 0.9 V and reports the supply rejection at tt and at the corner with the least rejection over 1 Hz to 100 MHz.
 - `make noise` runs `tb/noise.sp` at every corner, vref 0.8 and 0.9 V and loads of 2 and 10 pF, and reports the output noise from 1 kHz to 1 GHz and the density at 1 MHz at tt and at the noisiest corner.
-- `make loop-samples` runs `tb/loop_samples.sp`, the loop bench with n1 set beside vout in its nodeset, with 30 mismatch samples at the worst corner of each loop row, and reports each row's worst sample and its margin.
+- `make loop-samples` runs the loop bench with 30 mismatch samples at the worst corner of each loop row, and reports each row's worst sample and its margin.
 - `make tolerance` runs the wake deck with reltol 1e-4 and 1e-5 at `TOLERANCE_CORNERS` (slow_cold_bcs and fast_hot by default) through `meas/tolerance.py`, and reports the move of t_wake_ns between the two.
 - `make overdrive` runs `tb/overdrive.sp` at tt and slow_hot with vdd at 1.08 V, and reports where vout stops following vin above 0.90 V, the settled error at 0.95 and 1.00 V and the recovery after vin returns.
 - `make nobias` runs `tb/nobias_open.sp` and `tb/nobias.sp` at tt and fast_hot, and reports vout, the supply current and vbn when en is high and no bias current flows.
