@@ -76,7 +76,7 @@ records:
 # and rebuilds doc/records.rst from every results file there
 RECORD_CONFIG := sweeps/records.toml
 SPEC_CORNERS := tt,slow_cold,slow_hot,fast_hot,slow_cold_bcs,fast_cold,fast_cold_wcs,fast_cold_rw_cb,slow_hot_rb_cw,typical_low_hot,fs_low_hot,ff_low_hot
-TOLERANCE_CORNERS := slow_cold_bcs,fast_hot
+TOLERANCE_CORNERS := slow_cold_bcs,fast_cold_wcs,fast_hot
 RECORD_PAGE := python3 doc/records.py
 
 .PHONY: psrr noise nobias overdrive loop-samples tolerance
