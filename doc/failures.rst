@@ -147,15 +147,16 @@ On commit c37abae vbn settled with a time constant of 50 to 60 ns after the pres
 3. The cascode's gate at vdd. The phase margin rose by 0.6 degrees and the bandwidth by 0.5 MHz over the old sink, but the disabled current at fast_hot rose from 0.90 to 1.03 uA, since the cascode's gate leaks about 60 nA through its oxide while the sink is parked at vss.
 4. The cascode's gate on en_d, which is at vdd when enabled and at vss when parked. The disabled current is back at 0.90 uA on the schematic.
 5. The preset at 15, 17, 19, 20 and 30 um with the new line of 75 units. At 30 um vbn landed 15 to 25% high and the tail was 17 to 22 ns, at 19 and 20 um the tail at fast_hot was 17 to 19 ns, and 15 to 17 um landed vbn within 5% of its level 30 ns after the edge at every corner, with tails of 0 to 10 ns.
+6. The preset at 16 um on the extracted cell of commit b36f31e, with steps of at most 0.5 ns: the tail was at most 12.9 ns at the CI corners, but 19.9 ns at the crossing ff, 1.32 V, 105 C with passives at wcs (``make crossings``), where the larger cap_cmim lands vbn highest. At 14 um that crossing gave 7.5 ns on the schematic, for 3 ns more wake-up at slow_cold_bcs.
 
-The sink is now 38 units (M7b) under an 80/0.3 um cascode (M7a) gated by en_d, and the preset is 16 x 16 um. On the extracted cell of commit 6eaa188 (``signoff sim signoff/navbuf.toml wake`` at every corner) the tail is at most 12.9 ns (fast_cold_wcs, against the 20 ns of the project's row wake_tail) and 0.6 to 10.3 ns elsewhere. The cascode also added about 0.7 dB of loop gain at ff_low_hot on the extracted cell.
+The sink is now 38 units (M7b) under an 80/0.3 um cascode (M7a) gated by en_d, and the preset is 14 x 14 um. The cascode also added about 0.7 dB of loop gain at ff_low_hot on the extracted cell. The tail at every CI corner is given in the README, from the signoff run named there.
 
 Overshoot from the parked mirror
 --------------------------------
 
 nd is parked at vdd, and M1 stays off while vout slews up from vss, so the mirror carries nothing until vout nears vin. M1 then has to pull the mirror's gates down by 0.3 to 0.45 V, and M2 meanwhile keeps n1 low, so vout overshot by 32 to 75 mV on the schematic. A bias unit from nd to the tail's foot (and its twin on n1, which keeps the first stage balanced) lets the mirror conduct about 10 uA during the slew. With 2/1 um bleeders the overshoot at tt fell from 55 to 30 mV and at slow_cold_bcs from 75 to 55 mV, for 24 uW. Bleeders of 2/2 um gave half of that. The sink went from 40 to 38 units to pay for the bleeders' power, which costs 0.25 degrees at fast_cold_rw_cb.
 
-The overshoot is still 18 to 63 mV and the wake-up 45 to 76 ns on the extracted cell of commit 6eaa188, against the aim of about 20 mV and 40 ns. At slow_cold_bcs the bleeder's 10 uA has pulled nd only from 1.08 to about 0.93 V by the end of the slew, and n1 takes about 25 ns to fall from vdd to the turn-on of M6, because the preset lands vbn 30% low 5 ns after the edge at 1.08 V. Parking n1 lower needs either a defined level with no current or a charge preset of about 5 pF on n1, and a larger bias preset lands vbn high enough at 1.32 V to bring the tail back. Neither was found, and the overshoot and the wake-up time stay listed as open.
+The overshoot and the wake-up at every corner are given in the README (about 20 to 60 mV and 45 to 75 ns on the extracted cell), against the aim of about 20 mV and 40 ns. At slow_cold_bcs the bleeder's 10 uA has pulled nd only from 1.08 to about 0.93 V by the end of the slew, and n1 takes about 25 ns to fall from vdd to the turn-on of M6, because the preset lands vbn 30% low 5 ns after the edge at 1.08 V. Parking n1 lower needs either a defined level with no current or a charge preset of about 5 pF on n1, and a larger bias preset lands vbn high enough at 1.32 V to bring the tail back. Neither was found, and the overshoot and the wake-up time stay listed as open.
 
 Finger width and extraction time
 --------------------------------

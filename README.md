@@ -13,8 +13,8 @@ navbuf is a power-gated unity-gain reference buffer on IHP SG13G2 for the burst-
                  | vbn            | en_b    | en_d   | parks
    vin --+  +----v----------------v---------v--------v----+
          +->| inp   navbuf_ota: pair M1/M2, mirror M3/M4,  |
-   vfb ---->| inn   tail M5, header MH, M6, sink M7,       |---+--> vout
-            |       Cc (cap_cmim) with Rz (rppd)           |   |
+   vfb ---->| inn   tail M5, bleeders, header MH, M6,      |---+--> vout
+            |       sink M7a/M7b, Cc with Rz               |   |
             +----------------------------------------------+   |
    vfb is tied to vout at the load <---------------------------+
 ```
@@ -50,26 +50,30 @@ At tt with vref 0.9 the loop gain is 56.8 dB, the phase margin at 10 pF 61.7 deg
 
 ## Circuit
 
-Each block is a hand-written SPICE subcircuit in `spice/`, with the reason for each size beside the device. The operating currents below are from the loop bench at tt, 1.2 V, vref 0.9 V.
+Each block is a hand-written SPICE subcircuit in `spice/`, with the reason for each size beside the device. The operating currents below are from an operating point of the wake bench's circuit at tt, 1.2 V, vref 0.9 V, on the schematic.
 
 | device | size | role |
 |---|---|---|
 | M1, M2 | 4 x 7.5/0.7 um a side, sg13_lv_nmos | input pair in moderate inversion (Vgs - Vth 0.14 V, gm/Id 11), 160 uA a side, gm1 1.8 mS |
 | M3, M4 | 1000/0.4 um, sg13_lv_pmos | mirror load in weak inversion, so that nd stays high enough for M1 |
-| M5 | 34 units of 2/1 um over a 20/0.13 um foot switch | tail, 320 uA |
+| M5 | 34 units of 2/1 um over a 20/0.13 um foot switch | tail, 316 uA |
+| bleeders | one unit of 2/1 um from nd and one from n1 to the foot | 10 uA each, keep the mirror conducting while M1 is off at wake-up |
 | MH | 1200/0.5 um | header of the second stage, 3 to 4 mV drop, off when disabled |
-| M6 | 4280/0.3 um | second stage in weak inversion, 530 uA, gm6 14.0 mS |
-| M7 | two stacked sets of 80 units of 2/1 um | sink, 440 uA |
-| Cc | cap_cmim 54.5 x 54.5 um, 4.5 pF | Miller capacitor |
+| M6 | 4280/0.3 um | second stage in weak inversion, 526 uA, gm6 13.9 mS |
+| M7a | 80/0.3 um, gate on en_d | cascode of the sink, keeps vout off the bias line, off when disabled |
+| M7b | 38 units of 2/1 um | sink, 436 uA |
+| Cc | cap_cmim 54.6 x 54.6 um, 4.5 pF | Miller capacitor |
 | Rz | rppd 4 x 8 um, about 0.5 kOhm | nulling resistor, 7.5 times 1/gm6 |
 | MB | 2/1 um over a 2/0.13 um source switch | bias diode, one mirror unit |
-| preset | cap_cmim 30 x 30 um on the bias pin | charge shared with vbn at wake-up |
+| preset | cap_cmim 14 x 14 um on the bias pin | charge shared with vbn at wake-up |
 
 Rz lies well above 1/gm6, so its zero moves into the left half-plane and sits near the output pole at 10 pF (the nulling resistor is treated in section 4.3 of "Single-ended two-stage op-amp design (5T-OTA plus common-source stage)"). The loop bench prints rz_gm6, Rz times gm6 at the operating point, which is 7.5 at tt with vref 0.9. Its value balances the bandwidth at slow_hot with rppd at bcs against the phase margin at ff and -40 C, where the pole of Rz with the 3.5 to 4 pF of M6 on n1 approaches the crossover. Nearer 1/gm6 the phase margin falls below the limit (doc/failures.rst), so the difference stays open.
 
 The loop bench reads the pair's drain margin and gm6 from replicas of one pair instance, M6 and Rz, held at the voltages of the real devices, because extraction renumbers the devices of the cell. A test holds the replicas to the netlist's sizes.
 
-When en is low, nd and n1 are pulled to vdd, vbn and vout to vss, the header and MB's source switch are open, and the bench's bias source parks the bias pin and the preset at vdd. At the rising edge the preset's charge lands vbn near its working level within a few nanoseconds, M2 pulls n1 down until M6 turns on, and vout slews and settles.
+The mirror line vbn carries 75 units of gate (the tail, the sink's lower devices, the bleeders and MB). The sink's cascode M7a keeps vout's swing off that line, and its output resistance adds about 0.7 dB of loop gain at 1.08 V and 105 C. Its gate is en_d, which turns it off while the cell is parked, since with its gate at vdd it would leak about 60 nA through its oxide at fast_hot.
+
+When en is low, nd and n1 are pulled to vdd, vbn and vout to vss, the header, the cascode and MB's source switch are open, and the bench's bias source parks the bias pin and the preset at vdd. At the rising edge the preset's charge lands vbn within 5% of its working level by 30 ns at every corner, M2 pulls n1 down until M6 turns on, and vout slews and settles. While M1 is off during the slew, the bleeder on nd keeps about 10 uA in the mirror, so that M4 catches n1 sooner as vout reaches vin.
 
 navbuf contains no synthesised logic. Its enable path is two transistor-level inverters simulated with the rest, so there is no logic bench, reset test or digital flow to run.
 
@@ -79,23 +83,25 @@ navbuf contains no synthesised logic. Its enable path is two transistor-level in
 
 ## Layout
 
-navbuf is drawn as one cell by `layout/navbuf.tcl`, a Magic script that places the kit's device generators and wires them with straight buses and trunks. `make layout` runs it and writes `build/layout/navbuf.gds`, and `layout/extblock.py` then adds the EXTBlock layer (111/0) over the rppd body, which Magic does not write. The GDS is never committed. The cell is 67.1 x 211 um (14,158 um2).
+navbuf is drawn as one cell by `layout/navbuf.tcl`, a Magic script that places the kit's device generators and wires them with straight buses and trunks. `make layout` runs it and writes `build/layout/navbuf.gds`, and `layout/extblock.py` then adds the EXTBlock layer (111/0) over the rppd body, which Magic does not write. The GDS is never committed. The cell is 67.1 x 218 um (14,628 um2).
 
 ![navbuf layout](doc/layout.png)
 
-From the bottom, the cell holds the preset capacitor and the enable and park devices, the tail row with the bias diode, the input pair, the mirror, the header, M6 under Cc, and the two sink sets with Rz beside them. Supplies, the stage nodes and the gate lines run as Metal4 trunks, vertical over the arrays, and the ports are labelled on Metal4 at the bottom edge (en on Metal3 at the left edge).
+From the bottom, the cell holds the preset capacitor and the enable and park devices, the tail row with the bias diode, the bleeders, the input pair, the mirror, the header, M6 under Cc, and the sink's cascode and lower rows with Rz beside them. Supplies, the stage nodes and the gate lines run as Metal4 trunks, vertical over the arrays, and the ports are labelled on Metal4 at the bottom edge (en on Metal3 at the left edge).
 
 | block | arrangement |
 |---|---|
 | M1, M2 | common centroid, ABBA over BAAB in two rows, a dummy at each row end on its own diffusion |
-| M3, M4 | interdigitated ABBA along five rows, a one-finger dummy at each row end |
+| M3, M4 | interdigitated ABBA in rows of 10 um fingers, a one-finger dummy at each row end |
 | M5, MB | one row of 2/1 um units with dummies at the ends, MB beside the tail |
-| M7a, M7b | one diffusion per row (vss, b, sink, a, vout, a, sink, b, vss), so the row ends are vss dummies |
-| MH, M6 | multi-finger rows under the N-well, the header over M6 |
+| bleeders | one two-finger row above the tail (nd, foot, n1), a dummy on its own diffusion at each end |
+| M7a | one row of eight 10 um fingers, its gate line on en_d below the row |
+| M7b | one diffusion per row (vss, b, sink, b, vss), so the row ends are vss dummies |
+| MH, M6 | multi-finger rows under the N-well (12.5 and 10.7 um fingers), the header over M6 |
 | Cc, preset | cap_cmim without a guard ring, Cc over M6 with its bottom plate on vout |
 | Rz | one rppd bar with bar 0, in the margin beside the sink |
 
-Substrate and N-well ties run across the cell at most every two or three rows. `make rules` runs `layout/rules.py`, the project's own check of two kit rules on the GDS: LU.b (every part of N+ active in the P-well within 20 um of a pSD tie) and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines. It prints each violation with its place and exits non-zero on any. `make layout-png` writes `doc/layout.png` with `layout/picture.py`.
+Substrate ties run across the cell at most every two or three rows, and an N-well tie follows each row of MH and M6. `make rules` runs `layout/rules.py`, the project's own check of two kit rules on the GDS: LU.b (every part of N+ active in the P-well within 20 um of a pSD tie) and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines. It prints each violation with its place and exits non-zero on any. `make layout-png` writes `doc/layout.png` with `layout/picture.py`.
 
 ## Running
 
@@ -117,7 +123,7 @@ Six more targets make the records of `doc/records.rst` from benches in `sweeps/r
 - `make psrr` runs `tb/psrr.sp` at every corner with vref 0.8 and 0.9 V and reports the supply rejection at tt and at the corner with the least rejection over 1 Hz to 100 MHz.
 - `make noise` runs `tb/noise.sp` at every corner, vref 0.8 and 0.9 V and loads of 2 and 10 pF, and reports the output noise from 1 kHz to 1 GHz and the density at 1 MHz at tt and at the noisiest corner.
 - `make loop-samples` runs the loop bench with 30 mismatch samples at the worst corner of each loop row, and reports each row's worst sample and its margin.
-- `make tolerance` runs the wake deck with reltol 1e-4 and 1e-5 at `TOLERANCE_CORNERS` (slow_cold_bcs and fast_hot by default) through `meas/tolerance.py`, and reports the move of t_wake_ns between the two.
+- `make tolerance` runs the wake deck with reltol 1e-4 and 1e-5 at `TOLERANCE_CORNERS` (slow_cold_bcs, fast_cold_wcs and fast_hot by default, the longest wake-up, the longest settling tail and the corner where the tail was longest before the bias line was mended) through `meas/tolerance.py`, and reports the move of t_wake_ns between the two.
 - `make overdrive` runs `tb/overdrive.sp` at tt and slow_hot with vdd at 1.08 V, and reports where vout stops following vin above 0.90 V, the settled error at 0.95 and 1.00 V and the recovery after vin returns.
 - `make nobias` runs `tb/nobias_open.sp` and `tb/nobias.sp` at tt and fast_hot, and reports vout, the supply current and vbn when en is high and no bias current flows.
 
