@@ -134,17 +134,19 @@ def fit_bleed(folder, header, parameters, target):
 
 def loop_figures(folder):
     """Loop figures of the loop block: the gain, crossing and phase margin
-    at 10 and 5 pF, and the two-pole equivalent at 10 pF."""
-    gain_db, crossing10, margin10 = fit.read_loop(folder / "loop10.dat")
-    _, crossing5, margin5 = fit.read_loop(folder / "loop5.dat")
-    ugb, pole = fit.two_pole(crossing10, margin10)
+    at 10 and 5 pF, the mirror's pole, and the unity-gain frequency and
+    second pole that cross at 10 pF with the same phase margin."""
+    gain_db, crossing10, margin10, tau10 = fit.read_loop(folder / "loop10.dat")
+    _, crossing5, margin5, tau5 = fit.read_loop(folder / "loop5.dat")
+    tau_mirror = (tau10 + tau5) / 2
+    ugb, pole = fit.three_pole(crossing10, margin10, tau_mirror)
     return {
         "ugb_mhz": crossing5 * 1e-6,
         "pm5_deg": margin5,
         "ugb10_mhz": crossing10 * 1e-6,
         "pm10_deg": margin10,
         "gain_db": gain_db,
-    }, ugb, pole
+    }, ugb, pole, tau_mirror
 
 
 def fit_and_compare(folder, header):
@@ -152,7 +154,7 @@ def fit_and_compare(folder, header):
     return the figures."""
     gain_error, offset = fit.read_settled(folder / "settled.dat")
     level, slope = fit.read_bias(folder / "bias.dat")
-    figures, ugb, pole = loop_figures(folder)
+    figures, ugb, pole, tau_mirror = loop_figures(folder)
     wake, park, fall = fit.split_cycle(folder / "cycle.dat")
     t_transistor, overshoot = fit.read_wake(fit.write_wake(folder / "wake.dat", wake))
     rise = fit.wake_figures(wake, level, slope)
@@ -172,6 +174,7 @@ def fit_and_compare(folder, header):
         "t_n1": max(rise["start"] - rise["tau_bias"], 0.1e-9),
         "t_mirror": t_mirror,
         "bleed": 0.0,
+        "tau_mirror": tau_mirror,
         "slew_rate": rise["slew_rate"],
         "ugb": ugb,
         "fp2": pole,

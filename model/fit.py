@@ -30,6 +30,9 @@ SLEW_WINDOW = 2e-9
 LAND_TAUS = np.geomspace(0.3e-9, 20e-9, 24)
 FILL_TAUS = np.geomspace(2e-9, 500e-9, 60)
 KICK_SWINGS = np.array([0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.5])
+# span and grid of the mirror's pole fit
+MIRROR_SPAN = (1e6, 300e6)
+MIRROR_TAUS = 1 / (2 * math.pi * np.geomspace(20e6, 2e9, 400))
 # resampling step and length of the bias-line fit after the edge
 FIT_STEP = 0.1e-9
 FIT_SPAN = 200e-9
@@ -173,6 +176,48 @@ def two_pole(crossing_hz, margin_deg):
     return crossing_hz * math.hypot(1, crossing_hz / pole_hz), pole_hz
 
 
+def mirror_pole(frequency, loop, mirror):
+    """Time constant of the mirror's pole from MIRROR, nd over the gate of M1,
+    with the loop gain LOOP, over MIRROR_SPAN: the least-squares fit of
+    a / (1 + s tau) + b s tau / (1 + s tau) + c LOOP over the grid of time
+    constants. b carries M1's gate-drain capacitance onto nd, and c the share
+    of vout that reaches nd through n1 and the tail."""
+    inside = (frequency >= MIRROR_SPAN[0]) & (frequency <= MIRROR_SPAN[1])
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError("the loop sweep holds too few points for the mirror's pole")
+    s = 2j * math.pi * frequency[inside]
+    target = mirror[inside]
+    weight = 1 / np.abs(target)
+    best = None
+    for tau in MIRROR_TAUS:
+        basis = np.column_stack([1 / (1 + s * tau), s * tau / (1 + s * tau), loop[inside]]) * weight[:, None]
+        stacked = np.vstack([basis.real, basis.imag])
+        wanted = np.concatenate([(target * weight).real, (target * weight).imag])
+        coefficients = np.linalg.lstsq(stacked, wanted, rcond=None)[0]
+        error = float(np.sum((stacked @ coefficients - wanted) ** 2))
+        if best is None or error < best[0]:
+            best = (error, float(tau))
+    if best[1] in (MIRROR_TAUS[0], MIRROR_TAUS[-1]):
+        raise MeasureError(f"the mirror's pole at {1e-6 / (2 * math.pi * best[1]):.0f} MHz lies at the edge of its grid")
+    return best[1]
+
+
+def three_pole(crossing_hz, margin_deg, tau_mirror):
+    """Unity-gain frequency of the integrator and second pole of the loop
+    with the mirror's pole and its zero at twice that frequency, which
+    crosses unity at CROSSING_HZ with MARGIN_DEG of phase margin."""
+    if crossing_hz <= 0:
+        raise MeasureError(f"the loop crosses unity at {crossing_hz:g} Hz")
+    crossing = 2 * math.pi * crossing_hz
+    doublet = math.atan(crossing * tau_mirror) - math.atan(crossing * tau_mirror / 2)
+    rest = 90 - margin_deg - math.degrees(doublet)
+    if not 0 < rest < 90:
+        raise MeasureError(f"a phase margin of {margin_deg:.1f} deg with the mirror's pole has no second pole")
+    pole = crossing / math.tan(math.radians(rest))
+    unity = crossing * math.hypot(1, crossing * tau_mirror) / math.hypot(1, crossing * tau_mirror / 2)
+    return unity * math.hypot(1, crossing / pole) / (2 * math.pi), pole / (2 * math.pi)
+
+
 def settled_line(vin, vout):
     """Gain error and offset of vout = (1 + gain_error) vin + offset."""
     if len(vin) < 2 or np.ptp(vin) == 0:
@@ -250,10 +295,12 @@ def read_balance(path, tau_bias):
 
 
 def read_loop(path):
-    """DC gain in dB, crossing in Hz and phase margin of a loop.dat."""
-    data = read_table(path, ["frequency", "loop", "loop"])
-    gain_db, ugb_mhz, pm_deg = loop_figures(data[:, 0], data[:, 1] + 1j * data[:, 2])
-    return gain_db, ugb_mhz * 1e6, pm_deg
+    """DC gain in dB, crossing in Hz, phase margin and time constant of the
+    mirror's pole of a loop.dat."""
+    data = read_table(path, ["frequency", "loop", "loop", "mirror", "mirror"])
+    frequency, loop, mirror = data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
+    gain_db, ugb_mhz, pm_deg = loop_figures(frequency, loop)
+    return gain_db, ugb_mhz * 1e6, pm_deg, mirror_pole(frequency, loop, mirror)
 
 
 def read_settled(path):

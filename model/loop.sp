@@ -27,13 +27,16 @@ wrdata settled.dat v(vin) v(vout)
 dc iref 9u 11u 1u
 wrdata bias.dat v(xdut.vbn)
 
+* nd against the gate of m1, for the mirror's pole
 ac dec 50 10 10g
 let loop = -v(vout)/v(vfb)
-wrdata loop10.dat loop
+let mirror = v(xdut.nd)/v(vfb)
+wrdata loop10.dat loop mirror
 
 alter cl 5p
 ac dec 50 10 10g
 let loop = -v(vout)/v(vfb)
-wrdata loop5.dat loop
+let mirror = v(xdut.nd)/v(vfb)
+wrdata loop5.dat loop mirror
 .endc
 .end

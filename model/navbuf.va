@@ -7,7 +7,7 @@
 module navbuf_model(vdd, vss, en, vin, vout);
     inout vdd, vss, en, vin, vout;
     electrical vdd, vss, en, vin, vout;
-    electrical charge, bias, fall, mirror, stage1, stage2;
+    electrical charge, bias, fall, mirror, load, stage1, stage2;
 
     // preset: dump onto the bias line, and recharge from the bias pin while parked
     parameter real tau_bias = 2e-9 from (0:inf);
@@ -29,6 +29,8 @@ module navbuf_model(vdd, vss, en, vin, vout);
     // the current of the bleeder on nd as a share of that half
     parameter real t_mirror = 10e-9 from (0:inf);
     parameter real bleed = 0.0 from [0:inf);
+    // pole of the conducting mirror, its gates on nd against gm3
+    parameter real tau_mirror = 2e-9 from (0:inf);
     // rising slew rate of vout, I5 over Cc, at the working tail current
     parameter real slew_rate = 70e6 from (0:inf);
     // unity-gain frequency of the first stage on Cc
@@ -80,8 +82,11 @@ module navbuf_model(vdd, vss, en, vin, vout);
         I(mirror) <+ t_mirror * ddt(V(mirror)) - enable * tail * (1 - share + bleed) * (1 - conducts)
                      + (1 - enable) * V(mirror) * t_mirror / park_nd;
 
-        // first stage into Cc: M2 sinks from n1, the mirror sources what M1 takes
-        drive = on * tail * slew_rate * ((1 + share) - conducts * (1 - share)) / 2;
+        // M4 current as a share of the tail, following M1 through the mirror's pole
+        I(load) <+ tau_mirror * ddt(V(load)) + V(load) - conducts * tail * (1 - share) / 2;
+
+        // first stage into Cc: M2 sinks from n1, M4 sources into it
+        drive = on * slew_rate * (tail * (1 + share) / 2 - V(load));
         I(stage1) <+ ddt(V(stage1)) - drive + (1 - enable) * V(stage1) / tau_out;
 
         // second pole

@@ -22,6 +22,7 @@ PARAMETERS = {
     "t_n1": ("t_n1_ns", 1e9),
     "t_mirror": ("t_mirror_ns", 1e9),
     "bleed": ("bleed", 1.0),
+    "tau_mirror": ("tau_mirror_ns", 1e9),
     "slew_rate": ("sr_vus", 1e-6),
     "ugb": ("fu_mhz", 1e-6),
     "fp2": ("fp2_mhz", 1e-6),
