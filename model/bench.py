@@ -134,19 +134,25 @@ def fit_bleed(folder, header, parameters, target):
 
 def loop_figures(folder):
     """Loop figures of the loop block: the gain, crossing and phase margin
-    at 10 and 5 pF, the mirror's pole, and the unity-gain frequency and
-    second pole that cross at 10 pF with the same phase margin."""
-    gain_db, crossing10, margin10, tau10 = fit.read_loop(folder / "loop10.dat")
-    _, crossing5, margin5, tau5 = fit.read_loop(folder / "loop5.dat")
-    tau_mirror = (tau10 + tau5) / 2
-    ugb, pole = fit.three_pole(crossing10, margin10, tau_mirror)
+    at 10 and 5 pF."""
+    gain_db, crossing10, margin10 = fit.read_loop(folder / "loop10.dat")
+    _, crossing5, margin5 = fit.read_loop(folder / "loop5.dat")
     return {
         "ugb_mhz": crossing5 * 1e-6,
         "pm5_deg": margin5,
         "ugb10_mhz": crossing10 * 1e-6,
         "pm10_deg": margin10,
         "gain_db": gain_db,
-    }, ugb, pole, tau_mirror
+    }
+
+
+def loop_model(folder, figures):
+    """The mirror's pole, the mean of its fits at 10 and 5 pF, and the
+    unity-gain frequency and second pole that cross at 10 pF with the
+    transistors' phase margin beside it."""
+    tau_mirror = (fit.read_mirror(folder / "loop10.dat") + fit.read_mirror(folder / "loop5.dat")) / 2
+    ugb, pole = fit.three_pole(figures["ugb10_mhz"] * 1e6, figures["pm10_deg"], tau_mirror)
+    return tau_mirror, ugb, pole
 
 
 def fit_and_compare(folder, header):
@@ -154,7 +160,8 @@ def fit_and_compare(folder, header):
     return the figures."""
     gain_error, offset = fit.read_settled(folder / "settled.dat")
     level, slope = fit.read_bias(folder / "bias.dat")
-    figures, ugb, pole, tau_mirror = loop_figures(folder)
+    figures = loop_figures(folder)
+    tau_mirror, ugb, pole = loop_model(folder, figures)
     wake, park, fall = fit.split_cycle(folder / "cycle.dat")
     t_transistor, overshoot = fit.read_wake(fit.write_wake(folder / "wake.dat", wake))
     rise = fit.wake_figures(wake, level, slope)
@@ -215,7 +222,7 @@ def main(argv):
         for name in names:
             run(folder, name, compose(BLOCKS[name], transistor))
         if argv[1:] == ["loop"]:
-            figures = loop_figures(folder)[0]
+            figures = loop_figures(folder)
         else:
             figures = fit_and_compare(folder, header)
     except (BenchError, RunError, MeasureError) as error:

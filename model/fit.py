@@ -165,17 +165,6 @@ def bias_fit(time, bias, vout, edge):
     return land, tau_bias, tau_fill, kick, width
 
 
-def two_pole(crossing_hz, margin_deg):
-    """Unity-gain frequency of the integrator and second pole of the two-pole
-    loop that crosses unity at CROSSING_HZ with MARGIN_DEG of phase margin."""
-    if crossing_hz <= 0:
-        raise MeasureError(f"the loop crosses unity at {crossing_hz:g} Hz")
-    if not 0 < margin_deg < 90:
-        raise MeasureError(f"a phase margin of {margin_deg:.1f} deg has no two-pole equivalent")
-    pole_hz = crossing_hz / math.tan(math.radians(90 - margin_deg))
-    return crossing_hz * math.hypot(1, crossing_hz / pole_hz), pole_hz
-
-
 def mirror_pole(frequency, loop, mirror):
     """Time constant of the mirror's pole from MIRROR, nd over the gate of M1,
     with the loop gain LOOP, over MIRROR_SPAN: the least-squares fit of
@@ -294,13 +283,20 @@ def read_balance(path, tau_bias):
     return max(share_time(time, nd, edge, MIRROR_SHARE) - tau_bias, 0.1e-9)
 
 
+LOOP_COLUMNS = ["frequency", "loop", "loop", "mirror", "mirror"]
+
+
 def read_loop(path):
-    """DC gain in dB, crossing in Hz, phase margin and time constant of the
-    mirror's pole of a loop.dat."""
-    data = read_table(path, ["frequency", "loop", "loop", "mirror", "mirror"])
-    frequency, loop, mirror = data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
-    gain_db, ugb_mhz, pm_deg = loop_figures(frequency, loop)
-    return gain_db, ugb_mhz * 1e6, pm_deg, mirror_pole(frequency, loop, mirror)
+    """DC gain in dB, crossing in Hz and phase margin of a loop.dat."""
+    data = read_table(path, LOOP_COLUMNS)
+    gain_db, ugb_mhz, pm_deg = loop_figures(data[:, 0], data[:, 1] + 1j * data[:, 2])
+    return gain_db, ugb_mhz * 1e6, pm_deg
+
+
+def read_mirror(path):
+    """Time constant of the mirror's pole from a loop.dat."""
+    data = read_table(path, LOOP_COLUMNS)
+    return mirror_pole(data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4])
 
 
 def read_settled(path):
