@@ -15,6 +15,7 @@ from wrdata import MeasureError, read_table  # noqa: E402
 
 CYCLE_COLUMNS = ["time", "v(en)", "v(vout)", "v(vdd)", "v(xdut.vbn)", "v(ibias)", "v(xdut.nd)", "v(xdut.n1)"]
 WAKE_COLUMNS = ["time", "v(en)", "v(vout)", "v(vdd)"]
+LOOP_COLUMNS = ["frequency", "loop", "loop", "mirror", "mirror"]
 
 # 1 - 1/e of a first-order step
 SETTLED_SHARE = 1 - math.exp(-1)
@@ -197,11 +198,14 @@ def three_pole(crossing_hz, margin_deg, tau_mirror):
     crosses unity at CROSSING_HZ with MARGIN_DEG of phase margin."""
     if crossing_hz <= 0:
         raise MeasureError(f"the loop crosses unity at {crossing_hz:g} Hz")
+    if not 0 < margin_deg < 90:
+        raise MeasureError(f"a phase margin of {margin_deg:.1f} deg has no second pole")
     crossing = 2 * math.pi * crossing_hz
     doublet = math.atan(crossing * tau_mirror) - math.atan(crossing * tau_mirror / 2)
     rest = 90 - margin_deg - math.degrees(doublet)
     if not 0 < rest < 90:
-        raise MeasureError(f"a phase margin of {margin_deg:.1f} deg with the mirror's pole has no second pole")
+        raise MeasureError(f"the mirror's pole lags {math.degrees(doublet):.1f} deg at the crossing, so a phase margin "
+                           f"of {margin_deg:.1f} deg has no second pole")
     pole = crossing / math.tan(math.radians(rest))
     unity = crossing * math.hypot(1, crossing * tau_mirror) / math.hypot(1, crossing * tau_mirror / 2)
     return unity * math.hypot(1, crossing / pole) / (2 * math.pi), pole / (2 * math.pi)
@@ -281,9 +285,6 @@ def read_balance(path, tau_bias):
     time, en, nd, vdd = data.T
     edge = rising_edge(time, en, float(np.median(vdd)) / 2)
     return max(share_time(time, nd, edge, MIRROR_SHARE) - tau_bias, 0.1e-9)
-
-
-LOOP_COLUMNS = ["frequency", "loop", "loop", "mirror", "mirror"]
 
 
 def read_loop(path):

@@ -85,8 +85,8 @@ def test_figures_are_scaled():
     parameters = burst.read_figures(CASES / "figures.txt")
     assert parameters == pytest.approx({
         "tau_bias": 2.2e-9, "tau_recharge": 26.5e-9, "land": 0.87, "tau_fill": 23e-9, "kick": 0.066,
-        "kick_swing": 0.15, "vbn": 0.423, "bias_slope": 10.3, "t_n1": 9.8e-9, "t_mirror": 3.7e-9, "bleed": 0.065,
-        "slew_rate": 54e6, "ugb": 49e6, "fp2": 87e6, "offset": 0.66e-3, "gain_error": 0.0056e-2, "tau_out": 18.5e-9,
+        "kick_swing": 0.15, "vbn": 0.423, "bias_slope": 10.3, "t_n1": 9.8e-9, "t_mirror": 3.7e-9, "bleed": 0.065, "tau_mirror": 1.07e-9,
+        "slew_rate": 54e6, "ugb": 47.2e6, "fp2": 116e6, "offset": 0.66e-3, "gain_error": 0.0056e-2, "tau_out": 18.5e-9,
         "park_bias": 6.3e-9, "park_nd": 11.8e-9, "park_n1": 38e-9,
     })
 

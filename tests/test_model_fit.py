@@ -166,20 +166,65 @@ def test_rise_delay_after_a_dip():
 
 # loop and bias line
 
-def test_two_pole_comes_back_from_its_own_crossing():
+def three_pole_loop(frequency, unity, pole, tau_mirror, gain=1e4):
+    s = 2j * math.pi * frequency
+    integrator = gain / (1 + s * gain / (2 * math.pi * unity))
+    return integrator * (1 + s * tau_mirror / 2) / (1 + s * tau_mirror) / (1 + s / (2 * math.pi * pole))
+
+
+@pytest.mark.parametrize("tau_mirror", [1e-12, 0.85e-9, 1.25e-9])
+def test_three_pole_comes_back_from_its_own_crossing(tau_mirror):
     frequency = np.logspace(0, 10, 20001)
-    unity, pole = 48e6, 78e6
-    loop = 1e4 / (1 + 1j * frequency / (unity / 1e4)) / (1 + 1j * frequency / pole)
-    _, crossing_mhz, margin = fit.loop_figures(frequency, loop)
-    fitted_unity, fitted_pole = fit.two_pole(crossing_mhz * 1e6, margin)
+    unity, pole = 48e6, 118e6
+    _, crossing_mhz, margin = fit.loop_figures(frequency, three_pole_loop(frequency, unity, pole, tau_mirror))
+    fitted_unity, fitted_pole = fit.three_pole(crossing_mhz * 1e6, margin, tau_mirror)
     assert fitted_unity == pytest.approx(unity, rel=0.01)
     assert fitted_pole == pytest.approx(pole, rel=0.01)
 
 
 @pytest.mark.parametrize("margin", [0.0, 90.0, 120.0])
-def test_two_pole_needs_a_margin_between_0_and_90(margin):
-    with pytest.raises(MeasureError, match="no two-pole equivalent"):
-        fit.two_pole(40e6, margin)
+def test_three_pole_needs_a_margin_between_0_and_90(margin):
+    with pytest.raises(MeasureError, match="has no second pole"):
+        fit.three_pole(40e6, margin, 1e-12)
+
+
+def test_three_pole_needs_a_margin_above_the_mirror_lag():
+    # the doublet alone lags about 14 deg at 60 MHz with a 100 MHz pole
+    with pytest.raises(MeasureError, match="has no second pole"):
+        fit.three_pole(60e6, 80, 1 / (2 * math.pi * 100e6))
+
+
+def mirror_record(tau_mirror, feed=0.012, through=2e-4):
+    frequency = np.logspace(1, 10, 451)
+    loop = three_pole_loop(frequency, 48e6, 118e6, 1e-9)
+    s = 2j * math.pi * frequency
+    mirror = -0.21 / (1 + s * tau_mirror) + feed * s * tau_mirror / (1 + s * tau_mirror) + through * loop
+    return frequency, loop, mirror
+
+
+@pytest.mark.parametrize("pole_mhz", [80, 150, 190])
+def test_mirror_pole_is_fitted_back(pole_mhz):
+    tau_mirror = 1 / (2 * math.pi * pole_mhz * 1e6)
+    assert fit.mirror_pole(*mirror_record(tau_mirror)) == pytest.approx(tau_mirror, rel=0.02)
+
+
+def test_mirror_pole_off_its_grid_fails():
+    with pytest.raises(MeasureError, match="edge of its grid"):
+        fit.mirror_pole(*mirror_record(1 / (2 * math.pi * 5e9)))
+
+
+def test_mirror_pole_of_a_short_sweep_fails():
+    frequency, loop, mirror = mirror_record(1e-9)
+    inside = frequency < 1.2e6
+    with pytest.raises(MeasureError, match="too few points"):
+        fit.mirror_pole(frequency[inside], loop[inside], mirror[inside])
+
+
+def test_loop_run_without_nd_fails(tmp_path):
+    frequency, loop, _ = mirror_record(1e-9)
+    path = write_table(tmp_path / "loop10.dat", ["frequency", "loop", "loop"], (frequency, loop.real, loop.imag))
+    with pytest.raises(MeasureError, match="expected frequency loop loop mirror mirror"):
+        fit.read_mirror(path)
 
 
 def test_landing_with_equal_time_constants_is_finite():
