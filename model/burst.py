@@ -29,8 +29,8 @@ OUTPUT = ROOT / "build" / "burst"
 
 # figure of the model bench: parameter of navbuf_model, scale
 FIGURES = {figure: (name, 1 / scale) for name, (figure, scale) in PARAMETERS.items()}
-POSITIVE = {"tau_bias", "tau_recharge", "land", "tau_fill", "kick_swing", "vbn", "t_n1", "t_mirror", "tau_mirror", "slew_rate",
-            "ugb", "fp2", "tau_out", "park_bias", "park_nd", "park_n1"}
+POSITIVE = {"tau_bias", "tau_recharge", "land", "tau_fill", "kick_swing", "vbn", "t_n1", "t_mirror", "tau_mirror",
+            "slew_rate", "ugb", "fp2", "tau_out", "park_bias", "park_nd", "park_n1"}
 NON_NEGATIVE = {"bias_slope", "bleed"}
 
 # Upstream bursts in a burst-mode optical link last a few us and follow each

@@ -188,7 +188,8 @@ def mirror_pole(frequency, loop, mirror):
         if best is None or error < best[0]:
             best = (error, float(tau))
     if best[1] in (MIRROR_TAUS[0], MIRROR_TAUS[-1]):
-        raise MeasureError(f"the mirror's pole at {1e-6 / (2 * math.pi * best[1]):.0f} MHz lies at the edge of its grid")
+        pole_mhz = 1e-6 / (2 * math.pi * best[1])
+        raise MeasureError(f"the mirror's pole at {pole_mhz:.0f} MHz lies at the edge of its grid")
     return best[1]
 
 
