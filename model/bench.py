@@ -134,17 +134,25 @@ def fit_bleed(folder, header, parameters, target):
 
 def loop_figures(folder):
     """Loop figures of the loop block: the gain, crossing and phase margin
-    at 10 and 5 pF, and the two-pole equivalent at 10 pF."""
+    at 10 and 5 pF."""
     gain_db, crossing10, margin10 = fit.read_loop(folder / "loop10.dat")
     _, crossing5, margin5 = fit.read_loop(folder / "loop5.dat")
-    ugb, pole = fit.two_pole(crossing10, margin10)
     return {
         "ugb_mhz": crossing5 * 1e-6,
         "pm5_deg": margin5,
         "ugb10_mhz": crossing10 * 1e-6,
         "pm10_deg": margin10,
         "gain_db": gain_db,
-    }, ugb, pole
+    }
+
+
+def loop_model(folder, figures):
+    """The mirror's pole, the mean of its fits at 10 and 5 pF, and the
+    unity-gain frequency and second pole that cross at 10 pF with the
+    transistors' phase margin beside it."""
+    tau_mirror = (fit.read_mirror(folder / "loop10.dat") + fit.read_mirror(folder / "loop5.dat")) / 2
+    ugb, pole = fit.three_pole(figures["ugb10_mhz"] * 1e6, figures["pm10_deg"], tau_mirror)
+    return tau_mirror, ugb, pole
 
 
 def fit_and_compare(folder, header):
@@ -152,7 +160,8 @@ def fit_and_compare(folder, header):
     return the figures."""
     gain_error, offset = fit.read_settled(folder / "settled.dat")
     level, slope = fit.read_bias(folder / "bias.dat")
-    figures, ugb, pole = loop_figures(folder)
+    figures = loop_figures(folder)
+    tau_mirror, ugb, pole = loop_model(folder, figures)
     wake, park, fall = fit.split_cycle(folder / "cycle.dat")
     t_transistor, overshoot = fit.read_wake(fit.write_wake(folder / "wake.dat", wake))
     rise = fit.wake_figures(wake, level, slope)
@@ -172,6 +181,7 @@ def fit_and_compare(folder, header):
         "t_n1": max(rise["start"] - rise["tau_bias"], 0.1e-9),
         "t_mirror": t_mirror,
         "bleed": 0.0,
+        "tau_mirror": tau_mirror,
         "slew_rate": rise["slew_rate"],
         "ugb": ugb,
         "fp2": pole,
@@ -212,7 +222,7 @@ def main(argv):
         for name in names:
             run(folder, name, compose(BLOCKS[name], transistor))
         if argv[1:] == ["loop"]:
-            figures = loop_figures(folder)[0]
+            figures = loop_figures(folder)
         else:
             figures = fit_and_compare(folder, header)
     except (BenchError, RunError, MeasureError) as error:
