@@ -130,7 +130,15 @@ model_agreement holds the model's wake-up time to within 15% of the transistors'
 4. A state for nd, discharged by M1 before the mirror conducts and timed from a start-up with the pair balanced, a step run from vss so that the kick includes the sink leaving triode, and vout parking with the time constant of the clamp and the string. With the benches' default reltol the worst run was 14.1%. That figure does not hold: with reltol 1e-4 on the transistors and 1e-5 on the model the transistors' wake-up moves by 2 to 5 ns, and the worst run became 18.1%. At fs_low_hot the transistors' wake-up is 60.7 ns with reltol 1e-4 and 59.1 ns with 1e-5, so the figure is not settled below about 3% even there.
 5. With those tolerances: the kick split into a linear part and a part as the sink leaves triode (worst 17.3%), the unity-gain frequency following the square root of the tail current (fast_cold 16%, model early, while the hot low-supply corners came to 11%), and the unity-gain frequency and second pole fitted to the step run in place of the loop gain (fs_low_hot 24%). None was kept.
 
-The model now holds seven states: the preset charge, the bias line and its kick, the n1 fall, nd, the first stage and the second pole (doc/datasheet.rst). The mirror is taken to conduct at 0.25 of the fall of nd, one constant of the model for every corner, chosen over 0.1 to 0.6 for the least worst case. The worst run is 16.7% at ff_low_hot with vref 0.9 (model late), and seven of the 24 runs lie above 15%: ff_low_hot and fs_low_hot at both references, fast_cold_rw_cb, slow_hot and slow_hot_rb_cw with vref 0.8. The model is late at ff_low_hot and fs_low_hot, where the transistors ring faster after the overshoot than the two-pole loop fitted to the small-signal loop gain, and early at the other three. At all of them the transistors' tail sits within 0.5 mV of the band, so that a few tenths of a millivolt move the last exit by 10 ns. The row stays open in signoff/pending with this figure.
+The model now holds seven states: the preset charge, the bias line and its kick, the n1 fall, nd, the first stage and the second pole (doc/datasheet.rst). The mirror is taken to conduct at 0.25 of the fall of nd, one constant of the model for every corner, chosen over 0.1 to 0.6 for the least worst case. The worst run is 16.7% at ff_low_hot with vref 0.9 (model late), and seven of the 24 runs lie above 15%: ff_low_hot and fs_low_hot at both references, fast_cold_rw_cb, slow_hot and slow_hot_rb_cw with vref 0.8. The model is late at ff_low_hot and fs_low_hot, where the transistors ring faster after the overshoot than the two-pole loop fitted to the small-signal loop gain, and early at the other three. At all of them the transistors' tail sits within 0.5 mV of the band, so that a few tenths of a millivolt move the last exit by 10 ns. That was the state of commit c37abae. The bias line and the sink were then redesigned (slow tail of the bias line, below), and the model was refitted to the new circuit:
+
+6. The kick state, the preset's excess and bias_gain were dropped, the park of each inner node got its own time constant, a bleeder share was added for the mirror bleeders, and the eight decks became three (the loop block, one transient of the wake-up and the park after it, and the balanced start-up). On the extracted cell the worst run was 16.0% at fast_cold_wcs with vref 0.9 (model early), and 15.4% at vref 0.8. The transistors ring at about 100 MHz after the overshoot with an undershoot as large as the overshoot, while the two-pole loop fitted to the loop gain damps after one peak.
+7. The mirror pole fitted to the loop gain at 10 and 5 pF as three poles with the mirror's zero. The fit put the pole at 200 to 340 MHz with large residuals and could not tell the mirror from the other high-frequency terms.
+8. The pole read from nd over M1's gate directly. The phase there already lags 15 degrees at 1 MHz, because vout leaks onto nd through the loop, so the raw 45 degree point (76 MHz at tt) was wrong. With that term fitted out the pole lies at 120 to 220 MHz, near what gm3 and the mirror's 3 pF of gate give.
+9. A mirror pole varying as 1/I with the bleeder's current, a single exponential state for nd, the unity-gain frequency following the tail current as its square root or linearly, and the sink's extra current on n1. Each left a run between 15 and 19% (fast_cold_wcs or fast_cold_rw_cb), and the model run at fast_cold_wcs with the 1/I pole stopped on 'timestep too small'.
+10. The transistors' wake-up moved by up to 7 ns (13%) at fs_low_hot between steps of 2 and 1 ns, and by about 1 ns more at 0.5 ns. The wake bench and the cycle run now take steps of at most 0.5 ns, and 0.25 ns moves the figure by under 1 ns.
+
+The model now carries M4's current as a state behind the mirror's pole, fitted from nd over M1's gate in the loop deck's ac runs, and ugb and fp2 are solved so that the three-pole loop keeps the transistors' crossover and phase margin at 10 pF. The bleeder share then fits between 0.014 and 0.40 and the model's overshoot lies within 0.5 mV of the transistors'. The row is met, and the fast cold corners keep the least margin, because the model still damps the ring after the undershoot faster than the transistors. The figures of each run are in the README.
 
 Model bench blocks that stalled or lost their nets
 --------------------------------------------------

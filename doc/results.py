@@ -16,8 +16,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = [ROOT / "signoff" / "navbuf.limits.toml", ROOT / "signoff" / "navbuf.toml"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-# rows of the model bench come from the model fitted to the extracted cell
-MODEL_BENCH = "model"
+# rows of the model benches come from the model fitted to the extracted cell
+MODEL_BENCHES = ("model", "model_loop")
 
 
 class ResultsError(Exception):
@@ -105,7 +105,7 @@ def margin(row, value):
 
 def source(row):
     bench = row["figure"].split(".")[0]
-    if bench == MODEL_BENCH:
+    if bench in MODEL_BENCHES:
         return "model, fitted to the extracted layout"
     if row.get("samples"):
         return "extracted layout, mismatch"
@@ -154,14 +154,14 @@ def wake_table(folder, values):
             label = f"{corner}_{vref.replace('=', '_')}"
             post = folder / "spec" / "wake" / label / "post.log"
             model = folder / "spec" / "model" / label / "command.log"
-            runs.append((figure(post, "t_wake_ns"), figure(post, "overshoot_mv"), figure(model, "t_transistor_ns"),
-                         figure(model, "t_model_ns"), figure(model, "model_overshoot_mv"),
-                         figure(model, "wake_err_pct"), vref))
+            runs.append((figure(post, "t_wake_ns"), figure(post, "tail_ns"), figure(post, "overshoot_mv"),
+                         figure(model, "t_transistor_ns"), figure(model, "t_model_ns"),
+                         figure(model, "model_overshoot_mv"), figure(model, "wake_err_pct"), vref))
         slowest = max(runs)
-        lines.append([corner, slowest[6].replace("vref=", "")] + [f"{value:.1f}" for value in slowest[:6]])
-    header = ["Corner", "vref (V)", "Wake-up (ns)", "Overshoot (mV)", "Wake-up, model bench (ns)",
+        lines.append([corner, slowest[7].replace("vref=", "")] + [f"{value:.1f}" for value in slowest[:7]])
+    header = ["Corner", "vref (V)", "Wake-up (ns)", "Tail (ns)", "Overshoot (mV)", "Wake-up, model bench (ns)",
               "Model wake-up (ns)", "Model overshoot (mV)", "Agreement (%)"]
-    return table(header, lines, [16, 7, 9, 9, 10, 9, 9, 9])
+    return table(header, lines, [14, 6, 8, 7, 8, 10, 8, 8, 8])
 
 
 def main(argv):
@@ -177,7 +177,8 @@ def main(argv):
                  f"Figures from {name}.", ""]
         lines += spec_table(rows_of_spec(), values)
         lines += ["", "Wake-up at each corner with 10 pF, at the reference where the wake bench is slowest. The model "
-                  "bench runs the transistors' wake-up again with a reltol of 1e-4 and compares the model with that.", ""]
+                  "bench runs the transistors' wake-up again in its own deck with a reltol of 1e-4 and compares the model "
+                  "with that. The tail is the time from the last exit of the 1 mV band to that of the 0.5 mV band.", ""]
         lines += wake_table(folder, values)
     except ResultsError as error:
         print(f"results.py: {error}", file=sys.stderr)

@@ -16,7 +16,7 @@ def write_run(folder, wake_rows, extra_rows=(), model_logs=True):
         label = where.replace(" ", "_").replace("=", "_")
         post = spec / "wake" / label
         post.mkdir(parents=True)
-        (post / "post.log").write_text(f"t_wake_ns = {t_wake}\novershoot_mv = {overshoot}\n")
+        (post / "post.log").write_text(f"t_wake_ns = {t_wake}\ntail_ns = 3.5\novershoot_mv = {overshoot}\n")
         if model_logs:
             model = spec / "model" / label
             model.mkdir(parents=True)
@@ -63,7 +63,9 @@ def test_worst_corner_and_slowest_vref_in_both_orders(tmp_path):
         assert "80 ns" in wake_row and "slow_cold vref=0.8" in wake_row
         assert "65 ns" in wake_row
         tt_line = text[text.index("   * - tt\n"):].split("   * - ")[1]
-        assert "0.9" in tt_line and "65.0" in tt_line and "40.0" in tt_line
+        assert "0.9" in tt_line and "65.0" in tt_line and "40.0" in tt_line and "3.5" in tt_line
+        ugb_row = text[text.index("   * - model_ugb\n"):].split("   * - ")[1]
+        assert "model, fitted to the extracted layout" in ugb_row
 
 
 def test_missing_model_log_fails(tmp_path):
