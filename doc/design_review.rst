@@ -120,7 +120,7 @@ The plan of navbuf was reviewed before design work against the specification and
    * - F5
      - The bias line settles on a slow tail. vbn is 10% high 30 ns after the edge at ff_low_hot and recovers with a time constant of 50 to 60 ns, because one 10 uA diode drives about 390 um2 of gate with the preset, vout kicks vbn through the sink's gates, and the preset lands in proportion to vdd. vout's last exit from 1 mV lies on that tail, so the wake-up moves 3 to 5% with reltol and the model misses its row.
      - serious
-     - The sink is 38 units under a cascode gated by en_d, which removes the kick and 60% of the line's gate, and the preset is 14 x 14 um (doc/failures.rst, slow tail of the bias line). The wake bench prints tail_ns, the time from the last exit of the 1 mV band to that of the 0.5 mV band. F5_RESULT
+     - The sink is 38 units under a cascode gated by en_d, which removes the kick and 60% of the line's gate, and the preset is 16 x 16 um (doc/failures.rst, slow tail of the bias line). The wake bench prints tail_ns, the time from the last exit of the 1 mV band to that of the 0.5 mV band. F5_RESULT
      - wake_tail and model_agreement at every corner, ``make tolerance`` (doc/records.rst)
    * - F6
      - The park levels make the wake-up long and overshooting. n1 falls from vdd for about 20 ns before vout moves, and nd, parked at vdd, holds the mirror off until M1 has discharged it, so vout overshoots by up to 83 mV and settles at 60 to 80 ns.

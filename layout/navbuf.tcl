@@ -25,7 +25,7 @@ set m6_w 4280
 set m6_l 0.3
 set m6_ng 400
 set cc_side 54.6
-set preset_side 14
+set preset_side 16
 set rz_w 4
 set rz_l 8
 

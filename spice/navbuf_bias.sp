@@ -19,10 +19,10 @@ xip ibias en_b vbn vdd sg13_lv_pmos w=8u l=0.3u
 * wake-up preset
 * the preset hangs on the diode node, which the outside source parks at vdd,
 * and is shared with vbn through the isolation switch at the rising edge
-* the mirror line carries 75 units of gate, and 14 um lands vbn within 5% of its
+* the mirror line carries 75 units of gate, and 16 um lands vbn within 5% of its
 * level 30 ns after the edge at every corner (low at 1.08 V, high at 1.32 V).
-* 16 um left the 0.5 mV exit 19.9 ns after the 1 mV exit at ff, 1.32 V, 105 C
-* with passives at wcs
-xcp ibias vss cap_cmim w=14u l=14u
+* 14 um shortens the settling tail at ff, 1.32 V, 105 C with passives at wcs,
+* but wakes later at fast_cold_wcs, where the model then misses its 15%
+xcp ibias vss cap_cmim w=16u l=16u
 
 .ends navbuf_bias

@@ -65,7 +65,7 @@ Each block is a hand-written SPICE subcircuit in `spice/`, with the reason for e
 | Cc | cap_cmim 54.6 x 54.6 um, 4.5 pF | Miller capacitor |
 | Rz | rppd 4 x 8 um, about 0.5 kOhm | nulling resistor, 7.5 times 1/gm6 |
 | MB | 2/1 um over a 2/0.13 um source switch | bias diode, one mirror unit |
-| preset | cap_cmim 14 x 14 um on the bias pin | charge shared with vbn at wake-up |
+| preset | cap_cmim 16 x 16 um on the bias pin | charge shared with vbn at wake-up |
 
 Rz lies well above 1/gm6, so its zero moves into the left half-plane and sits near the output pole at 10 pF (the nulling resistor is treated in section 4.3 of "Single-ended two-stage op-amp design (5T-OTA plus common-source stage)"). The loop bench prints rz_gm6, Rz times gm6 at the operating point, which is 7.5 at tt with vref 0.9. Its value balances the bandwidth at slow_hot with rppd at bcs against the phase margin at ff and -40 C, where the pole of Rz with the 3.5 to 4 pF of M6 on n1 approaches the crossover. Nearer 1/gm6 the phase margin falls below the limit (doc/failures.rst), so the difference stays open.
 
@@ -79,7 +79,7 @@ navbuf contains no synthesised logic. Its enable path is two transistor-level in
 
 ## Model
 
-`model/navbuf.va` is a continuous-time Verilog-A model of wake-up and settling, compiled by OpenVAF. It senses en against vdd/2 through a tanh and holds seven states: the preset charge, the bias line and the kick that vout gives it through the sink, the fall of n1, nd before the mirror conducts, the first stage on Cc with its slew limit, and the second pole. The model bench (`model/bench.py`, bench `model` in `signoff/navbuf.toml`) runs eight short decks of the extracted cell at each corner: the open-loop and balanced start-ups, a step of vout from vss in unity gain, the park, a wake-up after a short park, the loop gain at 10 and 5 pF with settled sweeps, and the wake bench's deck. `model/fit.py` fits the parameters from them, and the bench runs the model's wake-up and prints wake_err_pct with every fitted figure. The datasheet lists the states and where each parameter comes from.
+`model/navbuf.va` is a continuous-time Verilog-A model of wake-up and settling, compiled by OpenVAF. It senses en against vdd/2 through a tanh and holds eight states: the preset charge, the bias line with the step that vout gives it as the sink's drain leaves vss, the fall of n1, nd before the mirror conducts, M4's current behind the mirror's pole, the first stage on Cc with its slew limit, and the second pole. The model bench (`model/bench.py`, bench `model` in `signoff/navbuf.toml`) runs three decks of the extracted cell at each corner: the loop block (operating point, settled and bias sweeps, loop gain at 10 and 5 pF), one transient of a wake-up and the park after it, and a start-up with the pair balanced. `model/fit.py` fits the parameters from them, and the bench runs the model's wake-up and prints wake_err_pct with every fitted figure. The start delay and the bleeder's share are set from the very run that the model is compared with, so the agreement covers the settling after the overshoot. The short bench `model_loop` runs the loop block alone and prints the model's bandwidth at 5 pF for the row model_ugb, so that the half-tail fault reruns only that block. The datasheet lists the states and where each parameter comes from.
 
 ## Layout
 
