@@ -120,22 +120,22 @@ The plan of navbuf was reviewed before design work against the specification and
    * - F5
      - The bias line settles on a slow tail. vbn is 10% high 30 ns after the edge at ff_low_hot and recovers with a time constant of 50 to 60 ns, because one 10 uA diode drives about 390 um2 of gate with the preset, vout kicks vbn through the sink's gates, and the preset lands in proportion to vdd. vout's last exit from 1 mV lies on that tail, so the wake-up moves 3 to 5% with reltol and the model misses its row.
      - serious
-     - The sink is 38 units under a cascode gated by en_d, which removes the kick and 60% of the line's gate, and the preset is 16 x 16 um (doc/failures.rst, slow tail of the bias line). The wake bench prints tail_ns, the time from the last exit of the 1 mV band to that of the 0.5 mV band. F5_RESULT
+     - The sink is 38 units under a cascode gated by en_d, which removes the kick and 60% of the line's gate, and the preset is 16 x 16 um (doc/failures.rst, slow tail of the bias line). The wake bench prints tail_ns, the time from the last exit of the 1 mV band to that of the 0.5 mV band. In ``signoff run signoff/navbuf.toml`` on commit 43be8d8 the tail is at most 10.0 ns at every CI corner (wake_tail, 20 ns), model_agreement is met at every corner (worst 14.4%), and ``make tolerance`` moves the wake-up by at most 0.7% between reltol 1e-4 and 1e-5.
      - wake_tail and model_agreement at every corner, ``make tolerance`` (doc/records.rst)
    * - F6
      - The park levels make the wake-up long and overshooting. n1 falls from vdd for about 20 ns before vout moves, and nd, parked at vdd, holds the mirror off until M1 has discharged it, so vout overshoots by up to 83 mV and settles at 60 to 80 ns.
      - serious
-     - A bias unit from nd and one from n1 to the tail's foot keep the mirror at about 10 uA while M1 is off. F6_RESULT The aim of about 20 mV and 40 ns is not reached and stands in signoff/pending.
+     - A bias unit from nd and one from n1 to the tail's foot keep the mirror at about 10 uA while M1 is off. In the same run the overshoot is 20 to 69 mV and the wake-up 44 to 71 ns, against 83 mV and 79 ns before. The aim of about 20 mV and 40 ns is not reached and stands in signoff/pending.
      - wake.overshoot_mv and wake.t_wake_ns at every corner
    * - F7
      - CI takes 37.8 to 40.1 minutes against the 30-minute aim. The extracted cell holds 1762 MOS, mostly fingers, and the model bench runs eight decks at 24 points, again under the half-tail fault.
      - serious
-     - M6, the header and the mirror are drawn with wider fingers (840 devices), the model bench runs three decks, and the half-tail fault fails model_ugb on the short model_loop bench. F7_RESULT
+     - M6, the header and the mirror are drawn with wider fingers (840 devices), the model bench runs three decks, and the half-tail fault fails model_ugb on the short model_loop bench. ``signoff run signoff/navbuf.toml`` took 18.0 minutes on commit 43be8d8, and the clean-clone CI run is named in the README.
      - the clean-clone CI run named in the README
    * - F8
      - The loop rows were never run under mismatch, and the one attempt stalled in the operating point of two samples at ff_low_hot.
      - minor
-     - The stall came from the nodeset on vout alone, which opens the loop while it is applied, so a sample's offset drove n1 to a rail. The loop and offset benches now set n1 beside vout. ``make loop-samples`` runs 30 fixed-seed samples at ff_low_hot, fast_cold_rw_cb and slow_hot_rb_cw. F8_RESULT
+     - The stall came from the nodeset on vout alone, which opens the loop while it is applied, so a sample's offset drove n1 to a rail. The loop and offset benches now set n1 beside vout. ``make loop-samples`` runs 30 fixed-seed samples at ff_low_hot, fast_cold_rw_cb and slow_hot_rb_cw. Every sample meets its limit: the worst are 50.65 dB, 56.69 degrees and 30.14 MHz (commit b36f31e).
      - ``make loop-samples`` (doc/records.rst)
    * - F9
      - signoff reports navbuf's rows as met "on the schematic", because the benches' enable inverter, a kit cell, runs from its SPICE netlist, while the datasheet says extracted.

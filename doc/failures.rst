@@ -155,7 +155,7 @@ On commit c37abae vbn settled with a time constant of 50 to 60 ns after the pres
 3. The cascode's gate at vdd. The phase margin rose by 0.6 degrees and the bandwidth by 0.5 MHz over the old sink, but the disabled current at fast_hot rose from 0.90 to 1.03 uA, since the cascode's gate leaks about 60 nA through its oxide while the sink is parked at vss.
 4. The cascode's gate on en_d, which is at vdd when enabled and at vss when parked. The disabled current is back at 0.90 uA on the schematic.
 5. The preset at 15, 17, 19, 20 and 30 um with the new line of 75 units. At 30 um vbn landed 15 to 25% high and the tail was 17 to 22 ns, at 19 and 20 um the tail at fast_hot was 17 to 19 ns, and 15 to 17 um landed vbn within 5% of its level 30 ns after the edge at every corner, with tails of 0 to 10 ns.
-6. The preset at 16 um on the extracted cell of commit b36f31e, with steps of at most 0.5 ns: the tail was at most 12.9 ns at the CI corners, but 19.9 ns at the crossing ff, 1.32 V, 105 C with passives at wcs (``make crossings``), where the larger cap_cmim lands vbn highest. At 14 um that crossing gave 4.9 ns and the CI corners at most 10.1 ns (commit b761ec4), but the wake-up at fast_cold_wcs moved from 44 to 50 ns while the model's did not follow, and model_agreement rose from 14.4 to 15.2% there (``signoff run signoff/navbuf.toml`` on commit 3df5b15). The preset went back to 16 um, and the crossing's tail stays the least margin of the row wake_tail (doc/crossings.rst).
+6. The preset at 16 um on the extracted cell of commit b36f31e, with steps of at most 0.5 ns: the tail was at most 12.9 ns at the CI corners, but 19.9 ns at the crossing ff, 1.32 V, 105 C with passives at wcs (``make crossings``), where the larger cap_cmim lands vbn highest. At 14 um that crossing gave 4.9 ns and the CI corners at most 10.1 ns (commit b761ec4), but the wake-up at fast_cold_wcs moved from 44 to 50 ns while the model's did not follow, and model_agreement rose from 14.4 to 15.2% there (``signoff run signoff/navbuf.toml`` on commit 681e864). The preset went back to 16 um, and the crossing's tail stays the least margin of the row wake_tail (doc/crossings.rst).
 
 The sink is now 38 units (M7b) under an 80/0.3 um cascode (M7a) gated by en_d, and the preset is 16 x 16 um. The cascode also added about 0.7 dB of loop gain at ff_low_hot on the extracted cell. The tail at every CI corner is given in the README, from the signoff run named there.
 

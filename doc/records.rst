@@ -17,7 +17,7 @@ These records hold navbuf beyond the rows of the specification. Each runs outsid
      - tb/noise.sp
    * - Loop rows under mismatch
      - make loop-samples
-     - tb/loop_samples.sp
+     - tb/loop.sp
    * - Solver tolerance of the wake-up
      - make tolerance
      - tb/wake.sp
@@ -31,7 +31,7 @@ These records hold navbuf beyond the rows of the specification. Each runs outsid
 Supply rejection
 ----------------
 
-The supply rejection is 20 log10 of v(vdd) over v(vout) for a small signal on the cell's vdd pin, with en high, vin held by its 1 kOhm source, the string and 10 pF in unity gain. The bias mirror and the enable inverter of the testbench run from their own supply, so ibias and en hold still. It was run at every corner of the specification with vref 0.8 and 0.9 V (24 runs), and the worst corner is the one with the least rejection over 1 Hz to 100 MHz. A negative figure means that the ripple reaches vout amplified. From ``signoff sim sweeps/records.toml psrr --corner tt,slow_cold,slow_hot,fast_hot,slow_cold_bcs,fast_cold,fast_cold_wcs,fast_cold_rw_cb,slow_hot_rb_cw,typical_low_hot,fs_low_hot,ff_low_hot --at vref=0.8,0.9 -j 3 --out build/rec/psrr`` on commit 1c6880f.
+The supply rejection is 20 log10 of v(vdd) over v(vout) for a small signal on the cell's vdd pin, with en high, vin held by its 1 kOhm source, the string and 10 pF in unity gain. The bias mirror and the enable inverter of the testbench run from their own supply, so ibias and en hold still. It was run at every corner of the specification with vref 0.8 and 0.9 V (24 runs), and the worst corner is the one with the least rejection over 1 Hz to 100 MHz. A negative figure means that the ripple reaches vout amplified. From ``signoff sim sweeps/records.toml psrr --corner tt,slow_cold,slow_hot,fast_hot,slow_cold_bcs,fast_cold,fast_cold_wcs,fast_cold_rw_cb,slow_hot_rb_cw,typical_low_hot,fs_low_hot,ff_low_hot --at vref=0.8,0.9 -j 3 --out build/rec/psrr`` on commit b36f31e.
 
 .. list-table::
    :header-rows: 1
@@ -46,27 +46,27 @@ The supply rejection is 20 log10 of v(vdd) over v(vout) for a small signal on th
      - Least at (MHz)
    * - tt
      - tt vref 0.9
-     - 61.9
-     - 32.8
-     - 12.9
-     - 1.43
-     - -0.916
+     - 70.9
+     - 32.9
+     - 13.1
+     - 1.58
+     - -0.74
      - 70.8
    * - worst over the band
      - fast_cold_rw_cb vref 0.9
-     - 66.5
-     - 35.4
-     - 15.5
-     - -0.929
-     - -1.4
+     - 71.3
+     - 35.5
+     - 15.6
+     - -0.876
+     - -1.21
      - 89.1
    * - worst at DC
      - slow_cold_bcs vref 0.9
-     - 52.8
-     - 34.3
-     - 14.4
-     - -0.187
-     - -1.15
+     - 55.7
+     - 34.4
+     - 14.5
+     - 0.0829
+     - -0.97
      - 79.4
 
 .. image:: records_psrr.png
@@ -75,7 +75,7 @@ The supply rejection is 20 log10 of v(vdd) over v(vout) for a small signal on th
 Output noise
 ------------
 
-The output noise at vout is integrated from 1 kHz to 1 GHz. The string and the load see everything that the loop passes, so the band reaches well above the loop's bandwidth, and drift below 1 kHz cannot be told from offset within a burst. The input source is vin's. The spot density is read at 1 MHz. The worst corner has the most integrated noise at each load, over every corner of the specification with vref 0.8 and 0.9 V (48 runs). The noise analysis runs on ngspice's default sparse solver because KLU returns wrong noise. Each run also checks that a lone rppd segment shows its thermal noise 4kTR, and the measured power was 1.000 to 1.000 of it. From ``signoff sim sweeps/records.toml noise --corner tt,slow_cold,slow_hot,fast_hot,slow_cold_bcs,fast_cold,fast_cold_wcs,fast_cold_rw_cb,slow_hot_rb_cw,typical_low_hot,fs_low_hot,ff_low_hot --at vref=0.8,0.9 --at cload=2p,10p -j 3 --out build/rec/noise`` on commit 1c6880f.
+The output noise at vout is integrated from 1 kHz to 1 GHz. The string and the load see everything that the loop passes, so the band reaches well above the loop's bandwidth, and drift below 1 kHz cannot be told from offset within a burst. The input source is vin's. The spot density is read at 1 MHz. The worst corner has the most integrated noise at each load, over every corner of the specification with vref 0.8 and 0.9 V (48 runs). The noise analysis runs on ngspice's default sparse solver because KLU returns wrong noise. Each run also checks that a lone rppd segment shows its thermal noise 4kTR, and the measured power was 1.000 to 1.000 of it. From ``signoff sim sweeps/records.toml noise --corner tt,slow_cold,slow_hot,fast_hot,slow_cold_bcs,fast_cold,fast_cold_wcs,fast_cold_rw_cb,slow_hot_rb_cw,typical_low_hot,fs_low_hot,ff_low_hot --at vref=0.8,0.9 --at cload=2p,10p -j 3 --out build/rec/noise`` on commit b36f31e.
 
 .. list-table::
    :header-rows: 1
@@ -88,23 +88,23 @@ The output noise at vout is integrated from 1 kHz to 1 GHz. The string and the l
    * - 10 pF
      - tt
      - tt cload 10p vref 0.9
-     - 95.4
-     - 10.7
+     - 99
+     - 11
    * - 10 pF
      - worst
-     - fast_hot cload 10p vref 0.8
-     - 107
-     - 12.7
+     - fast_hot cload 10p vref 0.9
+     - 110
+     - 13
    * - 2 pF
      - tt
      - tt cload 2p vref 0.9
-     - 110
-     - 10.7
+     - 115
+     - 11
    * - 2 pF
      - worst
      - fast_hot cload 2p vref 0.9
-     - 121
-     - 12.7
+     - 124
+     - 13
 
 .. image:: records_noise.png
    :alt: output noise density at tt and the worst corner, 10 and 2 pF
@@ -112,7 +112,7 @@ The output noise at vout is integrated from 1 kHz to 1 GHz. The string and the l
 Loop rows under mismatch
 ------------------------
 
-Each loop row was run with 30 fixed-seed mismatch samples at the corner where it is worst without mismatch. The margin is the worst sample's figure less the limit, so a negative margin is a miss. From ``signoff sim sweeps/records.toml loop_samples --samples 30 -j 3 --corner CORNER --at vref=VREF --at cload=CLOAD --out build/rec/loop_samples/ROW`` on commit 1c6880f.
+Each loop row was run with 30 fixed-seed mismatch samples at the corner where it is worst without mismatch. The margin is the worst sample's figure less the limit, so a negative margin is a miss. From ``signoff sim sweeps/records.toml loop_samples --samples 30 -j 3 --corner CORNER --at vref=VREF --at cload=CLOAD --out build/rec/loop_samples/ROW`` on commit b36f31e.
 
 .. list-table::
    :header-rows: 1
@@ -128,34 +128,34 @@ Each loop row was run with 30 fixed-seed mismatch samples at the corner where it
    * - loop_gain
      - ff_low_hot, vref 0.9, 10 pF
      - at least 50
-     - 50.07
-     - 49.85
-     - 1
-     - -0.15
-     - 4 of 30
+     - 50.75
+     - 50.65
+     - 22
+     - 0.65
+     - 0 of 30
    * - phase_margin
      - fast_cold_rw_cb, vref 0.8, 10 pF
      - at least 55
-     - 56
-     - 55.44
-     - 20
-     - 0.44
+     - 57.14
+     - 56.69
+     - 17
+     - 1.7
      - 0 of 30
    * - ugb
      - slow_hot_rb_cw, vref 0.9, 5 pF
      - at least 30
-     - 30.44
-     - 29.23
-     - 3
-     - -0.77
-     - 7 of 30
+     - 30.92
+     - 30.14
+     - 20
+     - 0.14
+     - 0 of 30
 
-The loop bench took its operating point with a nodeset on vout alone, and two samples at ff_low_hot then stalled in gmin stepping. Holding vout at vref opens the loop while the nodeset is applied, and each sample's own offset drives n1 towards a rail, from where the Newton steps and the gmin steps that follow start far from the solution. Which samples stall depends on where n1 lands, not on the size of the offset. The deck of this record (tb/loop_samples.sp) sets n1 beside vout, so the first stage's error lands in the nodeset and no node is driven to a rail, and every sample converges.
+The loop bench took its operating point with a nodeset on vout alone, and two samples at ff_low_hot then stalled in gmin stepping. Holding vout at vref opens the loop while the nodeset is applied, and each sample's own offset drives n1 towards a rail, from where the Newton steps and the gmin steps that follow start far from the solution. Which samples stall depends on where n1 lands, not on the size of the offset. The loop bench (tb/loop.sp) now sets n1 beside vout, so the first stage's error lands in the nodeset and no node is driven to a rail, and every sample converges.
 
 Solver tolerance of the wake-up
 -------------------------------
 
-The wake bench was run with reltol 1e-4 and 1e-5 on top of the project's own options. The move is the coarse figure less the fine one, in percent of the fine one. The largest move is 1.82% at slow_cold_bcs vref 0.8, and the figure should move by less than 2%. From ``signoff sim sweeps/records.toml tolerance --corner slow_cold_bcs,fast_hot --at vref=0.8,0.9 -j 3 --out build/rec/tolerance`` on commit 1c6880f.
+The wake bench was run with reltol 1e-4 and 1e-5 on top of the project's own options. The move is the coarse figure less the fine one, in percent of the fine one. The largest move is 0.235% at slow_cold_bcs vref 0.8, and the figure should move by less than 2%. From ``signoff sim sweeps/records.toml tolerance --corner slow_cold_bcs,fast_cold_wcs,fast_hot --at vref=0.8,0.9 -j 3 --out build/rec/tolerance`` on commit 43be8d8.
 
 .. list-table::
    :header-rows: 1
@@ -165,26 +165,26 @@ The wake bench was run with reltol 1e-4 and 1e-5 on top of the project's own opt
      - Wake-up, reltol 1e-5 (ns)
      - Move (%)
    * - slow_cold_bcs vref 0.8
-     - 76.49
-     - 75.13
-     - 1.82
+     - 70.75
+     - 70.58
+     - 0.235
    * - slow_cold_bcs vref 0.9
-     - 76.08
-     - 74.72
-     - 1.81
+     - 70.98
+     - 70.83
+     - 0.207
    * - fast_hot vref 0.8
-     - 64.6
-     - 64.63
-     - -0.052
+     - 51.67
+     - 51.6
+     - 0.138
    * - fast_hot vref 0.9
-     - 65.18
-     - 65.58
-     - -0.609
+     - 51.89
+     - 51.79
+     - 0.185
 
 vin above 0.90 V
 ----------------
 
-vin was swept from 0.90 V to vdd at 1.08 V with en high, the string and 10 pF, and then stepped from 0.90 V to 0.95 V, 1.00 V and vdd for 4 us each and back to 0.90 V. vout stops following where it leaves vin by more than 5 mV in the sweep. The errors are vout less vin at the end of each step, the recovery is the last exit from 1 mV after vin has returned, and the return error is vout at the end less vout before the first step, which would show a latch. From ``signoff sim sweeps/records.toml overdrive --corner tt,slow_hot --at vdd=1.08 --at vref=0.9 -j 2 --out build/rec/overdrive`` on commit 1c6880f.
+vin was swept from 0.90 V to vdd at 1.08 V with en high, the string and 10 pF, and then stepped from 0.90 V to 0.95 V, 1.00 V and vdd for 4 us each and back to 0.90 V. vout stops following where it leaves vin by more than 5 mV in the sweep. The errors are vout less vin at the end of each step, the recovery is the last exit from 1 mV after vin has returned, and the return error is vout at the end less vout before the first step, which would show a latch. From ``signoff sim sweeps/records.toml overdrive --corner tt,slow_hot --at vdd=1.08 --at vref=0.9 -j 2 --out build/rec/overdrive`` on commit b36f31e.
 
 .. list-table::
    :header-rows: 1
@@ -197,24 +197,24 @@ vin was swept from 0.90 V to vdd at 1.08 V with en high, the string and 10 pF, a
      - Recovery (ns)
      - Return error (mV)
    * - tt vdd 1.08 vref 0.9
-     - 1056
+     - 1058
      - 1062
-     - 0.2939
-     - 0.06393
-     - 40.47
-     - 7.104e-06
+     - 0.6003
+     - 0.4418
+     - 40.57
+     - -2.956e-07
    * - slow_hot vdd 1.08 vref 0.9
-     - 1052
-     - 1060
-     - 0.5337
-     - 0.1254
-     - 46.93
-     - 1.114e-06
+     - 1054
+     - 1061
+     - 0.9982
+     - 0.6888
+     - 48.56
+     - -1.956e-07
 
 Enabled without bias current
 ----------------------------
 
-en rises at 300 ns with nothing flowing into ibias, either with the pin left open or with the testbench's mirror still attached but its 10 uA reference removed. The figures are means over the last microsecond of a 10 us run, and the peak is the highest vout after the edge. From ``signoff sim sweeps/records.toml nobias nobias_open --corner tt,fast_hot --at vref=0.9 -j 3 --out build/rec/nobias`` on commit 1c6880f.
+en rises at 300 ns with nothing flowing into ibias, either with the pin left open or with the testbench's mirror still attached but its 10 uA reference removed. The figures are means over the last microsecond of a 10 us run, and the peak is the highest vout after the edge. From ``signoff sim sweeps/records.toml nobias nobias_open --corner tt,fast_hot --at vref=0.9 -j 3 --out build/rec/nobias`` on commit b36f31e.
 
 .. list-table::
    :header-rows: 1
@@ -228,29 +228,29 @@ en rises at 300 ns with nothing flowing into ibias, either with the pin left ope
      - Peak of vout (mV)
    * - pin left open
      - tt vref 0.9
-     - 0.243
-     - 0.0957
-     - 1.68
-     - 1.68
-     - 4.8
+     - 0.35
+     - 0.109
+     - 3.2
+     - 3.2
+     - 23.2
    * - pin left open
      - fast_hot vref 0.9
-     - 869
+     - 867
      - 98.5
-     - 12.1
-     - 12.1
-     - 877
+     - 7.36
+     - 7.36
+     - 873
    * - source gives nothing
      - tt vref 0.9
-     - 0.245
-     - 0.0967
-     - 2.94
-     - 2.94
-     - 4.81
+     - 0.351
+     - 0.11
+     - 4.24
+     - 4.24
+     - 23.2
    * - source gives nothing
      - fast_hot vref 0.9
-     - 870
+     - 868
      - 98.7
-     - 13
-     - 13
-     - 878
+     - 8.5
+     - 8.5
+     - 874

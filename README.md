@@ -21,32 +21,35 @@ navbuf is a power-gated unity-gain reference buffer on IHP SG13G2 for the burst-
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its limit, typical and worst figure, corner, margin and source, the wake-up at each corner beside its overshoot, the power-up and burst behaviour and the model. The table below is from the same run, `signoff run signoff/navbuf.toml` on commit 54c08a5, which ended SIGNOFF OPEN with only model_agreement open. Every row of navbuf runs on the netlist that signoff extracts from the drawn cell (capacitance only); the testbench's enable inverter, a kit cell, runs from its SPICE netlist, which is why signoff reports the rows as met "on the schematic". Each row was held at vref 0.8 and 0.9 V at 12 corners: tt, slow_cold, slow_hot and fast_hot of the specification, and slow_cold_bcs, fast_cold, fast_cold_wcs, fast_cold_rw_cb, slow_hot_rb_cw, typical_low_hot, fs_low_hot and ff_low_hot, which the crossings showed to be the worst for the loop (doc/crossings.rst). Power and function_tt are held at tt only, and the offset at tt with 30 fixed-seed mismatch samples. The model rows come from the Verilog-A model, fitted at each corner to block runs of the extracted cell.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its limit, typical and worst figure, corner, margin and source, the wake-up at each corner beside its settling tail and overshoot, the power-up and burst behaviour, the supply rejection and noise, and the model. The table below is from the same run, `signoff run signoff/navbuf.toml` on commit 43be8d8, which ended SIGNOFF PASS in 18.0 minutes on the 8 cores of this machine. Every row of navbuf runs on the netlist that signoff extracts from the drawn cell (capacitance only), and the testbench's enable inverter runs from the kit's own layout, extracted. Each row was held at vref 0.8 and 0.9 V at 12 corners: tt, slow_cold, slow_hot and fast_hot of the specification, and slow_cold_bcs, fast_cold, fast_cold_wcs, fast_cold_rw_cb, slow_hot_rb_cw, typical_low_hot, fs_low_hot and ff_low_hot, which the crossings showed to be the worst for the loop (doc/crossings.rst). Power and function_tt are held at tt only, and the offset at tt with 30 fixed-seed mismatch samples. The model rows come from the Verilog-A model, fitted at each corner to block runs of the extracted cell.
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
-| function_tt, settled error at tt | at most 5 mV | 0.52 mV | tt, vref 0.8 | 4.48 mV |
-| function, settled error | at most 5 mV | 1.20 mV | fast_hot, vref 0.8 | 3.80 mV |
-| wake, 10 pF | at most 1000 ns | 79.3 ns | slow_cold_bcs, vref 0.8 | 921 ns |
-| wake_stretch, 10 pF | at most 250 ns | 79.3 ns | slow_cold_bcs, vref 0.8 | 171 ns |
-| phase_margin, 2 to 10 pF | at least 55 deg | 56.0 deg | fast_cold_rw_cb, 10 pF, vref 0.8 | 1.0 deg |
-| ugb, 5 pF | at least 30 MHz | 30.5 MHz | slow_hot_rb_cw, vref 0.9 | 0.5 MHz |
-| loop_gain, 10 pF | at least 50 dB | 50.07 dB | ff_low_hot, vref 0.9 | 0.07 dB |
-| offset_sigma | at most 3 mV | 1.16 mV | tt, vref 0.9 | 1.84 mV |
-| disabled_current | at most 1 uA | 0.88 uA | fast_hot, vref 0.9 | 0.12 uA |
-| power | at most 1.1 mW | 1.03 mW | tt, vref 0.9 | 0.07 mW |
-| model_agreement | at most 15 % | 16.7 % | ff_low_hot, vref 0.9 | missed by 1.7 % |
-| pair_saturation (own row) | at least 0 mV | 65.6 mV | fs_low_hot, vref 0.9 | 65.6 mV |
-| phase_margin_cold (own row) | at least 55 deg | 56.0 deg | fast_cold_rw_cb, 10 pF, vref 0.8 | 1.0 deg |
-| model_ugb (own row) | at least 30 MHz | 30.5 MHz | slow_hot_rb_cw, vref 0.9 | 0.5 MHz |
+| function_tt, settled error at tt | at most 5 mV | 0.70 mV | tt, vref 0.9 | 4.30 mV |
+| function, settled error | at most 5 mV | 1.46 mV | fast_hot, vref 0.8 | 3.54 mV |
+| wake, 10 pF | at most 1000 ns | 71.2 ns | slow_cold_bcs, vref 0.9 | 929 ns |
+| wake_stretch, 10 pF | at most 250 ns | 71.2 ns | slow_cold_bcs, vref 0.9 | 179 ns |
+| phase_margin, 2 to 10 pF | at least 55 deg | 56.7 deg | fast_cold_rw_cb, 10 pF, vref 0.9 | 1.7 deg |
+| ugb, 5 pF | at least 30 MHz | 30.9 MHz | slow_hot_rb_cw, vref 0.9 | 0.9 MHz |
+| loop_gain, 10 pF | at least 50 dB | 50.74 dB | ff_low_hot, vref 0.9 | 0.74 dB |
+| offset_sigma | at most 3 mV | 0.95 mV | tt, vref 0.8 | 2.05 mV |
+| disabled_current | at most 1 uA | 0.85 uA | fast_hot, vref 0.9 | 0.15 uA |
+| power | at most 1.1 mW | 1.045 mW | tt, vref 0.9 | 0.055 mW |
+| model_agreement | at most 15 % | 14.4 % | fast_cold_rw_cb, vref 0.9 | 0.6 % |
+| pair_saturation (own row) | at least 0 mV | 61.1 mV | fs_low_hot, vref 0.9 | 61.1 mV |
+| phase_margin_cold (own row) | at least 55 deg | 56.7 deg | fast_cold_rw_cb, 10 pF, vref 0.9 | 1.7 deg |
+| wake_tail (own row) | at most 20 ns | 10.0 ns | fs_low_hot, vref 0.8 | 10.0 ns |
+| model_ugb (own row) | at least 30 MHz | 30.9 MHz | slow_hot_rb_cw, vref 0.9 | 0.9 MHz |
 
-`signoff run signoff/navbuf_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, 3.08 pF of extracted wiring capacitance, and a settled error at tt of 0.52 mV on the extracted netlist. The cell is 67.1 x 211 um (14,158 um2).
+`signoff run signoff/navbuf_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, 2.64 pF of extracted wiring capacitance, and a settled error at tt of 0.70 mV on the extracted netlist. The cell is 67.1 x 218 um (14,628 um2).
 
-Three rows have thin margins at their worst corner: the phase margin (1.0 degree), the bandwidth (0.5 MHz) and the loop gain (0.07 dB). The drawn cell adds about 0.8 pF on n1, and Cc and Rz can only trade the first two against each other (doc/failures.rst, compensation after extraction). The loop gain is set by the 180 mV that M6 has above vout at 1.08 V and 105 C, and extraction, which adds only capacitance, leaves it unchanged. No sizing reached the 2 degree, 2 MHz and 2 dB of margin that the drawn core was designed for, and doc/failures.rst records the attempts. The loop rows run without mismatch. A 30-sample mismatch run of the loop bench at ff_low_hot (vref 0.9, 10 pF) did not finish, because two samples stalled in their operating point, so the share of the 0.07 dB that mismatch can take is not measured. The other rows of the transistors keep at least 6% of their limit.
+The loop rows keep the least margin at their worst corner: the phase margin 1.7 degrees (3%), the bandwidth 0.9 MHz (3%) and the loop gain 0.74 dB. The drawn cell adds about 0.8 pF on n1, and Cc and Rz can only trade the first two against each other (doc/failures.rst, compensation after extraction). Under mismatch (`make loop-samples`, 30 fixed-seed samples at each row's worst corner, doc/records.rst) the worst samples are 50.65 dB, 56.69 degrees and 30.14 MHz, so every sample still meets its limit, and the bandwidth keeps only 0.14 MHz there. Its spread comes mostly from the single bias diode MB against the 34 tail units. Power keeps 5% and the disabled current 15% of its limit.
 
-model_agreement is not met. The model wakes within 15% of the transistors in 17 of the 24 runs (2 to 15%), and misses by up to 1.7 points at ff_low_hot and fs_low_hot (model late) and at fast_cold_rw_cb, slow_hot and slow_hot_rb_cw with vref 0.8 (model early). The wake-up time is the last exit from a 1 mV band, and at these corners the transistors settle on a tail of the bias line that lies within 0.5 mV of the band, so a few tenths of a millivolt move it by 10 ns. The transistors' own figure moves by 3 to 5% between reltol 1e-3, 1e-4 and 1e-5, so the model bench runs them with 1e-4 and the model with 1e-5. Five attempts are recorded in doc/failures.rst, and the row stays in signoff/pending.
+The wake-up settles on no tail: the last exit from 0.5 mV follows the last exit from 1 mV by at most 10.0 ns at any CI corner (1.4 ns at tt), against up to 39 ns before the bias line was mended, and the wake-up time moves by at most 0.7% between reltol 1e-4 and 1e-5 (`make tolerance`, doc/records.rst). The wake-up is 43.8 ns at its shortest (fast_cold_wcs, vref 0.8) and 71.2 ns at its longest (slow_cold_bcs, vref 0.9), and it overshoots by 20.0 mV (slow_hot, vref 0.9) to 69.0 mV (slow_cold_bcs, vref 0.8). That is short of the aim of about 40 ns and 20 mV, because n1 and nd are parked at vdd, and the aim stands in `signoff/pending`.
 
-At tt with vref 0.9 the loop gain is 56.8 dB, the phase margin at 10 pF 61.7 degrees, the bandwidth at 5 pF 45.2 MHz and the least pair margin 225 mV. rz_gm6, Rz times gm6 at the operating point, is 7.5 at tt and 5.5 to 10.2 over the corners. Wake-up overshoots before it settles, by at most 83.2 mV at slow_cold_bcs with vref 0.8. The planted faults are caught: the Miller capacitor returned to vss, in the netlist and the drawn cell alike, fails phase_margin, the tail drawn with 17 units in place of 34 fails model_ugb, and the plates of Cc swapped in the layout fail lvs in navbuf_core.toml. The open items in `signoff/pending` are model_agreement and the nulling resistor, which sits at 5 to 10 times 1/gm6 rather than near it.
+model_agreement is met at every one of the 24 runs, with 0.6 points left at fast_cold_rw_cb and 1.1 at fast_cold_wcs, where the model is early: the transistors ring at about 100 MHz after the overshoot and the model damps after the undershoot. Every other run is within 8.6%.
+
+At tt with vref 0.9 the loop gain is 58.1 dB, the phase margin at 10 pF 61.7 degrees, the bandwidth at 5 pF 46.2 MHz and the least pair margin 221 mV. rz_gm6, Rz times gm6 at the operating point, is 7.4 at tt and 5.3 to 10.4 over the corners. The planted faults are caught: the Miller capacitor returned to vss, in the netlist and the drawn cell alike, fails phase_margin, the tail drawn with 17 units in place of 34 fails model_ugb, and the plates of Cc swapped in the layout fail lvs in navbuf_core.toml. The open items in `signoff/pending` are the nulling resistor, which sits at 5 to 10 times 1/gm6 rather than near it, the wake-up aims, and the programmable output level, which the specification names as later work.
 
 ## Circuit
 
