@@ -43,7 +43,8 @@ LOOP_ROWS = {
     "ugb": ("slow_hot_rb_cw", "0.9", "5p", "ugb_mhz"),
 }
 SAMPLES = 30
-TOLERANCE_CORNERS = ("slow_cold_bcs", "fast_hot")
+# the default TOLERANCE_CORNERS of the Makefile
+TOLERANCE_CORNERS = ("slow_cold_bcs", "fast_cold_wcs", "fast_hot")
 TOLERANCE_GOAL_PCT = 2.0
 RECORDS = ("psrr", "noise", "loop_samples", "tolerance", "overdrive", "nobias")
 TARGETS = {"loop_samples": "loop-samples"}

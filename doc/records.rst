@@ -155,7 +155,7 @@ The loop bench took its operating point with a nodeset on vout alone, and two sa
 Solver tolerance of the wake-up
 -------------------------------
 
-The wake bench was run with reltol 1e-4 and 1e-5 on top of the project's own options. The move is the coarse figure less the fine one, in percent of the fine one. The largest move is 0.235% at slow_cold_bcs vref 0.8, and the figure should move by less than 2%. From ``signoff sim sweeps/records.toml tolerance --corner slow_cold_bcs,fast_cold_wcs,fast_hot --at vref=0.8,0.9 -j 3 --out build/rec/tolerance`` on commit 43be8d8.
+The wake bench was run with reltol 1e-4 and 1e-5 on top of the project's own options. The move is the coarse figure less the fine one, in percent of the fine one. The largest move is 0.712% at fast_cold_wcs vref 0.9, and the figure should move by less than 2%. From ``signoff sim sweeps/records.toml tolerance --corner slow_cold_bcs,fast_cold_wcs,fast_hot --at vref=0.8,0.9 -j 3 --out build/rec/tolerance`` on commit 9d13e5e.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +172,14 @@ The wake bench was run with reltol 1e-4 and 1e-5 on top of the project's own opt
      - 70.98
      - 70.83
      - 0.207
+   * - fast_cold_wcs vref 0.8
+     - 43.51
+     - 43.24
+     - 0.618
+   * - fast_cold_wcs vref 0.9
+     - 44.13
+     - 43.82
+     - 0.712
    * - fast_hot vref 0.8
      - 51.67
      - 51.6

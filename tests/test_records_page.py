@@ -138,6 +138,7 @@ def test_loop_sample_without_figure_fails(tmp_path):
 
 def test_tolerance_largest_move_either_sign(tmp_path):
     moves = {("slow_cold_bcs", "0.8"): 1.0, ("slow_cold_bcs", "0.9"): -4.0,
+             ("fast_cold_wcs", "0.8"): 2.0, ("fast_cold_wcs", "0.9"): -0.2,
              ("fast_hot", "0.8"): 3.0, ("fast_hot", "0.9"): 0.5}
     for (corner, vref), move in moves.items():
         run_folder(tmp_path, "tolerance", f"{corner}_vref_{vref}",
