@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "meas"))
 
 from loop import COLUMNS as LOOP_COLUMNS, loop_figures  # noqa: E402
 from wake import COLUMNS as WAKE_COLUMNS, rising_edge  # noqa: E402
-from wrdata import MeasureError, read_table  # noqa: E402
+from wrdata import MeasureError, printed_in, read_table  # noqa: E402
 
 LOOP_DIR = ROOT / "build/signoff/navbuf.sim.loop/spec/loop"
 OFFSET_DIR = ROOT / "build/signoff/navbuf.sim.offset/spec/offset"
@@ -68,16 +68,7 @@ def printed(path, name):
         text = Path(path).read_text()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    if len(values) != 1:
-        raise MeasureError(f"{path} prints {name} {len(values)} times, expected once")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise MeasureError(f"{path}: {name} = {values[0]} is not a number") from None
-    if not np.isfinite(value):
-        raise MeasureError(f"{path}: {name} = {values[0]} is not finite")
-    return value
+    return printed_in(path, text, name)
 
 
 def limit(row, bound):

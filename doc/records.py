@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT / "meas"))
 
 from noise import COLUMNS as NOISE_COLUMNS  # noqa: E402
 from psrr import COLUMNS as PSRR_COLUMNS, rejection_db  # noqa: E402
-from wrdata import MeasureError, read_table  # noqa: E402
+from wrdata import MeasureError, printed_in, read_table  # noqa: E402
 
 CONFIGS = [ROOT / "signoff" / "navbuf.limits.toml", ROOT / "signoff" / "navbuf.toml"]
 RESULTS = ROOT / "doc" / "records"
@@ -114,19 +114,10 @@ def figures(path, names):
         text = Path(path).read_text(errors="replace")
     except OSError as error:
         raise RecordError(f"cannot read {path}: {error.strerror}") from None
-    values = {}
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
-        if len(found) != 1:
-            raise RecordError(f"{path} prints {name} {len(found)} times, expected once")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise RecordError(f"{path}: {name} = {found[0]} is not a number") from None
-        if not np.isfinite(value):
-            raise RecordError(f"{path}: {name} = {found[0]} is not finite")
-        values[name] = value
-    return values
+    try:
+        return {name: printed_in(path, text, name) for name in names}
+    except MeasureError as error:
+        raise RecordError(str(error)) from None
 
 
 def worst(runs, name, lowest):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wrdata import MeasureError, data_path, read_table
+from wrdata import MeasureError, data_path, printed_in, read_table
 
 COLUMNS = ["frequency", "onoise_spectrum"]
 LOW_HZ = 1e3
@@ -48,13 +48,7 @@ def rppd_ratio(log_path):
         raise MeasureError(f"cannot read {log_path}: {error.strerror}") from None
     if re.search(r"using klu", text, re.IGNORECASE):
         raise MeasureError(f"{log_path}: the run used KLU, whose noise analysis is wrong; use the sparse solver")
-    values = re.findall(r"^rppd_noise_ratio\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    if len(values) != 1:
-        raise MeasureError(f"{log_path} prints rppd_noise_ratio {len(values)} times, expected once")
-    try:
-        ratio = float(values[0])
-    except ValueError:
-        raise MeasureError(f"{log_path}: rppd_noise_ratio = {values[0]} is not a number") from None
+    ratio = printed_in(log_path, text, "rppd_noise_ratio")
     if not RPPD_RATIO[0] <= ratio <= RPPD_RATIO[1]:
         raise MeasureError(f"the rppd segment shows {ratio:.3g} of its thermal noise power, so the resistor noise is not modelled")
     return ratio

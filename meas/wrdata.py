@@ -1,6 +1,7 @@
 """Reader for the tables that ngspice writes with wrdata."""
 
 import os
+import re
 
 import numpy as np
 
@@ -52,3 +53,17 @@ def read_table(path, columns):
     if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: the scale column {header[0]} does not rise strictly")
     return data
+
+
+def printed_in(path, text, name):
+    """The one value that TEXT, read from PATH, prints as NAME = number."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{path} prints {name} {len(found)} times, expected once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{path}: {name} = {found[0]} is not a number") from None
+    if not np.isfinite(value):
+        raise MeasureError(f"{path}: {name} = {found[0]} is not finite")
+    return value

@@ -130,7 +130,7 @@ def test_quiet_rppd_fails(tmp_path, assert_fails):
 
 @pytest.mark.parametrize("log, message", [
     ("noise_klu.log", "KLU"),
-    ("noise_ratio_nan.log", "not modelled"),
+    ("noise_ratio_nan.log", "not finite"),
     ("loop_no_pm.log", "rppd_noise_ratio 0 times"),
 ])
 def test_noise_bad_log_fails(tmp_path, log, message, assert_fails):
