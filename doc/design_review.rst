@@ -130,7 +130,7 @@ The plan of navbuf was reviewed before design work against the specification and
    * - F7
      - CI takes 37.8 to 40.1 minutes against the 30-minute aim. The extracted cell holds 1762 MOS, mostly fingers, and the model bench runs eight decks at 24 points, again under the half-tail fault.
      - serious
-     - M6, the header and the mirror are drawn with wider fingers (840 devices), the model bench runs three decks, and the half-tail fault fails model_ugb on the short model_loop bench. ``signoff run signoff/navbuf.toml`` took 18.0 minutes on commit 43be8d8, and the clean-clone CI run is named in the README.
+     - M6, the header and the mirror are drawn with wider fingers (840 devices), the model bench runs three decks, and the half-tail fault fails model_ugb on the short model_loop bench. ``signoff run signoff/navbuf.toml`` took 18.0 minutes on commit 43be8d8, and ``.ci/run`` on a clean clone of commit 8424362 with an empty HOME passed in 14.3 minutes.
      - the clean-clone CI run named in the README
    * - F8
      - The loop rows were never run under mismatch, and the one attempt stalled in the operating point of two samples at ff_low_hot.

@@ -130,7 +130,7 @@ Six more targets make the records of `doc/records.rst` from benches in `sweeps/r
 - `make overdrive` runs `tb/overdrive.sp` at tt and slow_hot with vdd at 1.08 V, and reports where vout stops following vin above 0.90 V, the settled error at 0.95 and 1.00 V and the recovery after vin returns.
 - `make nobias` runs `tb/nobias_open.sp` and `tb/nobias.sp` at tt and fast_hot, and reports vout, the supply current and vbn when en is high and no bias current flows.
 
-CI (`.ci/run`) installs the packages, checks that ngspice, Magic, OpenVAF, signoff and the kit are present, and runs `make check`. It takes longer than the 30 minutes that it aims at: `signoff run signoff/navbuf.toml` alone took 42 minutes on the 8 cores of this machine for commit 54c08a5, because the model bench runs eight decks of the extracted cell at each of the 24 corner and reference pairs, and again under the tail fault.
+CI (`.ci/run`) installs the packages, checks that ngspice, Magic, OpenVAF, signoff and the kit are present, and runs `make check`. On a clean clone of commit 8424362 with an empty HOME it passed in 14.3 minutes on the 8 cores of this machine, with 257 tests passed and both signoff runs ending SIGNOFF PASS. `signoff run signoff/navbuf.toml` takes most of that: 120 loop runs for the phase margin and their rerun under the Miller fault, 24 wake-ups, and the model bench's three decks at each of the 24 corner and reference pairs.
 
 ## Files
 
@@ -144,7 +144,7 @@ CI (`.ci/run`) installs the packages, checks that ngspice, Magic, OpenVAF, signo
 | sweeps | the crossings and records configurations |
 | layout | the Magic script of the cell, the EXTBlock step, the rule check and the picture script |
 | tests | pytest tests of the measurement, model, rule, plot and picture scripts, their cases and the planted faults |
-| doc | datasheet with its results tables and plots, design review table, design failures, crossings |
+| doc | datasheet with its results tables and plots, the records page with its results files and plots, design review table, design failures, crossings |
 
 ## Ports
 
