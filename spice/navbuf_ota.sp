@@ -39,9 +39,9 @@ xmh hdr en_b vdd vdd sg13_lv_pmos w=1200u l=0.5u ng=96
 * weak inversion for the 180 mV above vout at 1.08 V. wide, so that vsg6 leaves
 * m2 its drain margin and gm6 pushes the output pole above the crossover
 xm6 vout n1 hdr vdd sg13_lv_pmos w=4280u l=0.3u ng=400
-* sink, 38 bias units under a cascode, about 420 ua. the cascode keeps vout's
+* sink, 38 bias units under a cascode, about 435 ua. the cascode keeps vout's
 * swing off vbn and puts less gate on the bias line than stacked sets did, and
-* its output resistance adds about 1.2 dB of loop gain at 1.08 V and 105 C.
+* its output resistance adds about 0.7 dB of loop gain at 1.08 V and 105 C.
 * its gate on en_d turns it off while parked, since with its gate at vdd it
 * leaks about 60 nA at fast_hot
 xm7a vout en_d sink vss sg13_lv_nmos w=80u l=0.3u ng=8

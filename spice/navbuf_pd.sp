@@ -7,7 +7,7 @@
 xi1n en_b en vss vss sg13_lv_nmos w=4u l=0.13u
 * disabling edge into the header gate
 xi1p en_b en vdd vdd sg13_lv_pmos w=6u l=0.13u
-* en_d carries only switch gates
+* en_d carries switch gates and the sink's cascode
 xi2n en_d en_b vss vss sg13_lv_nmos w=1u l=0.13u
 * small, since it leaks while parked
 xi2p en_d en_b vdd vdd sg13_lv_pmos w=2u l=0.13u
