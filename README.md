@@ -45,7 +45,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its 
 
 The loop rows keep the least margin at their worst corner: the phase margin 1.7 degrees (3%), the bandwidth 0.9 MHz (3%) and the loop gain 0.74 dB. The drawn cell adds about 0.8 pF on n1, and Cc and Rz can only trade the first two against each other (doc/failures.rst, compensation after extraction). Under mismatch (`make loop-samples`, 30 fixed-seed samples at each row's worst corner, doc/records.rst) the worst samples are 50.65 dB, 56.69 degrees and 30.14 MHz, so every sample still meets its limit, and the bandwidth keeps only 0.14 MHz there. Its spread comes mostly from the single bias diode MB against the 34 tail units. Power keeps 5% and the disabled current 15% of its limit.
 
-The wake-up settles on no tail: the last exit from 0.5 mV follows the last exit from 1 mV by at most 10.0 ns at any CI corner (1.4 ns at tt), against up to 39 ns before the bias line was mended, and the wake-up time moves by at most 0.7% between reltol 1e-4 and 1e-5 (`make tolerance`, doc/records.rst). The wake-up is 43.8 ns at its shortest (fast_cold_wcs, vref 0.8) and 71.2 ns at its longest (slow_cold_bcs, vref 0.9), and it overshoots by 20.0 mV (slow_hot, vref 0.9) to 69.0 mV (slow_cold_bcs, vref 0.8). That is short of the aim of about 40 ns and 20 mV, because n1 and nd are parked at vdd, and the aim stands in `signoff/pending`.
+The wake-up settles on no tail: the last exit from 0.5 mV follows the last exit from 1 mV by at most 10.0 ns at any CI corner (1.4 ns at tt), against up to 39 ns before the bias line was mended, and the wake-up time moves by at most 0.7% between reltol 1e-4 and 1e-5 (`make tolerance`, doc/records.rst). Outside CI, at the crossing ff, 1.32 V, 105 C with passives at wcs, the tail is 19.9 ns, the least margin of that row (doc/crossings.rst). The wake-up is 43.8 ns at its shortest (fast_cold_wcs, vref 0.8) and 71.2 ns at its longest (slow_cold_bcs, vref 0.9), and it overshoots by 20.0 mV (slow_hot, vref 0.9) to 69.0 mV (slow_cold_bcs, vref 0.8). That is short of the aim of about 40 ns and 20 mV, because n1 and nd are parked at vdd, and the aim stands in `signoff/pending`.
 
 model_agreement is met at every one of the 24 runs, with 0.6 points left at fast_cold_rw_cb and 1.1 at fast_cold_wcs, where the model is early: the transistors ring at about 100 MHz after the overshoot and the model damps after the undershoot. Every other run is within 8.6%.
 
