@@ -95,14 +95,14 @@ def netlist(folder):
     return "netlist not recorded"
 
 
-def save(figure, png):
+def save(figure, png, dpi=DPI, limit=LIMIT_BYTES):
     png = Path(png)
     png.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(png, dpi=DPI)
+    figure.savefig(png, dpi=dpi)
     size = png.stat().st_size
-    if size >= LIMIT_BYTES:
+    if size >= limit:
         png.unlink()
-        raise MeasureError(f"{png} came out at {size} bytes, over the {LIMIT_BYTES} byte limit")
+        raise MeasureError(f"{png} came out at {size} bytes, over the {limit} byte limit")
     return size
 
 

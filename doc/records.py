@@ -17,8 +17,10 @@ from matplotlib.figure import Figure
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "meas"))
+sys.path.insert(0, str(ROOT / "doc"))
 
 from noise import COLUMNS as NOISE_COLUMNS  # noqa: E402
+from plots import save as save_png  # noqa: E402
 from psrr import COLUMNS as PSRR_COLUMNS, rejection_db  # noqa: E402
 from wrdata import MeasureError, printed_in, read_table  # noqa: E402
 
@@ -153,14 +155,11 @@ def commit():
 # plots
 
 def save(figure, png):
-    png = Path(png)
-    png.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(png, dpi=DPI)
-    size = png.stat().st_size
-    if size >= LIMIT_BYTES:
-        png.unlink()
-        raise RecordError(f"{png} came out at {size} bytes, over the {LIMIT_BYTES} byte limit")
-    return png
+    try:
+        save_png(figure, png, DPI, LIMIT_BYTES)
+    except MeasureError as error:
+        raise RecordError(str(error)) from None
+    return Path(png)
 
 
 def plot_curves(curves, title, ylabel, png, logy=False):
