@@ -177,3 +177,8 @@ Magic extracts every finger as its own device, so the drawn cell of commit c37ab
 4. Rows of 25 um fingers with a tie every third row left P+ more than 20 um from an N-well tie. A tie now follows every group of rows up to 18 um tall.
 
 M6 is now 400 fingers of 10.7 um, the header 96 of 12.5 um and the mirror 200 of 10 um, and Cc 54.6 um to keep the phase margin. The extracted cell holds 840 devices, and a wake-up transient takes 28 s.
+
+Loop bench under mismatch
+-------------------------
+
+A 30-sample mismatch run of the loop bench at ff_low_hot stalled in gmin stepping in two samples. The bench's nodeset held vout alone at vref, which opens the loop while the nodeset is applied, so each sample's offset drove n1 towards a rail and the operating point started far from the solution. The same samples converged in about 8 s with no nodeset and in 142 s with source stepping. The loop and offset benches now set n1 to vdd - 0.3 V beside vout, and all 90 samples of ``make loop-samples`` converge (doc/records.rst).
