@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "meas"))
 
 from loop import COLUMNS as LOOP_COLUMNS, loop_figures  # noqa: E402
-from wake import COLUMNS as WAKE_COLUMNS, rising_edge  # noqa: E402
+from records import crossings  # noqa: E402
+from wake import COLUMNS as WAKE_COLUMNS  # noqa: E402
 from wrdata import MeasureError, printed_in, read_table  # noqa: E402
 
 LOOP_DIR = ROOT / "build/signoff/navbuf.sim.loop/spec/loop"
@@ -242,15 +243,15 @@ def plot_offset(base, png, count=SAMPLES):
 # wake-up against the model
 
 def read_wake(path):
+    """vout against the time after the first rising edge of en, in ns."""
     time, en, vout, vdd = read_table(path, WAKE_COLUMNS).T
     supply = float(np.median(vdd))
     if supply <= 0:
         raise MeasureError(f"{path}: supply reads {supply:g} V")
-    try:
-        edge = rising_edge(time, en, supply / 2)
-    except MeasureError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    return (time - edge) * 1e9, vout
+    rises, _ = crossings(time, en, supply / 2)
+    if len(rises) == 0:
+        raise MeasureError(f"{path}: en never rises through vdd/2")
+    return (time - rises[0]) * 1e9, vout
 
 
 def plot_wake(base, png):
@@ -261,7 +262,7 @@ def plot_wake(base, png):
         folder = run_folder(base, corner, vref="0.8")
         folders.append(folder)
         transistors = "transistors, extracted" if netlist(folder) == "extracted" else "transistors"
-        for name, style, kind in (("wake.dat", "-", transistors), ("model.dat", "--", "model")):
+        for name, style, kind in (("cycle.dat", "-", transistors), ("model.dat", "--", "model")):
             nanoseconds, vout = read_wake(folder / name)
             inside = (nanoseconds >= WAKE_WINDOW_NS[0]) & (nanoseconds <= WAKE_WINDOW_NS[1])
             axes.plot(nanoseconds[inside], vout[inside], color=colour, linestyle=style, label=f"{corner}, {kind}")

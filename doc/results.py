@@ -106,7 +106,7 @@ def margin(row, value):
 def source(row):
     bench = row["figure"].split(".")[0]
     if bench in MODEL_BENCHES:
-        return "model, fitted to the extracted layout"
+        return "model, from block runs of the extracted layout"
     if row.get("samples"):
         return "extracted layout, mismatch"
     return "extracted layout"
@@ -156,12 +156,14 @@ def wake_table(folder, values):
             model = folder / "spec" / "model" / label / "command.log"
             runs.append((figure(post, "t_wake_ns"), figure(post, "tail_ns"), figure(post, "overshoot_mv"),
                          figure(model, "t_transistor_ns"), figure(model, "t_model_ns"),
-                         figure(model, "model_overshoot_mv"), figure(model, "wake_err_pct"), vref))
+                         figure(model, "model_overshoot_mv"), figure(model, "wake_err_pct"),
+                         figure(model, "rewake20_err_pct"), figure(model, "rewake100_err_pct"), vref))
         slowest = max(runs)
-        lines.append([corner, slowest[7].replace("vref=", "")] + [f"{value:.1f}" for value in slowest[:7]])
+        lines.append([corner, slowest[-1].replace("vref=", "")] + [f"{value:.1f}" for value in slowest[:-1]])
     header = ["Corner", "vref (V)", "Wake-up (ns)", "Tail (ns)", "Overshoot (mV)", "Wake-up, model bench (ns)",
-              "Model wake-up (ns)", "Model overshoot (mV)", "Agreement (%)"]
-    return table(header, lines, [14, 6, 8, 7, 8, 10, 8, 8, 8])
+              "Model wake-up (ns)", "Model overshoot (mV)", "Agreement (%)", "After 20 ns off (%)",
+              "After 100 ns off (%)"]
+    return table(header, lines, [14, 6, 8, 7, 8, 10, 8, 8, 8, 8, 8])
 
 
 def main(argv):
@@ -177,8 +179,9 @@ def main(argv):
                  f"Figures from {name}.", ""]
         lines += spec_table(rows_of_spec(), values)
         lines += ["", "Wake-up at each corner with 10 pF, at the reference where the wake bench is slowest. The model "
-                  "bench runs the transistors' wake-up again in its own deck with a reltol of 1e-4 and compares the model "
-                  "with that. The tail is the time from the last exit of the 1 mV band to that of the 0.5 mV band.", ""]
+                  "bench runs the transistors' wake-up again in its own deck with a reltol of 1e-4, followed by two "
+                  "re-wakes after en was low for 20 and 100 ns, and compares the model with those. The tail is the time "
+                  "from the last exit of the 1 mV band to that of the 0.5 mV band.", ""]
         lines += wake_table(folder, values)
     except ResultsError as error:
         print(f"results.py: {error}", file=sys.stderr)

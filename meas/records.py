@@ -22,12 +22,14 @@ SUPPLY_SHARE = 0.9
 
 @dataclass
 class Cycle:
-    """One on period: its rising edge, its end, the off time before it and the
-    wake-up time, which is None when vout had not settled by the end."""
+    """One on period: its rising edge, its end, the off time before it, the
+    wake-up time, which is None when vout had not settled by the end, and the
+    dip of vout below the settled value of the period before."""
     edge: float
     end: float
     off: float | None
     wake: float | None
+    dip: float | None = None
 
 
 def interpolated(time, signal, indices, threshold):
@@ -56,7 +58,9 @@ def cycles(time, en, vout, threshold, band=BAND, hold=HOLD, guard=GUARD):
 
     Each period is measured against the value of vout GUARD before en falls,
     or at the end of the record for a period that runs to it. vout has settled
-    when it last leaves the band at least HOLD before that point."""
+    when it last leaves the band at least HOLD before that point. The dip is
+    read from the fall of en before the period until its wake-up, or until its
+    end when vout does not settle."""
     rises, falls = crossings(time, en, threshold)
     if len(rises) == 0:
         raise MeasureError("en never rises through vdd/2")
@@ -72,18 +76,22 @@ def cycles(time, en, vout, threshold, band=BAND, hold=HOLD, guard=GUARD):
         else:
             end = stop = time[-1]
 
-        if stop - edge < hold:
-            found.append(Cycle(edge, end, off, None))
-            continue
-        times, values = window(time, vout, edge, stop)
-        exit_time = last_exit(times, values, values[-1], band)
-        if exit_time is None:
-            wake = 0.0
-        elif stop - exit_time < hold:
-            wake = None
-        else:
-            wake = exit_time - edge
-        found.append(Cycle(edge, end, off, wake))
+        wake = None
+        if stop - edge >= hold:
+            times, values = window(time, vout, edge, stop)
+            exit_time = last_exit(times, values, values[-1], band)
+            if exit_time is None:
+                wake = 0.0
+            elif stop - exit_time >= hold:
+                wake = exit_time - edge
+
+        dip = None
+        if off is not None:
+            fall = before[-1]
+            settled = np.interp(fall - guard, time, vout)
+            _, values = window(time, vout, fall, stop if wake is None else edge + wake)
+            dip = settled - float(np.min(values))
+        found.append(Cycle(edge, end, off, wake, dip))
     return found
 
 
@@ -117,6 +125,7 @@ def report_burst(data):
     for number, cycle in enumerate(found, start=1):
         if cycle.off is not None:
             lines.append(f"off{number}_ns = {cycle.off * 1e9:.6g}")
+            lines.append(f"dip{number}_mv = {cycle.dip * 1e3:.6g}")
         if cycle.wake is not None:
             lines.append(f"wake{number}_ns = {cycle.wake * 1e9:.6g}")
         else:

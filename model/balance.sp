@@ -1,21 +1,27 @@
-navbuf start-up with the pair balanced
+navbuf start-up with the pair balanced and vout held
 
 .param vref=0.9 cload=10p
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include tb/fixture.sp
 
-* enable rises at 20 ns
-vstep step 0 pulse({vdd} 0 20n 0.2n 0.2n 10u 20u)
+* enable rises at 20 ns, falls at 560 ns and rises again at 582 ns, so that
+* the bias line also lands from a partly recharged pin
+vstep step 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 560n 0 560.2n {vdd} 582n {vdd} 582.2n 0)
 
-* feedback input held at vin, so that m1 takes half the tail current and discharges nd
+* feedback input on vin, so that m1 takes half the tail and discharges nd
 vfeed vfb vin 0
+
+* vout held at vss, where it stands while the bias line lands at a wake-up,
+* then ramped to vin and back at about the slew rate of a wake-up. the
+* sink's drain follows vout and its gates couple the ramp onto the bias line
+vhold vout 0 pwl(0 0 300n 0 315n {vref} 450n {vref} 465n 0)
 
 .control
 set num_threads=1
-tran 0.1n 120n 0 1n
+tran 0.1n 750n 0 0.5n
 
 set wr_singlescale
 set wr_vecnames
-wrdata balance.dat v(en) v(xdut.nd) v(vdd)
+wrdata balance.dat v(en) v(vdd) v(xdut.vbn) v(ibias) v(xdut.nd) v(xdut.n1) v(vout)
 .endc
 .end

@@ -1,5 +1,6 @@
 """Model bench: block runs of navbuf at one corner, the model's parameters
-fitted to them, and the model's wake-up against the transistors'.
+taken from them, and the model's wake-up and re-wakes against the
+transistors'.
 
 usage: python3 model/bench.py [loop]
 
@@ -17,21 +18,10 @@ from spice import PARAMETERS, RunError, compile_model, simulate
 from wrdata import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
-# decks of the transistor runs
-BLOCKS = {
-    "loop": ROOT / "model" / "loop.sp",
-    "cycle": ROOT / "model" / "cycle.sp",
-    "balance": ROOT / "model" / "balance.sp",
-}
+# decks of the block runs that the parameters come from, and of the compared run
+BLOCKS = {name: ROOT / "model" / f"{name}.sp" for name in ("loop", "open", "bleed", "balance", "step")}
+COMPARED = ROOT / "model" / "cycle.sp"
 MODEL_DECK = ROOT / "model" / "model.sp"
-# rounds of the n1 fall fit, and how close its start delay must come
-START_ROUNDS = 8
-START_TOLERANCE = 0.1e-9
-# rounds of the bleeder fit, how close the overshoot must come, and the
-# largest bleeder, as strong as M1 with the pair balanced
-BLEED_ROUNDS = 16
-BLEED_TOLERANCE = 0.5e-3
-BLEED_MAX = 1.0
 
 
 class BenchError(Exception):
@@ -72,142 +62,102 @@ def run(folder, name, text):
     simulate(folder, deck)
 
 
+def model_card(parameters):
+    values = " ".join(f"{name}={parameters[name]:.6e}" for name in PARAMETERS)
+    return f".model navbuf_model navbuf_model {values}"
+
+
 def run_model(folder, header, parameters):
-    values = " ".join(f"{name}={value:.6e}" for name, value in parameters.items())
-    run(folder, "model", compose(MODEL_DECK, [f".include {header}", f".param {values}"]))
+    run(folder, "model", compose(MODEL_DECK, [f".include {header}", model_card(parameters)]))
     return folder / "model.dat"
-
-
-def fit_start(folder, header, parameters, target):
-    """Set t_n1 by the secant method so that the model's vout starts to rise
-    as late after the edge as the transistors' does."""
-    previous = None
-    for _ in range(START_ROUNDS):
-        miss = target - fit.read_model_start(run_model(folder, header, parameters))
-        if abs(miss) < START_TOLERANCE:
-            return parameters
-        step = miss
-        if previous is not None and miss != previous[1]:
-            step = miss * (parameters["t_n1"] - previous[0]) / (previous[1] - miss)
-        previous = (parameters["t_n1"], miss)
-        parameters["t_n1"] = max(parameters["t_n1"] + step, 0.1e-9)
-    raise BenchError(f"the n1 fall did not fit: the model starts {miss * 1e9:.2f} ns off after {START_ROUNDS} rounds")
-
-
-def fit_bleed(folder, header, parameters, target):
-    """Set bleed by the Illinois method so that the model overshoots as far as
-    the transistors. The overshoot falls as bleed rises. Where even BLEED_MAX
-    overshoots too far, the second pole and not nd sets the overshoot, and
-    bleed stays at BLEED_MAX."""
-    def miss(bleed):
-        parameters["bleed"] = bleed
-        return fit.read_wake(run_model(folder, header, parameters))[1] - target
-
-    low, high = 0.0, BLEED_MAX
-    miss_low = miss(low)
-    if miss_low <= BLEED_TOLERANCE:
-        parameters["bleed"] = low
-        return parameters
-    miss_high = miss(high)
-    if miss_high >= -BLEED_TOLERANCE:
-        return parameters
-    # the Illinois step halves the miss kept at the end that does not move, so
-    # that a curved overshoot does not pin false position to one side
-    side = 0
-    for _ in range(BLEED_ROUNDS):
-        bleed = low + (high - low) * miss_low / (miss_low - miss_high)
-        error = miss(bleed)
-        if abs(error) < BLEED_TOLERANCE:
-            return parameters
-        if error > 0:
-            low, miss_low = bleed, error
-            if side > 0:
-                miss_high /= 2
-            side = 1
-        else:
-            high, miss_high = bleed, error
-            if side < 0:
-                miss_low /= 2
-            side = -1
-    raise BenchError(f"the bleeder did not fit: the model overshoots {error * 1e3:.1f} mV off after {BLEED_ROUNDS} rounds")
 
 
 def loop_figures(folder):
     """Loop figures of the loop block: the gain, crossing and phase margin
-    at 10 and 5 pF."""
-    gain_db, crossing10, margin10 = fit.read_loop(folder / "loop10.dat")
+    at the bench's load and at 5 pF."""
+    gain_db, crossing, margin = fit.read_loop(folder / "loop.dat")
     _, crossing5, margin5 = fit.read_loop(folder / "loop5.dat")
     return {
         "ugb_mhz": crossing5 * 1e-6,
         "pm5_deg": margin5,
-        "ugb10_mhz": crossing10 * 1e-6,
-        "pm10_deg": margin10,
+        "ugb_load_mhz": crossing * 1e-6,
+        "pm_load_deg": margin,
         "gain_db": gain_db,
     }
 
 
-def loop_model(folder, figures):
-    """The mirror's pole, the mean of its fits at 10 and 5 pF, and the
-    unity-gain frequency and second pole that cross at 10 pF with the
-    transistors' phase margin beside it."""
-    tau_mirror = (fit.read_mirror(folder / "loop10.dat") + fit.read_mirror(folder / "loop5.dat")) / 2
-    ugb, pole = fit.three_pole(figures["ugb10_mhz"] * 1e6, figures["pm10_deg"], tau_mirror)
-    return tau_mirror, ugb, pole
-
-
-def fit_and_compare(folder, header):
-    """Fit the model to the block runs in FOLDER, run its wake-up, and
-    return the figures."""
+def parameters_from_blocks(folder):
+    """Every parameter of the model from the block runs in FOLDER."""
     gain_error, offset = fit.read_settled(folder / "settled.dat")
-    level, slope = fit.read_bias(folder / "bias.dat")
+    level, law = fit.read_bias(folder / "bias.dat")
+    levels = fit.read_levels(folder / "levels.dat")
     figures = loop_figures(folder)
-    tau_mirror, ugb, pole = loop_model(folder, figures)
-    wake, park, fall = fit.split_cycle(folder / "cycle.dat")
-    t_transistor, overshoot = fit.read_wake(fit.write_wake(folder / "wake.dat", wake))
-    rise = fit.wake_figures(wake, level, slope)
-    parked = fit.park_figures(park, fall)
-    t_mirror = fit.read_balance(folder / "balance.dat", rise["tau_bias"])
+    tau_mirror = fit.read_mirror(folder / "loop.dat")
+    ugb, pole = fit.three_pole(figures["ugb_load_mhz"] * 1e6, figures["pm_load_deg"], tau_mirror)
+    low, high = (fit.read_loop(folder / f"loop_{name}.dat")[1:] for name in ("low", "high"))
+    slope_ugb = fit.ugb_slope(low, high, fit.BIAS_RATIO, tau_mirror)
 
-    compile_model(folder)
+    t_n1, levels["n1_on"], open_nd = fit.read_open(folder / "open.dat", level, law, levels)
+    park = fit.read_step(folder / "step.dat", level, law, levels, pole)
+    bleed_nd, mirror_share = fit.read_bleed(folder / "bleed.dat", level, law, levels)
+    source = (park["recharge"], park["recharge_knee"])
+    bias, balance_nd = fit.read_balance(folder / "balance.dat", level, law, levels, source)
+    t_mirror, bleed, coupling = fit.mirror_split(levels, bleed_nd, open_nd, balance_nd)
+
     parameters = {
-        "tau_bias": rise["tau_bias"],
-        "tau_recharge": parked["tau_recharge"],
-        "land": rise["land"],
-        "tau_fill": rise["tau_fill"],
-        "kick": rise["kick"],
-        "kick_swing": rise["kick_swing"],
+        **bias,
+        **park,
         "vbn": level,
-        "bias_slope": slope,
-        "t_n1": max(rise["start"] - rise["tau_bias"], 0.1e-9),
+        "bias_slope": law[0],
+        "bias_curve": law[1],
+        "t_n1": t_n1,
+        "n1_working": (levels["vdd"] - levels["n1"]) / (levels["vdd"] - levels["n1_on"]),
+        "mirror_share": mirror_share,
         "t_mirror": t_mirror,
-        "bleed": 0.0,
+        "bleed": bleed,
+        "mirror_coupling": coupling,
         "tau_mirror": tau_mirror,
-        "slew_rate": rise["slew_rate"],
         "ugb": ugb,
+        "ugb_slope": slope_ugb,
         "fp2": pole,
         "offset": offset,
         "gain_error": gain_error,
-        "tau_out": parked["tau_out"],
-        "park_bias": parked["park_bias"],
-        "park_nd": parked["park_nd"],
-        "park_n1": parked["park_n1"],
     }
-    parameters = fit_start(folder, header, parameters, rise["start"])
-    parameters = fit_bleed(folder, header, parameters, overshoot)
-    t_model, model_overshoot = fit.read_wake(run_model(folder, header, parameters))
+    missing = [name for name in PARAMETERS if name not in parameters]
+    if missing:
+        raise BenchError(f"no block run gives {', '.join(missing)}")
+    return parameters, figures
 
-    figures = {
+
+def compare(folder, header):
+    """The model from the block runs in FOLDER, its run on the compared
+    sequence, and the figures of both."""
+    parameters, figures = parameters_from_blocks(folder)
+    t_transistor, overshoot, rewakes = fit.read_wakes(folder / "cycle.dat")
+    compile_model(folder)
+    t_model, model_overshoot, model_rewakes = fit.read_wakes(run_model(folder, header, parameters))
+    if len(model_rewakes) != len(rewakes):
+        raise BenchError(f"the model's run holds {len(model_rewakes)} re-wakes, the transistors' {len(rewakes)}")
+
+    out = {
         "wake_err_pct": fit.agreement_pct(t_model, t_transistor),
         "t_transistor_ns": t_transistor * 1e9,
         "t_model_ns": t_model * 1e9,
         "overshoot_mv": overshoot * 1e3,
         "model_overshoot_mv": model_overshoot * 1e3,
-        "start_ns": rise["start"] * 1e9,
-        **figures,
     }
+    errors = []
+    for (off, transistor), (_, model) in zip(rewakes, model_rewakes):
+        name = f"rewake{off * 1e9:.0f}"
+        errors.append(fit.agreement_pct(model, transistor))
+        out[f"{name}_err_pct"] = errors[-1]
+        out[f"{name}_transistor_ns"] = transistor * 1e9
+        out[f"{name}_model_ns"] = model * 1e9
+    out["rewake_err_pct"] = max(errors)
+    out.update(figures)
     for name, (figure, scale) in PARAMETERS.items():
-        figures[figure] = parameters[name] * scale
-    return figures
+        out[figure] = parameters[name] * scale
+    return out
 
 
 def main(argv):
@@ -218,13 +168,13 @@ def main(argv):
         folder, header, netlist = environment()
         # the 1 mV band is about 0.1% of vout, so the block runs take a reltol ten times finer than the benches
         transistor = [f".include {header}", f".include {netlist}", ".option reltol=1e-4"]
-        names = ["loop"] if argv[1:] == ["loop"] else list(BLOCKS)
-        for name in names:
-            run(folder, name, compose(BLOCKS[name], transistor))
+        decks = {"loop": BLOCKS["loop"]} if argv[1:] == ["loop"] else {**BLOCKS, "cycle": COMPARED}
+        for name, deck in decks.items():
+            run(folder, name, compose(deck, transistor))
         if argv[1:] == ["loop"]:
             figures = loop_figures(folder)
         else:
-            figures = fit_and_compare(folder, header)
+            figures = compare(folder, header)
     except (BenchError, RunError, MeasureError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

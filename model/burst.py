@@ -29,9 +29,10 @@ OUTPUT = ROOT / "build" / "burst"
 
 # figure of the model bench: parameter of navbuf_model, scale
 FIGURES = {figure: (name, 1 / scale) for name, (figure, scale) in PARAMETERS.items()}
-POSITIVE = {"tau_bias", "tau_recharge", "land", "tau_fill", "kick_swing", "vbn", "t_n1", "t_mirror", "tau_mirror",
-            "slew_rate", "ugb", "fp2", "tau_out", "park_bias", "park_nd", "park_n1"}
-NON_NEGATIVE = {"bias_slope", "bleed"}
+POSITIVE = {"delay_on", "delay_off", "vbn", "share", "tau_bias", "diode_slope", "kick_swing", "recharge",
+            "recharge_knee", "t_n1", "n1_working", "park_n1", "mirror_share", "t_mirror", "tau_mirror", "slew_rate", "ugb", "fp2",
+            "tau_out", "park_bias", "park_nd"}
+NON_NEGATIVE = {"bias_slope", "bleed", "kick", "ugb_slope"}
 
 # Upstream bursts in a burst-mode optical link last a few us and follow each
 # other after guard times of tens of ns or idle gaps of several us. On times
@@ -50,7 +51,7 @@ CHUNK = 25
 # tb/burst.sp: on for 1 us from the parked state, then off for each of these
 # before a further 1 us on
 BENCH_ON = 1e-6
-BENCH_OFF = (20e-9, 100e-9, 1e-6)
+BENCH_OFF = (10e-9, 20e-9, 100e-9, 1e-6)
 STEP = 0.5e-9
 # the 1 mV band is 0.1% of vout, so the default reltol is too coarse
 RELTOL = 1e-5

@@ -1,4 +1,4 @@
-"""Fits of the model's parameters to block runs of the transistors, and the
+"""Parameters of the model from block runs of the transistors, and the
 comparison of wake-up times."""
 
 import math
@@ -10,76 +10,123 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "meas"))
 
 from loop import loop_figures  # noqa: E402
-from wake import rising_edge, wake_time  # noqa: E402
+from records import crossings, cycles  # noqa: E402
+from wake import wake_time  # noqa: E402
 from wrdata import MeasureError, read_table  # noqa: E402
 
-CYCLE_COLUMNS = ["time", "v(en)", "v(vout)", "v(vdd)", "v(xdut.vbn)", "v(ibias)", "v(xdut.nd)", "v(xdut.n1)"]
+LEVEL_COLUMNS = ["v(vdd)", "v(xdut.vbn)", "v(xdut.nd)", "v(xdut.n1)", "v(vout)"]
+OPEN_COLUMNS = ["time", "v(en)", "v(vdd)", "v(xdut.vbn)", "v(xdut.nd)", "v(xdut.n1)", "i(vhold)"]
+BALANCE_COLUMNS = ["time", "v(en)", "v(vdd)", "v(xdut.vbn)", "v(ibias)", "v(xdut.nd)", "v(xdut.n1)", "v(vout)"]
+BLEED_COLUMNS = ["time", "v(en)", "v(vdd)", "v(xdut.vbn)", "v(xdut.nd)", "v(xdut.n1)"]
+STEP_COLUMNS = ["time", "v(en)", "v(vout)", "v(vdd)", "v(xdut.vbn)", "v(ibias)", "v(xdut.nd)", "v(xdut.n1)"]
 WAKE_COLUMNS = ["time", "v(en)", "v(vout)", "v(vdd)"]
 LOOP_COLUMNS = ["frequency", "loop", "loop", "mirror", "mirror"]
 
-# 1 - 1/e of a first-order step
-SETTLED_SHARE = 1 - math.exp(-1)
-# share of the fall of nd at which the mirror counts as conducting, one
-# constant for every corner, chosen for the least worst agreement over them
-MIRROR_SHARE = 0.25
-# rise of vout that marks the end of the n1 fall
-START_RISE = 0.05
-# secant over which the slew rate is taken
+# the bias current of the specification
+BIAS_CURRENT = 10e-6
+# bias currents of the loop runs for the pair's gm against its current
+BIAS_RATIO = 12 / 8
+# share of n1's fall from vdd to its working level by which it is on its way
+START_SHARE = 0.2
+# share of the fall of nd from vdd to its working level over which the
+# runs that start from the park time nd's fall, well before M3 conducts
+MEASURE_SHARE = 0.25
+# nd has settled with the pair off when it moves less than this over the
+# last SETTLED_SPAN of the run
+SETTLED_MOVE = 2e-3
+SETTLED_SPAN = 20e-9
+# secant over which the steepest rise is taken and the shortest slew, how
+# near n1 must come to its lowest for the slew to count as set in, and the
+# error at which it stops, well before the pair leaves its limit
 SLEW_WINDOW = 2e-9
-# grids of the bias-line fit: landing and fill time constants, and the swing
-# of vout over which the sink's drain leaves vss
-LAND_TAUS = np.geomspace(0.3e-9, 20e-9, 24)
-FILL_TAUS = np.geomspace(2e-9, 500e-9, 60)
-KICK_SWINGS = np.array([0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.5])
+SLEW_SETTLED = 0.01
+SLEW_MARGIN = 0.3
+# resampling step of the transient fits
+FIT_STEP = 0.1e-9
+# grids of the bias-line fit: delay of the enable buffer, the pin's share of
+# the capacitance, the sharing time constant, the slope of the bias diode's
+# current above the line's level, and the kick of vout and its swing
+DELAYS = np.arange(0.2e-9, 4.01e-9, 0.2e-9)
+SHARES = np.linspace(0.2, 0.7, 26)
+SHARE_TAUS = np.geomspace(0.3e-9, 6e-9, 14)
+DIODE_SLOPES = np.geomspace(0.04, 0.5, 16)
+KICKS = np.linspace(0, 0.5, 51)
+KICK_SWINGS = np.array([0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.5, 0.8])
+# time step of the bias-line runs, and the windows of the balance run: each
+# landing with vout at vss, and the ramp of vout that kicks the line
+LINE_STEP = 0.2e-9
+FINE_SPAN = 8e-9
+FINE_STEPS = 10
+LANDING_SPAN = 150e-9
+KICK_START = 280e-9
+KICK_SPAN = 150e-9
 # span and grid of the mirror's pole fit
 MIRROR_SPAN = (1e6, 300e6)
 MIRROR_TAUS = 1 / (2 * math.pi * np.geomspace(20e6, 2e9, 400))
-# resampling step and length of the bias-line fit after the edge
-FIT_STEP = 0.1e-9
-FIT_SPAN = 200e-9
+# the parked exponentials are fitted between these shares of their step
+PARK_SPAN = (0.6, 0.05)
+# hold of the settled stretch after a re-wake, as in the burst record
+REWAKE_HOLD = 0.2e-6
 
 
-def share_time(time, signal, start, share):
-    """Time from START until SIGNAL first covers SHARE of its step from its
-    value at START to its value at the end of the record."""
-    if not time[0] <= start < time[-1]:
-        raise MeasureError(f"the step at {start * 1e9:.1f} ns lies outside the record")
-    initial = np.interp(start, time, signal)
-    final = signal[-1]
-    if final == initial:
-        raise MeasureError("the signal does not step")
-    after = time > start
-    covered = (signal[after] - initial) / (final - initial)
-    reached = np.flatnonzero(covered >= share)
-    if len(reached) == 0:
-        raise MeasureError(f"the signal never covers {share:.2f} of its step")
-    i = reached[0]
-    times = time[after]
-    if i == 0:
-        return times[0] - start
-    part = (share - covered[i - 1]) / (covered[i] - covered[i - 1])
-    return times[i - 1] + part * (times[i] - times[i - 1]) - start
+def edges(time, en, vdd):
+    """Rising and falling crossings of vdd/2 by en."""
+    supply = float(np.median(vdd))
+    if supply <= 0:
+        raise MeasureError(f"supply reads {supply:g} V")
+    return crossings(time, en, supply / 2)
 
 
-def step_time_constant(time, signal, start):
-    """Time from START until SIGNAL first covers 1 - 1/e of its step."""
-    return share_time(time, signal, start, SETTLED_SHARE)
+def one_edge(time, en, vdd, rising):
+    rises, falls = edges(time, en, vdd)
+    found = rises if rising else falls
+    kind = "rises" if rising else "falls"
+    if len(found) != 1:
+        raise MeasureError(f"en {kind} through vdd/2 {len(found)} times, expected once")
+    return float(found[0])
 
 
-def rise_delay(time, signal, start, rise=START_RISE):
-    """Time from START until SIGNAL first stands RISE above its value at START."""
-    if not time[0] <= start < time[-1]:
-        raise MeasureError(f"the edge at {start * 1e9:.1f} ns lies outside the record")
-    level = np.interp(start, time, signal) + rise
-    after = np.flatnonzero(time > start)
-    above = np.flatnonzero(signal[after] >= level)
-    if len(above) == 0:
-        raise MeasureError(f"the signal never rises {rise * 1e3:.0f} mV after the edge")
-    i = after[above[0]]
-    if time[i - 1] <= start:
-        return time[i] - start
+def resample(time, signal, start, span):
+    """SIGNAL on a grid of FIT_STEP from START over SPAN."""
+    if not (time[0] <= start and start + span <= time[-1] + FIT_STEP):
+        raise MeasureError(f"the window from {start * 1e9:.1f} ns over {span * 1e9:.0f} ns lies outside the record")
+    grid = np.arange(start, start + span, FIT_STEP)
+    return grid, np.interp(grid, time, signal)
+
+
+def first_crossing(time, signal, level, start):
+    """Time after START at which SIGNAL first crosses LEVEL from the side on
+    which it stands at START, linearly interpolated."""
+    after = np.flatnonzero(time >= start)
+    if len(after) < 2:
+        raise MeasureError(f"the record ends at {start * 1e9:.1f} ns")
+    values = signal[after] - level
+    side = np.sign(values[0]) or 1.0
+    crossed = np.flatnonzero(values * side <= 0)
+    if len(crossed) == 0:
+        raise MeasureError(f"the signal never crosses {level:.4f} V after {start * 1e9:.1f} ns")
+    i = after[crossed[0]]
+    if i == after[0]:
+        return float(time[i])
     part = (level - signal[i - 1]) / (signal[i] - signal[i - 1])
-    return time[i - 1] + part * (time[i] - time[i - 1]) - start
+    return float(time[i - 1] + part * (time[i] - time[i - 1]))
+
+
+def tail_current(vbn, level, law):
+    """Tail current as a share of its working value, from the bias line and
+    the law (slope, curvature) of the mirrors."""
+    above = vbn - level
+    return np.exp(law[0] * above + law[1] * above ** 2)
+
+
+def tail_time(time, vbn, level, law, start, stop):
+    """Integral of the tail current's share from START to STOP: the time
+    that the working tail would take to move the same charge."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the span {start * 1e9:.1f} to {stop * 1e9:.1f} ns lies outside the record")
+    grid = np.linspace(start, stop, max(int((stop - start) / FIT_STEP), 2) + 1)
+    share = tail_current(np.interp(grid, time, vbn), level, law)
+    return float(np.sum((share[1:] + share[:-1]) / 2 * np.diff(grid)))
 
 
 def slew_rate(time, signal, window=SLEW_WINDOW):
@@ -97,73 +144,214 @@ def slew_rate(time, signal, window=SLEW_WINDOW):
     return steepest, grid[i] + window / 2
 
 
-def high_pass(time, signal, tau):
-    """SIGNAL through s tau / (1 + s tau), starting from zero."""
-    decay = np.exp(-np.diff(time) / tau)
-    steps = np.diff(signal)
-    out = np.zeros_like(signal)
-    for i in range(len(steps)):
-        out[i + 1] = out[i] * decay[i] + steps[i]
-    return out
+def step_slew(time, vout, n1, vbn, level, law):
+    """Slew rate of a step of vout referred to the working tail: the rise
+    from where n1 has come within SLEW_SETTLED of its lowest, so that the
+    slew has set in, to SLEW_MARGIN below the step's end, where the pair is
+    still at its limit, over the tail time that it took."""
+    initial, final = float(vout[0]), float(vout[-1])
+    if final - initial < 2 * SLEW_MARGIN:
+        raise MeasureError(f"vout steps by {(final - initial) * 1e3:.0f} mV, too little for a slew rate")
+    high = first_crossing(time, vout, final - SLEW_MARGIN, time[0])
+    low = first_crossing(time, n1, float(np.min(n1[time <= high])) + SLEW_SETTLED, time[0])
+    if high - low < 2 * SLEW_WINDOW:
+        raise MeasureError("the slew of the step is too short to measure")
+    rise = float(np.interp(high, time, vout) - np.interp(low, time, vout))
+    return rise / tail_time(time, vbn, level, law, low, high)
 
 
-def bias_slope(bias, current):
-    """d ln(I) / d bias in 1/V, from settled runs at several bias currents."""
-    if len(bias) < 2 or np.ptp(bias) <= 0:
+def bias_law(bias, current, level):
+    """ln(I / I at LEVEL) against bias - LEVEL as a quadratic, from settled
+    runs at several bias currents: the slope at the level and the curvature,
+    in 1/V and 1/V^2."""
+    if len(bias) < 3 or np.ptp(bias) <= 0:
         raise MeasureError("the bias sweep does not move the bias line")
     if np.any(current <= 0):
         raise MeasureError("the bias sweep holds a current that is not positive")
-    return float(np.polyfit(bias, np.log(current), 1)[0])
+    reference = float(np.interp(level, bias, current))
+    curvature, slope, _ = np.polyfit(bias - level, np.log(current / reference), 2)
+    if slope <= 0:
+        raise MeasureError(f"the mirrored current falls as the bias line rises (slope {slope:.2f} /V)")
+    return float(slope), float(curvature)
 
 
-def landing(time, tau_bias, tau_fill):
-    """Bias line after the edge for a preset that lands it at 1 with no fill:
-    the response of db/dt = exp(-t / tau_bias) / tau_bias - b / tau_fill."""
-    if math.isclose(tau_bias, tau_fill, rel_tol=1e-6):
-        return time / tau_bias * np.exp(-time / tau_bias)
-    return (np.exp(-time / tau_fill) - np.exp(-time / tau_bias)) * tau_fill / (tau_fill - tau_bias)
+def awake_share(after, delay):
+    """The model's awake factor AFTER seconds past a rising edge of en: a lag
+    that reaches half at DELAY, through the model's threshold of width 0.02."""
+    gate = 1 - np.exp(-math.log(2) * np.clip(after, 0, None) / delay)
+    return 0.5 * (1 + np.tanh((gate - 0.5) / 0.02))
 
 
-def bias_fit(time, bias, vout, edge):
-    """Landing and fill of the bias line BIAS, 0 parked and 1 at its working
-    level, after the enable EDGE: the least-squares fit of
-    b = land landing(t) + 1 - exp(-t / tau_fill) + kick high_pass(tanh(vout / swing), tau_fill)
-    over the grids of time constants and swings. Returns land, tau_bias,
-    tau_fill, kick and swing."""
-    if not time[0] <= edge < time[-1] - FIT_SPAN:
-        raise MeasureError(f"the bias fit window at {edge * 1e9:.1f} ns lies outside the record")
-    grid = np.arange(edge, edge + FIT_SPAN, FIT_STEP)
-    after = grid - edge
-    level = np.interp(grid, time, bias)
+def line_run(grid, edge, delay, start, vout, constants, shape, target=None):
+    """The bias pin and line over GRID, from START (pin and line voltage),
+    with en rising at EDGE and the switches following after DELAY, as in the
+    model, and vout given on the grid. CONSTANTS are the line's working
+    level, vdd, and the source's recharge slope and knee; SHAPE holds the
+    pin's share of the capacitance, the sharing time constant, the slope of
+    the bias diode, the kick and its swing, each a number or an array of
+    candidates. The line holds a charge on (1 - share)(1 - kick tanh(vout /
+    swing)), the switch shares it with the pin, and the pin takes the
+    source's current less the diode's, exp((pin - level) / slope) times the
+    source's at the level. Returns the squared error against TARGET (pin,
+    line) at each grid point for each candidate, or without TARGET the pin
+    and line of the first."""
+    level, supply, recharge, knee = constants
+    share, tau, slope, kick, swing = np.broadcast_arrays(*[np.atleast_1d(np.asarray(x, float)) for x in shape])
+    at_level = math.tanh((supply - level) / knee)
+    conductance = share * (1 - share) / tau
+    pin = np.full(share.shape, start[0])
+    awake = float(awake_share(grid[0] - edge, delay))
+    loads = (1 - share) * (1 - awake * kick * np.tanh(vout[0] / swing))
+    charge = loads * start[1]
+    error = np.zeros(share.shape)
+    trace = []
+    for i in range(len(grid)):
+        line = charge / loads
+        if target is not None:
+            error += (pin - target[0][i]) ** 2 + (line - target[1][i]) ** 2
+        else:
+            trace.append((float(pin.flat[0]), float(line.flat[0])))
+        if i + 1 == len(grid):
+            break
+        # the diode and the switch are faster than the grid just after the
+        # switches close, so the step is cut there
+        stiff = -0.5e-9 < grid[i] - edge - delay < FINE_SPAN
+        count = FINE_STEPS if stiff else 1
+        step = (grid[i + 1] - grid[i]) / count
+        for part in range(1, count + 1):
+            now = grid[i] + part * step
+            awake = float(awake_share(now - edge, delay))
+            swung = np.tanh(np.interp(now, grid, vout) / swing)
+            loads = (1 - share) * (1 - awake * kick * swung)
+            line = charge / loads
+            headroom = np.tanh((supply - pin) / knee)
+            diode = awake * recharge * at_level * np.exp(np.minimum((pin - level) / slope, 30))
+            source = recharge * headroom - diode
+            change = -recharge * (1 - headroom ** 2) / knee - diode / slope
+            # backward Euler, with the source and the diode linearised about the pin
+            held = share / step - share * change
+            ratio = step * awake * conductance / loads
+            shared = awake * conductance / (1 + ratio)
+            pin_next = (share * source + held * pin + shared * line) / (held + shared)
+            charge = loads * (line + ratio * pin_next) / (1 + ratio)
+            pin = pin_next
+    return error if target is not None else np.array(trace)
+
+
+def bias_fit(time, vbn, pin, edges_up, constants):
+    """Delay, pin share, sharing time constant and diode slope of the bias
+    line: the least-squares fit of line_run() to the pin and the line after
+    each rising edge in EDGES_UP, with vout at vss, over the grids, and then
+    over a finer grid about the best."""
+    windows = []
+    for edge in edges_up:
+        grid = np.arange(edge, edge + LANDING_SPAN, LINE_STEP)
+        if grid[-1] > time[-1]:
+            raise MeasureError(f"the landing window after {edge * 1e9:.1f} ns runs past the record")
+        start = (float(np.interp(edge, time, pin)), float(np.interp(edge, time, vbn)))
+        windows.append((grid, edge, start, (np.interp(grid, time, pin), np.interp(grid, time, vbn))))
+    if np.max(windows[0][3][1]) < 0.5 * constants[0]:
+        raise MeasureError("the bias line never reaches half its level after the edge")
+
+    def search(delays, shares, taus, slopes):
+        share, tau, slope = [axis.ravel() for axis in np.meshgrid(shares, taus, slopes, indexing="ij")]
+        best = None
+        for delay in delays:
+            error = sum(line_run(grid, edge, delay, start, np.zeros_like(grid), constants,
+                                 (share, tau, slope, 0.0, 1.0), target)
+                        for grid, edge, start, target in windows)
+            i = int(np.argmin(error))
+            if best is None or error[i] < best[0]:
+                best = (float(error[i]), float(delay), float(share[i]), float(tau[i]), float(slope[i]))
+        return best
+
+    _, delay, share, tau, slope = search(DELAYS, SHARES, SHARE_TAUS, DIODE_SLOPES)
+    around = np.linspace(-1, 1, 5)
+    _, delay, share, tau, slope = search(
+        np.clip(delay + around * 0.1e-9, 0.1e-9, None), np.clip(share + around * 0.02, 0.01, 0.99),
+        tau * 1.2 ** around, slope * 1.18 ** around)
+    return {"delay_on": delay, "share": share, "tau_bias": tau, "diode_slope": slope}
+
+
+def kick_fit(time, vbn, pin, vout, constants, landed):
+    """Kick of the bias line and the swing of vout over which it comes, from
+    the ramp of vout after KICK_START with the landing of LANDED: the least-
+    squares fit of line_run() over the grids."""
+    grid = np.arange(KICK_START, KICK_START + KICK_SPAN, LINE_STEP)
+    if grid[-1] > time[-1]:
+        raise MeasureError("the kick window runs past the record")
     swing = np.interp(grid, time, vout)
     if np.ptp(swing) < 0.1:
-        raise MeasureError("vout does not move in the bias fit window")
-    # the fit starts once the bias line is half up, since the switches and
-    # the enable buffer delay the landing by a few ns, which no first-order
-    # landing follows
-    landed = np.flatnonzero(level >= 0.5)
-    if len(landed) == 0:
-        raise MeasureError("the bias line never reaches half its level after the edge")
-    window = slice(landed[0], None)
+        raise MeasureError("vout does not move in the kick window")
+    start = (float(np.interp(KICK_START, time, pin)), float(np.interp(KICK_START, time, vbn)))
+    target = (np.interp(grid, time, pin), np.interp(grid, time, vbn))
+    kick, width = [axis.ravel() for axis in np.meshgrid(KICKS, KICK_SWINGS, indexing="ij")]
+    shape = (landed["share"], landed["tau_bias"], landed["diode_slope"], kick, width)
+    error = line_run(grid, grid[0] - 1e-6, landed["delay_on"], start, swing, constants, shape, target)
+    i = int(np.argmin(error))
+    return {"kick": float(kick[i]), "kick_swing": float(width[i])}
 
-    best = None
-    for tau_fill in FILL_TAUS:
-        fill = (1 - np.exp(-after / tau_fill))[window]
-        kicks = [high_pass(grid, np.tanh(swing / width), tau_fill)[window] for width in KICK_SWINGS]
-        for tau_bias in LAND_TAUS:
-            land = landing(after, tau_bias, tau_fill)[window]
-            for width, kick in zip(KICK_SWINGS, kicks):
-                basis = np.column_stack([land, kick])
-                target = level[window] - fill
-                coefficients = np.linalg.lstsq(basis, target, rcond=None)[0]
-                error = float(np.sum((basis @ coefficients - target) ** 2))
-                if best is None or error < best[0]:
-                    best = (error, float(coefficients[0]), float(tau_bias), float(tau_fill),
-                            float(coefficients[1]), float(width))
-    _, land, tau_bias, tau_fill, kick, width = best
-    if land <= 0:
-        raise MeasureError(f"the preset lands the bias line at {land:.2f} of its level")
-    return land, tau_bias, tau_fill, kick, width
+
+def exponential_park(time, signal, edge, final):
+    """Time constant and start of the exponential that SIGNAL follows from
+    its value at EDGE toward FINAL: a straight line fitted to the log of the
+    remaining step while it lies within PARK_SPAN. The start is where that
+    line meets the whole step."""
+    initial = float(np.interp(edge, time, signal))
+    if initial == final:
+        raise MeasureError("the signal does not step after the edge")
+    after = time > edge
+    remaining = (signal[after] - final) / (initial - final)
+    inside = (remaining <= PARK_SPAN[0]) & (remaining >= PARK_SPAN[1])
+    # only the first pass through the span counts
+    below = np.flatnonzero(remaining < PARK_SPAN[1])
+    if len(below):
+        inside[below[0]:] = False
+    if np.count_nonzero(inside) < 5:
+        raise MeasureError(f"the signal holds too few points between {PARK_SPAN[0]:.2f} and {PARK_SPAN[1]:.2f} "
+                           "of its step after the edge")
+    slope, intercept = np.polyfit(time[after][inside], np.log(remaining[inside]), 1)
+    if slope >= 0:
+        raise MeasureError("the signal does not decay toward its parked level")
+    return float(-1 / slope), float(-intercept / slope)
+
+
+def recharge_fit(time, pin, edge, supply):
+    """Slope of the bias pin's recharge after EDGE in V/s and the knee below
+    vdd over which it ends: the steepest secant, and the depth below vdd at
+    which the slope has fallen to tanh(1) of it."""
+    after = time > edge
+    steepest, at = slew_rate(time[after], pin[after])
+    grid = np.arange(at, time[-1] - SLEW_WINDOW, SLEW_WINDOW / 10)
+    values = np.interp(grid, time, pin)
+    slopes = (np.interp(grid + SLEW_WINDOW, time, pin) - values) / SLEW_WINDOW
+    slowed = np.flatnonzero(slopes <= math.tanh(1) * steepest)
+    if len(slowed) == 0:
+        raise MeasureError("the bias pin never slows on its way to vdd")
+    knee = supply - (values[slowed[0]] + slopes[slowed[0]] * SLEW_WINDOW / 2)
+    if knee <= 0:
+        raise MeasureError(f"the bias pin slows {-knee * 1e3:.0f} mV above vdd")
+    return steepest, float(knee)
+
+
+def n1_park(time, n1, vout, start, supply, level):
+    """Time constant of the park of n1 and the pull of vout's fall on it,
+    per volt, from START: the least-squares fit of
+    dF/dt = -F / park_n1 - coupling dvout/dt with F = (vdd - n1) / (vdd - level),
+    until F has fallen to PARK_SPAN[1]."""
+    grid, node = resample(time, n1, start, time[-1] - start - FIT_STEP)
+    fall = (supply - node) / (supply - level)
+    done = np.flatnonzero(fall < PARK_SPAN[1])
+    stop = done[0] if len(done) else len(grid)
+    if stop < 20:
+        raise MeasureError("n1 parks before its fit window opens")
+    grid, fall = grid[:stop], fall[:stop]
+    pull = np.gradient(np.interp(grid, time, vout), grid)
+    basis = np.column_stack([-fall, -pull])
+    rate, coupling = np.linalg.lstsq(basis, np.gradient(fall, grid), rcond=None)[0]
+    if rate <= 0:
+        raise MeasureError("n1 does not return to vdd while parked")
+    return float(1 / rate), float(coupling)
 
 
 def mirror_pole(frequency, loop, mirror):
@@ -212,6 +400,14 @@ def three_pole(crossing_hz, margin_deg, tau_mirror):
     return unity * math.hypot(1, crossing / pole) / (2 * math.pi), pole / (2 * math.pi)
 
 
+def ugb_slope(low, high, ratio, tau_mirror):
+    """d ln(ugb) / d ln(I) of the integrator from the crossings and phase
+    margins LOW and HIGH of loop runs at bias currents RATIO apart."""
+    unity_low, _ = three_pole(*low, tau_mirror)
+    unity_high, _ = three_pole(*high, tau_mirror)
+    return math.log(unity_high / unity_low) / math.log(ratio)
+
+
 def settled_line(vin, vout):
     """Gain error and offset of vout = (1 + gain_error) vin + offset."""
     if len(vin) < 2 or np.ptp(vin) == 0:
@@ -229,63 +425,81 @@ def agreement_pct(model_s, transistor_s):
     return 100 * abs(model_s - transistor_s) / transistor_s
 
 
-def split_cycle(path):
-    """The wake-up and the park of cycle.dat: the rows up to the falling edge
-    of en and the rows after it, with that edge."""
-    data = read_table(path, CYCLE_COLUMNS)
-    time, en, vdd = data[:, 0], data[:, 1], data[:, 3]
-    threshold = float(np.median(vdd)) / 2
-    high = np.flatnonzero(en >= threshold)
-    if len(high) == 0:
-        raise MeasureError(f"{path}: en never rises through vdd/2")
-    falls = np.flatnonzero((en[:-1] >= threshold) & (en[1:] < threshold))
-    falls = falls[falls > high[0]]
-    if len(falls) != 1:
-        raise MeasureError(f"{path}: en falls through vdd/2 {len(falls)} times after it rises, expected once")
-    i = falls[0]
-    share = (en[i] - threshold) / (en[i] - en[i + 1])
-    edge = time[i] + share * (time[i + 1] - time[i])
-    return data[:i + 1], data[i:], edge
+def mirror_split(levels, bleeders, open_start, balanced):
+    """t_mirror, bleed and the pull of n1's fall on nd, from the three runs in
+    which nd falls from vdd: with the pair off (the bleeder alone), with M1
+    off and M2 taking the whole tail, and with the pair balanced. Each run
+    gives the tail time to MEASURE_SHARE of nd's fall and the fall of n1 by
+    then, and nd's fall is
+    bleeder rate x tail time + pull x n1's fall (+ M1's rate x tail time when balanced).
+    t_mirror is the tail time in which half the tail would take nd through
+    its whole fall, and the pull is given in the model's states."""
+    supply = levels["vdd"]
+    swing = supply - levels["nd"]
+    fall = MEASURE_SHARE * swing
+    (time_off, n1_off), (time_open, n1_open), (time_balanced, n1_balanced) = bleeders, open_start, balanced
+    determinant = time_off * n1_open - time_open * n1_off
+    if abs(determinant) < 1e-3 * time_off * n1_open:
+        raise MeasureError("the runs with the pair off and with M1 off do not tell the bleeder from n1's pull")
+    rate = fall * (n1_open - n1_off) / determinant
+    pull = fall * (time_off - time_open) / determinant
+    half = (fall - pull * n1_balanced) / time_balanced - rate
+    if rate <= 0 or half <= 0:
+        raise MeasureError(f"nd falls at {rate * 1e-6:.2f} V/us from the bleeder and {half * 1e-6:.2f} V/us from half "
+                           "the tail, which cannot both hold")
+    return swing / half, rate / half, pull * (supply - levels["n1_on"]) / swing
 
 
-def write_wake(path, wake):
-    """The wake-up rows in the columns of the wake bench's wake.dat."""
-    lines = [" ".join(WAKE_COLUMNS)]
-    lines += [" ".join(f"{value:.12e}" for value in row[:4]) for row in wake]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+def conduction_share(time, nd, levels):
+    """Share of nd's fall from vdd to its working level at which M3 carries
+    the bleeder's current: where nd settles with the pair off."""
+    tail = time >= time[-1] - SETTLED_SPAN
+    if np.ptp(nd[tail]) > SETTLED_MOVE:
+        raise MeasureError(f"nd moves {np.ptp(nd[tail]) * 1e3:.1f} mV in the last {SETTLED_SPAN * 1e9:.0f} ns of the "
+                           "run with the pair off, so it has not settled")
+    share = (levels["vdd"] - float(nd[-1])) / (levels["vdd"] - levels["nd"])
+    if not 0 < share < 1:
+        raise MeasureError(f"nd settles at {share:.2f} of its fall with the pair off")
+    return share
 
 
-def wake_figures(wake, level, slope):
-    """From the wake-up rows of cycle.dat, with the bias line's working
-    LEVEL and its SLOPE d ln(I) / d vbn: the start delay of vout, the fit of
-    the bias line, and the slew rate referred to the working tail current."""
-    time, en, vout, vdd, vbn = wake[:, :5].T
-    edge = rising_edge(time, en, float(np.median(vdd)) / 2)
-    start = rise_delay(time, vout, edge)
-    land, tau_bias, tau_fill, kick, swing = bias_fit(time, vbn / level, vout, edge)
-    steepest, at = slew_rate(time[time > edge], vout[time > edge])
-    referred = steepest / math.exp(slope * (np.interp(at, time, vbn) - level))
-    return {"start": start, "land": land, "tau_bias": tau_bias, "tau_fill": tau_fill,
-            "kick": kick, "kick_swing": swing, "slew_rate": referred}
+# readers of the block runs
+
+def read_levels(path):
+    """Supply and working levels of vbn, nd, n1 and vout at the loop deck's operating
+    point. wrdata after an operating point writes one row, under a scale
+    column named after the first vector of the circuit."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if len(lines) != 2 or lines[0][1:] != LEVEL_COLUMNS or len(lines[1]) != len(lines[0]):
+        raise MeasureError(f"{path} is not one operating point of {' '.join(LEVEL_COLUMNS)}")
+    try:
+        values = [float(field) for field in lines[1][1:]]
+    except ValueError:
+        raise MeasureError(f"{path} holds a field that is not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return dict(zip(["vdd", "vbn", "nd", "n1", "vout"], values))
 
 
-def park_figures(park, edge):
-    """Time constants of the park after en falls at EDGE: vout by the clamp
-    and the string, the bias pin recharging the preset from the bias source,
-    and vbn, nd and n1 by their switches."""
-    time = park[:, 0]
-    columns = {"tau_out": 2, "tau_recharge": 5, "park_bias": 4, "park_nd": 6, "park_n1": 7}
-    return {name: step_time_constant(time, park[:, column], edge) for name, column in columns.items()}
+def read_settled(path):
+    data = read_table(path, ["v-sweep", "v(vin)", "v(vout)"])
+    return settled_line(data[:, 1], data[:, 2])
 
 
-def read_balance(path, tau_bias):
-    """Time for M1 to discharge nd from vdd, with the pair balanced, less the
-    landing time constant that the model adds in front of it."""
-    data = read_table(path, ["time", "v(en)", "v(xdut.nd)", "v(vdd)"])
-    time, en, nd, vdd = data.T
-    edge = rising_edge(time, en, float(np.median(vdd)) / 2)
-    return max(share_time(time, nd, edge, MIRROR_SHARE) - tau_bias, 0.1e-9)
+def read_bias(path):
+    """Working level of the bias line at BIAS_CURRENT and the law of the
+    mirrored currents against it."""
+    data = read_table(path, ["i-sweep", "v(xdut.vbn)"])
+    current, bias = data[:, 0], data[:, 1]
+    if not current[0] < BIAS_CURRENT < current[-1]:
+        raise MeasureError(f"the bias sweep from {current[0] * 1e6:.1f} to {current[-1] * 1e6:.1f} uA does not "
+                           f"hold {BIAS_CURRENT * 1e6:.0f} uA")
+    level = float(np.interp(BIAS_CURRENT, current, bias))
+    return level, bias_law(bias, current, level)
 
 
 def read_loop(path):
@@ -301,27 +515,99 @@ def read_mirror(path):
     return mirror_pole(data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4])
 
 
-def read_settled(path):
-    data = read_table(path, ["v-sweep", "v(vin)", "v(vout)"])
-    return settled_line(data[:, 1], data[:, 2])
+def mirror_turn_on(time, en, vdd, vbn, nd, n1, level, law, levels):
+    """Tail time from the first rising edge of en until nd has covered
+    MEASURE_SHARE of its fall, and the fall of n1 from vdd by then."""
+    rises, _ = edges(time, en, vdd)
+    if len(rises) == 0:
+        raise MeasureError("en never rises through vdd/2")
+    edge = float(rises[0])
+    supply = float(np.median(vdd))
+    turn_on = first_crossing(time, nd, supply - MEASURE_SHARE * (supply - levels["nd"]), edge)
+    return tail_time(time, vbn, level, law, edge, turn_on), supply - float(np.interp(turn_on, time, n1))
 
 
-def read_bias(path):
-    """Working level of the bias line at the middle current of the sweep,
-    and the slope of the mirrored currents against it."""
-    data = read_table(path, ["i-sweep", "v(xdut.vbn)"])
-    current, bias = data[:, 0], data[:, 1]
-    return float(np.interp(np.median(current), current, bias)), bias_slope(bias, current)
+def read_open(path, level, law, levels):
+    """From the open start-up: t_n1, the tail time from the edge until M6
+    overtakes the pull of Cc on vout, where the current of the source that
+    holds vout turns from drawn to given once n1 is on its way down; n1 at
+    that moment, where the model turns M6 on; and nd's fall."""
+    time, en, vdd, vbn, nd, n1, held = read_table(path, OPEN_COLUMNS).T
+    edge = one_edge(time, en, vdd, rising=True)
+    supply = float(np.median(vdd))
+    falling = first_crossing(time, n1, supply - START_SHARE * (supply - levels["n1"]), edge)
+    drawn = np.flatnonzero((time > falling) & (held < 0))
+    if len(drawn) == 0:
+        raise MeasureError("Cc never draws current from vout while n1 falls")
+    turn_on = first_crossing(time, held, 0.0, float(time[drawn[0]]))
+    n1_on = float(np.interp(turn_on, time, n1))
+    if not levels["n1"] < n1_on < supply:
+        raise MeasureError(f"M6 turns on with n1 at {n1_on:.3f} V, outside its fall from vdd to its working level")
+    mirror = mirror_turn_on(time, en, vdd, vbn, nd, n1, level, law, levels)
+    return tail_time(time, vbn, level, law, edge, turn_on), n1_on, mirror
 
 
-def read_wake(path):
-    """Wake-up time and overshoot of a wake.dat or model.dat."""
-    data = read_table(path, WAKE_COLUMNS)
-    return wake_time(*data.T)
+def read_bleed(path, level, law, levels):
+    """From the start-up with the pair off: nd's fall, and the share of it
+    at which the mirror conducts."""
+    time, en, vdd, vbn, nd, n1 = read_table(path, BLEED_COLUMNS).T
+    return mirror_turn_on(time, en, vdd, vbn, nd, n1, level, law, levels), conduction_share(time, nd, levels)
 
 
-def read_model_start(path):
-    """Start delay of the model, measured as on the transistors."""
-    data = read_table(path, ["time", "v(en)", "v(vout)", "v(vdd)"])
-    time, en, vout, vdd = data.T
-    return rise_delay(time, vout, rising_edge(time, en, float(np.median(vdd)) / 2))
+def read_balance(path, level, law, levels, source):
+    """From the balanced start-up with vout held: the landing of the bias
+    line from the long park and from the short one, its kick from the ramp
+    of vout, and nd's fall. SOURCE is the bias pin's recharge slope and knee."""
+    time, en, vdd, vbn, pin, nd, n1, vout = read_table(path, BALANCE_COLUMNS).T
+    rises, falls = edges(time, en, vdd)
+    if len(rises) != 2 or len(falls) != 1:
+        raise MeasureError(f"en rises {len(rises)} and falls {len(falls)} times through vdd/2, expected twice and once")
+    constants = (level, float(np.median(vdd)), *source)
+    landed = bias_fit(time, vbn, pin, rises, constants)
+    kicked = kick_fit(time, vbn, pin, vout, constants, landed)
+    return {**landed, **kicked}, mirror_turn_on(time, en, vdd, vbn, nd, n1, level, law, levels)
+
+
+def read_step(path, level, law, levels, pole):
+    """From the reference step and the park after it: the slew rate referred
+    to the working tail, and the delay and time constants of the park. POLE
+    is the second pole in Hz, whose lag the model adds to vout's park."""
+    time, en, vout, vdd, vbn, pin, nd, n1 = read_table(path, STEP_COLUMNS).T
+    supply = float(np.median(vdd))
+    rises, falls = edges(time, en, vdd)
+    if len(rises) or len(falls) != 1:
+        raise MeasureError(f"en crosses vdd/2 {len(rises) + len(falls)} times, expected one falling edge")
+    edge = float(falls[0])
+
+    before = time < edge
+    rate = step_slew(time[before], vout[before], n1[before], vbn[before], level, law)
+
+    tau_out, start = exponential_park(time, vout, edge, 0.0)
+    delay_off = max(start - edge - 1 / (2 * math.pi * pole), 0.1e-9)
+    park_bias, _ = exponential_park(time, vbn, edge, 0.0)
+    park_nd, _ = exponential_park(time, nd, edge, supply)
+    park_n1, coupling = n1_park(time, n1, vout, edge + delay_off, supply, levels["n1_on"])
+    recharge, knee = recharge_fit(time, pin, edge, supply)
+    return {"slew_rate": rate, "delay_off": delay_off, "tau_out": tau_out, "park_bias": park_bias,
+            "park_nd": park_nd, "park_n1": park_n1, "n1_coupling": coupling,
+            "recharge": recharge, "recharge_knee": knee}
+
+
+def read_wakes(path):
+    """Wake-up time and overshoot after the first rising edge of en, held to
+    the wake bench's settled stretch, and the wake-up time after each later
+    rising edge with the off time before it."""
+    time, en, vout, vdd = read_table(path, WAKE_COLUMNS).T
+    _, falls = edges(time, en, vdd)
+    if len(falls) == 0:
+        raise MeasureError(f"{path}: en never falls, so the record holds no re-wake")
+    first = time <= falls[0]
+    t_wake, overshoot = wake_time(time[first], en[first], vout[first], vdd[first])
+    supply = float(np.median(vdd))
+    found = cycles(time, en, vout, supply / 2, hold=REWAKE_HOLD)
+    later = []
+    for number, cycle in enumerate(found[1:], start=2):
+        if cycle.wake is None:
+            raise MeasureError(f"{path}: vout does not settle in on period {number}")
+        later.append((cycle.off, cycle.wake))
+    return t_wake, overshoot, later

@@ -53,7 +53,7 @@ def model_runs(base):
     for corner, tau in (("tt", 20e-9), ("slow_cold_bcs", 30e-9), ("fast_hot", 15e-9)):
         folder = base / f"{corner}_vref_0.8"
         folder.mkdir(parents=True)
-        write_wake(folder / "wake.dat", tau)
+        write_wake(folder / "cycle.dat", tau)
         write_wake(folder / "model.dat", tau * 1.1)
     return base
 

@@ -22,7 +22,8 @@ def write_run(folder, wake_rows, extra_rows=(), model_logs=True):
             model.mkdir(parents=True)
             error = 100 * abs(t_model - t_wake) / t_wake
             (model / "command.log").write_text(
-                f"wake_err_pct = {error}\nt_transistor_ns = {t_wake}\nt_model_ns = {t_model}\nmodel_overshoot_mv = 50\n")
+                f"wake_err_pct = {error}\nt_transistor_ns = {t_wake}\nt_model_ns = {t_model}\nmodel_overshoot_mv = 50\n"
+                f"rewake20_err_pct = 4.5\nrewake100_err_pct = 2.5\n")
     lines += list(extra_rows)
     (spec / "values.csv").write_text("\n".join(lines) + "\n")
 
@@ -65,7 +66,7 @@ def test_worst_corner_and_slowest_vref_in_both_orders(tmp_path):
         tt_line = text[text.index("   * - tt\n"):].split("   * - ")[1]
         assert "0.9" in tt_line and "65.0" in tt_line and "40.0" in tt_line and "3.5" in tt_line
         ugb_row = text[text.index("   * - model_ugb\n"):].split("   * - ")[1]
-        assert "model, fitted to the extracted layout" in ugb_row
+        assert "model, from block runs of the extracted layout" in ugb_row
 
 
 def test_missing_model_log_fails(tmp_path):
