@@ -29,7 +29,7 @@ OUTPUT = ROOT / "build" / "burst"
 
 # figure of the model bench: parameter of navbuf_model, scale
 FIGURES = {figure: (name, 1 / scale) for name, (figure, scale) in PARAMETERS.items()}
-POSITIVE = {"delay_on", "delay_off", "vbn", "share", "tau_bias", "diode_slope", "kick_swing", "recharge",
+POSITIVE = {"delay_on", "delay_off", "delay_out", "vbn", "share", "tau_bias", "diode_slope", "kick_swing", "recharge",
             "recharge_knee", "t_n1", "n1_working", "park_n1", "mirror_share", "t_mirror", "tau_mirror", "slew_rate", "ugb", "fp2",
             "tau_out", "park_bias", "park_nd"}
 NON_NEGATIVE = {"bias_slope", "bleed", "kick", "ugb_slope"}

@@ -570,8 +570,9 @@ def read_balance(path, level, law, levels, source):
 
 def read_step(path, level, law, levels, pole):
     """From the reference step and the park after it: the slew rate referred
-    to the working tail, and the delay and time constants of the park. POLE
-    is the second pole in Hz, whose lag the model adds to vout's park."""
+    to the working tail, the delays of the switches (vbn at half its level)
+    and of vout's park, and the time constants of the park. POLE is the
+    second pole in Hz, whose lag the model adds to vout's park."""
     time, en, vout, vdd, vbn, pin, nd, n1 = read_table(path, STEP_COLUMNS).T
     supply = float(np.median(vdd))
     rises, falls = edges(time, en, vdd)
@@ -583,12 +584,13 @@ def read_step(path, level, law, levels, pole):
     rate = step_slew(time[before], vout[before], n1[before], vbn[before], level, law)
 
     tau_out, start = exponential_park(time, vout, edge, 0.0)
-    delay_off = max(start - edge - 1 / (2 * math.pi * pole), 0.1e-9)
+    delay_out = max(start - edge - 1 / (2 * math.pi * pole), 0.1e-9)
+    delay_off = first_crossing(time, vbn, level / 2, edge) - edge
     park_bias, _ = exponential_park(time, vbn, edge, 0.0)
     park_nd, _ = exponential_park(time, nd, edge, supply)
     park_n1, coupling = n1_park(time, n1, vout, edge + delay_off, supply, levels["n1_on"])
     recharge, knee = recharge_fit(time, pin, edge, supply)
-    return {"slew_rate": rate, "delay_off": delay_off, "tau_out": tau_out, "park_bias": park_bias,
+    return {"slew_rate": rate, "delay_off": delay_off, "delay_out": delay_out, "tau_out": tau_out, "park_bias": park_bias,
             "park_nd": park_nd, "park_n1": park_n1, "n1_coupling": coupling,
             "recharge": recharge, "recharge_knee": knee}
 
@@ -605,6 +607,8 @@ def read_wakes(path):
     t_wake, overshoot = wake_time(time[first], en[first], vout[first], vdd[first])
     supply = float(np.median(vdd))
     found = cycles(time, en, vout, supply / 2, hold=REWAKE_HOLD)
+    if len(found) < 2:
+        raise MeasureError(f"{path}: en rises {len(found)} times, so the record holds no re-wake")
     later = []
     for number, cycle in enumerate(found[1:], start=2):
         if cycle.wake is None:

@@ -9,9 +9,11 @@ module navbuf_model(vdd, vss, en, vin, vout);
     electrical vdd, vss, en, vin, vout;
     electrical gate, pin, charge, fall, mirror, load, stage1, stage2;
 
-    // delay of the enable buffer to the switches, rising and falling
+    // delay of the enable buffer to the switches, rising and falling, and of
+    // the park of vout by the clamp and the header, falling
     parameter real delay_on = 1e-9 from (0:inf);
     parameter real delay_off = 5e-9 from (0:inf);
+    parameter real delay_out = 7e-9 from (0:inf);
     // working level of the bias line, and ln(I) of its mirrors against vbn as
     // a quadratic about it, slope and curvature
     parameter real vbn = 0.4 from (0:inf);
@@ -68,7 +70,7 @@ module navbuf_model(vdd, vss, en, vin, vout);
     // width of the enable threshold
     parameter real en_width = 0.02 from (0:inf);
 
-    real enable, awake, supply, settled, loads, line, shared, source, tail, on, wu, wp2, target, pair, net;
+    real enable, awake, held, supply, settled, loads, line, shared, source, tail, on, wu, wp2, target, pair, net;
     real conducts, drive;
 
     analog begin
@@ -81,6 +83,9 @@ module navbuf_model(vdd, vss, en, vin, vout);
         enable = 0.5 * (1 + tanh((V(en, vss) - 0.5 * supply) / en_width));
         I(gate) <+ ddt(V(gate)) - (enable - V(gate)) * `M_LN2 * (enable / delay_on + (1 - enable) / delay_off);
         awake = 0.5 * (1 + tanh((V(gate) - 0.5) / 0.02));
+        // the clamp and the header follow the same lag at a threshold that
+        // the lag passes delay_out after en falls
+        held = 0.5 * (1 + tanh((V(gate) - pow(2, -delay_out / delay_off)) / 0.02));
 
         // bias pin in volts and the line's charge, both over the capacitance
         // of the two. awake, the switch shares the charge, the diode draws
@@ -123,7 +128,7 @@ module navbuf_model(vdd, vss, en, vin, vout);
 
         // first stage into Cc: M2 sinks from n1, M4 sources into it
         drive = on * slew_rate * (tail * (1 + pair) / 2 - V(load));
-        I(stage1) <+ ddt(V(stage1)) - awake * drive + (1 - awake) * V(stage1) / tau_out;
+        I(stage1) <+ ddt(V(stage1)) - awake * drive + (1 - held) * V(stage1) / tau_out;
 
         // second pole
         I(stage2) <+ ddt(V(stage2)) / wp2 + V(stage2) - V(stage1);

@@ -13,6 +13,7 @@ FAILURE = re.compile(r"^\s*(error|.*timestep too small|.*simulation\(s\) aborted
 PARAMETERS = {
     "delay_on": ("delay_on_ns", 1e9),
     "delay_off": ("delay_off_ns", 1e9),
+    "delay_out": ("delay_out_ns", 1e9),
     "vbn": ("vbn_mv", 1e3),
     "bias_slope": ("bias_slope_pv", 1.0),
     "bias_curve": ("bias_curve_pv2", 1.0),

@@ -84,11 +84,15 @@ def test_wrong_count_of_periods_fails(tmp_path):
 def test_figures_are_scaled():
     parameters = burst.read_figures(CASES / "figures.txt")
     assert parameters == pytest.approx({
-        "tau_bias": 2.2e-9, "tau_recharge": 26.5e-9, "land": 0.87, "tau_fill": 23e-9, "kick": 0.066,
-        "kick_swing": 0.15, "vbn": 0.423, "bias_slope": 10.3, "t_n1": 9.8e-9, "t_mirror": 3.7e-9, "bleed": 0.065, "tau_mirror": 1.07e-9,
-        "slew_rate": 54e6, "ugb": 47.2e6, "fp2": 116e6, "offset": 0.66e-3, "gain_error": 0.0056e-2, "tau_out": 18.5e-9,
-        "park_bias": 6.3e-9, "park_nd": 11.8e-9, "park_n1": 38e-9,
-    })
+        "delay_on": 2.9e-09, "delay_off": 6.08074e-09, "delay_out": 7.74253e-09, "vbn": 0.422993,
+        "bias_slope": 10.3858, "bias_curve": -20.67, "share": 0.42, "tau_bias": 8.66816e-10, "diode_slope": 0.182056,
+        "kick": 0.15, "kick_swing": 0.3, "recharge": 2.14813e+07, "recharge_knee": 0.169986, "t_n1": 9.10575e-09,
+        "n1_working": 1.17407, "park_n1": 1.29091e-08, "n1_coupling": 1.97397, "mirror_share": 0.740709,
+        "t_mirror": 8.40411e-09, "bleed": 0.0963816, "mirror_coupling": 0.115301, "tau_mirror": 1.06809e-09,
+        "slew_rate": 4.84535e+07, "ugb": 4.72216e+07, "ugb_slope": 0.702956, "fp2": 1.15635e+08,
+        "offset": 0.000669041, "gain_error": 2.89066e-05, "tau_out": 9.16222e-09, "park_bias": 4.97143e-10,
+        "park_nd": 6.43156e-09,
+    }, rel=1e-5)
 
 
 def test_run_folder_is_read():
@@ -124,6 +128,18 @@ def test_slope_and_bleed_must_not_be_negative(tmp_path, name):
 def test_other_figures_may_be_negative(tmp_path, name):
     parameter, scale = burst.FIGURES[name]
     assert burst.read_figures(replaced(tmp_path, name, -2))[parameter] == pytest.approx(-2 * scale)
+
+
+def test_sign_checks_follow_the_model_ranges():
+    ranges = {}
+    for line in (ROOT / "model" / "navbuf.va").read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["parameter", "real"]:
+            ranges[words[2]] = words[words.index("from") + 1][:2] if "from" in words else ""
+    names = {parameter for parameter, _ in burst.FIGURES.values()}
+    assert names <= set(ranges)
+    assert burst.POSITIVE == {name for name in names if ranges[name] in ("(0", "[1")}
+    assert burst.NON_NEGATIVE == {name for name in names if ranges[name] == "[0"}
 
 
 @pytest.mark.parametrize("name", list(burst.FIGURES))
@@ -178,7 +194,7 @@ def deck_periods():
 def test_bench_sequence_is_that_of_the_transistor_deck():
     on, off = burst.bench_sequence()
     deck_on, deck_off = deck_periods()
-    assert len(deck_on) == len(on) - 1 == 3
+    assert len(deck_on) == len(on) - 1 == len(burst.BENCH_OFF) == 4
     assert deck_on == pytest.approx(list(on[:-1]))
     assert deck_off == pytest.approx(list(off[:-1]))
 
@@ -200,7 +216,7 @@ def run(*arguments):
 
 @pytest.mark.parametrize("figures, message", [
     ("nothing.txt", "cannot read"),
-    ("figures_garbled.txt", "sr_vus reads '54 V/us', not a number"),
+    ("figures_garbled.txt", "sr_vus reads '48.4535 V/us', not a number"),
     ("figures_missing.txt", "lacks fp2_mhz"),
     ("figures_negative.txt", "fp2_mhz must be positive"),
     ("figures_failed.txt", "holds no model-bench figures; it begins 'model bench: loop run failed"),

@@ -13,11 +13,15 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import bench  # noqa: E402
 import fit  # noqa: E402
+from spice import PARAMETERS  # noqa: E402
 from wrdata import MeasureError  # noqa: E402
 
 VDD = 1.2
-EDGE = 300e-9
 FINAL = 0.9
+LEVEL = 0.42
+LAW = (10.0, -20.0)
+# level, vdd, recharge slope and knee of the bias line at tt
+LINE = (0.423, VDD, 21.5e6, 0.17)
 
 
 def agreement_limit():
@@ -32,124 +36,83 @@ def write_table(path, columns, rows):
     return path
 
 
-def wake_record(settle, ring=0.0):
-    """en rising at EDGE and vout settling exponentially to FINAL, with a
-    decaying ring, so that vout enters the 1 mV band about SETTLE later."""
-    time = np.linspace(0, EDGE + 2.5e-6, 60001)
-    en = np.where(time < EDGE, 0.0, VDD)
-    tau = settle / math.log(FINAL / 1e-3)
-    after = np.clip(time - EDGE, 0, None)
-    vout = np.where(time < EDGE, 0.0, FINAL * (1 - np.exp(-after / tau)) + ring * np.exp(-after / tau) * np.sin(after / tau))
-    return time, en, vout, np.full_like(time, VDD)
+def enable(time, periods, lead):
+    """en high for each (on, off) period from LEAD, with 0.2 ns edges that
+    cross vdd/2 0.1 ns in."""
+    en = np.zeros_like(time)
+    start = lead
+    for on, off in periods:
+        en += VDD * (np.clip((time - start) / 0.2e-9, 0, 1) - np.clip((time - start - on) / 0.2e-9, 0, 1))
+        start += on + off
+    return en
 
 
-# time constant, delay and slew rate
+# first crossing
 
-def test_time_constant_of_a_known_step():
-    time = np.linspace(0, 400e-9, 4001)
-    tau = 20e-9
-    signal = np.where(time < 100e-9, 0.0, 0.42 * (1 - np.exp(-(time - 100e-9) / tau)))
-    assert fit.step_time_constant(time, signal, 100e-9) == pytest.approx(tau, rel=0.02)
-
-
-def test_time_constant_of_a_falling_step():
-    time = np.linspace(0, 400e-9, 4001)
-    signal = np.where(time < 50e-9, 1.2, 0.3 + 0.9 * np.exp(-(time - 50e-9) / 35e-9))
-    assert fit.step_time_constant(time, signal, 50e-9) == pytest.approx(35e-9, rel=0.02)
+def test_first_crossing_is_interpolated():
+    time = np.linspace(0, 100e-9, 101)
+    signal = 1e7 * time
+    assert fit.first_crossing(time, signal, 0.355, 0.0) == pytest.approx(35.5e-9, rel=1e-9)
 
 
-def test_share_of_a_falling_node():
+@pytest.mark.parametrize("start, expected", [(0.0, 30e-9), (50e-9, 70e-9), (75e-9, 85e-9)])
+def test_first_crossing_after_the_start_from_either_side(start, expected):
+    # up through 0.5 at 30 ns, down at 70 ns and up again at 85 ns
+    time = np.linspace(0, 100e-9, 1001)
+    signal = np.interp(time, [0, 20e-9, 40e-9, 60e-9, 80e-9, 90e-9, 100e-9], [0, 0, 1, 1, 0, 1, 1])
+    found = fit.first_crossing(time, signal, 0.5, start)
+    assert found == pytest.approx(expected, abs=0.01e-9)
+
+
+def test_first_crossing_that_never_comes_fails():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasureError, match="never crosses"):
+        fit.first_crossing(time, 1e7 * time, 1.5, 0.0)
+
+
+def test_first_crossing_after_the_record_fails():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasureError, match="record ends"):
+        fit.first_crossing(time, 1e7 * time, 0.5, 100e-9)
+
+
+# tail current and tail time
+
+def test_tail_current_follows_the_law():
+    vbn = np.array([LEVEL - 0.05, LEVEL, LEVEL + 0.05])
+    assert fit.tail_current(vbn, LEVEL, (10.0, 0.0)) == pytest.approx(np.exp([-0.5, 0.0, 0.5]), rel=1e-12)
+    assert fit.tail_current(vbn, LEVEL, (10.0, -20.0)) == pytest.approx(np.exp([-0.55, 0.0, 0.45]), rel=1e-12)
+
+
+def test_tail_time_at_and_above_the_level():
+    time = np.linspace(0, 100e-9, 1001)
+    vbn = np.where(time < 50e-9, LEVEL, LEVEL + 0.1)
+    assert fit.tail_time(time, vbn, LEVEL, (10.0, 0.0), 10e-9, 40e-9) == pytest.approx(30e-9, rel=1e-6)
+    assert fit.tail_time(time, vbn, LEVEL, (10.0, 0.0), 60e-9, 90e-9) == pytest.approx(30e-9 * math.e, rel=1e-6)
+
+
+def test_tail_time_with_the_line_parked_is_short():
+    time = np.linspace(0, 100e-9, 1001)
+    assert fit.tail_time(time, np.zeros_like(time), LEVEL, LAW, 0.0, 100e-9) < 0.1e-9
+
+
+@pytest.mark.parametrize("start, stop", [(60e-9, 40e-9), (-1e-9, 40e-9), (40e-9, 101e-9)])
+def test_tail_time_outside_or_reversed_fails(start, stop):
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasureError, match="outside the record"):
+        fit.tail_time(time, np.full_like(time, LEVEL), LEVEL, LAW, start, stop)
+
+
+# slew rate
+
+@pytest.mark.parametrize("rates", [(30e6, 60e6), (60e6, 30e6)])
+def test_steepest_of_two_ramps(rates):
     time = np.linspace(0, 200e-9, 20001)
-    node = np.where(time < 20e-9, 1.2, 0.85 + 0.35 * np.exp(-(time - 20e-9) / 6e-9))
-    assert fit.share_time(time, node, 20e-9, 0.8) == pytest.approx(6e-9 * math.log(5), rel=0.01)
-
-
-def cycle_record(land=0.9, tau_bias=2e-9, tau_fill=25e-9, kick=0.06, swing=0.15, level=0.42):
-    """en high from 20 ns to 1.27 us, vout waking as in wake_record and then
-    parking with 20 ns, the bias line as the model draws it, the bias pin
-    recharging with 30 ns and nd falling once vout nears vin."""
-    time = np.linspace(0, 1.45e-6, 29001)
-    edge, fall = 20e-9, 1.27e-6
-    en = np.where((time >= edge) & (time < fall), VDD, 0.0)
-    after = np.clip(time - edge, 0, None)
-    vout = np.where(time < edge, 0.0, FINAL * (1 - np.exp(-np.clip(after - 15e-9, 0, None) / 8e-9)))
-    vout = np.where(time < fall, vout, vout[time < fall][-1] * np.exp(-(time - fall) / 20e-9))
-    bias = (land * fit.landing(after, tau_bias, tau_fill) + 1 - np.exp(-after / tau_fill)
-            + kick * fit.high_pass(time, np.tanh(vout / swing), tau_fill))
-    bias = np.where(time < edge, 0.0, bias)
-    ibias = np.where(time < fall, 0.42, VDD - (VDD - 0.42) * np.exp(-(time - fall) / 30e-9))
-    nd = np.where(time < edge + 30e-9, VDD, 0.84)
-    n1 = np.where(time < edge + 15e-9, VDD, 0.85)
-    nd, n1 = [np.where(time < fall, node, VDD - (VDD - node) * np.exp(-(time - fall) / tau))
-              for node, tau in ((nd, 12e-9), (n1, 38e-9))]
-    bias = np.where(time < fall, bias, bias * np.exp(-(time - fall) / 6e-9))
-    return time, en, vout, np.full_like(time, VDD), level * bias, ibias, nd, n1
-
-
-def test_cycle_splits_at_the_falling_edge(tmp_path):
-    path = write_table(tmp_path / "cycle.dat", fit.CYCLE_COLUMNS, cycle_record())
-    wake, park, fall = fit.split_cycle(path)
-    assert fall == pytest.approx(1.27e-6, abs=0.1e-9)
-    assert wake[-1, 0] <= fall <= park[0, 0] + 0.1e-9
-    t_wake, overshoot = fit.read_wake(fit.write_wake(tmp_path / "wake.dat", wake))
-    assert t_wake == pytest.approx(15e-9 + 8e-9 * math.log(FINAL / 1e-3), rel=0.01)
-
-
-def test_park_and_recharge_after_en_falls(tmp_path):
-    path = write_table(tmp_path / "cycle.dat", fit.CYCLE_COLUMNS, cycle_record())
-    _, park, fall = fit.split_cycle(path)
-    parked = fit.park_figures(park, fall)
-    assert parked == pytest.approx({"tau_out": 20e-9, "tau_recharge": 30e-9, "park_bias": 6e-9,
-                                    "park_nd": 12e-9, "park_n1": 38e-9}, rel=0.02)
-
-
-def test_cycle_with_a_second_fall_fails(tmp_path):
-    time, en, *rest = cycle_record()
-    en = np.where((time > 0.5e-6) & (time < 0.6e-6), 0.0, en)
-    path = write_table(tmp_path / "cycle.dat", fit.CYCLE_COLUMNS, (time, en, *rest))
-    with pytest.raises(MeasureError, match="falls through vdd/2 2 times"):
-        fit.split_cycle(path)
-
-
-@pytest.mark.parametrize("land, tau_bias, tau_fill, kick, swing", [
-    (0.9, 2.2e-9, 25e-9, 0.06, 0.15),
-    (0.8, 4.0e-9, 40e-9, 0.05, 0.05),
-    (1.05, 1.5e-9, 15e-9, 0.09, 0.2),
-])
-def test_bias_line_is_fitted_back(land, tau_bias, tau_fill, kick, swing):
-    time, en, vout, vdd, vbn, *_ = cycle_record(land, tau_bias, tau_fill, kick, swing)
-    fitted = fit.bias_fit(time, vbn / 0.42, vout, 20e-9)
-    assert fitted[0] == pytest.approx(land, rel=0.03)
-    assert fitted[2] == pytest.approx(tau_fill, rel=0.1)
-    assert fitted[3] == pytest.approx(kick, rel=0.1)
-
-
-def test_bias_line_that_never_lands_fails():
-    time, en, vout, vdd, vbn, *_ = cycle_record()
-    with pytest.raises(MeasureError, match="never reaches half"):
-        fit.bias_fit(time, 0.3 * vbn / 0.42, vout, 20e-9)
-
-
-def test_wake_figures_refer_the_slew_rate_to_the_working_tail():
-    wake = np.column_stack(cycle_record())[cycle_record()[0] < 1.27e-6]
-    time, en, vout, vdd, vbn = wake[:, :5].T
-    rise = fit.wake_figures(wake, 0.42, 10.0)
-    steepest, at = fit.slew_rate(time[time > 20e-9], vout[time > 20e-9])
-    level = np.interp(at, time, vbn)
-    assert rise["slew_rate"] == pytest.approx(steepest / math.exp(10 * (level - 0.42)), rel=0.02)
-    assert rise["start"] == pytest.approx(15e-9 + 8e-9 * math.log(FINAL / (FINAL - 0.05)), abs=0.1e-9)
-
-
-def test_slew_rate_of_a_ramp_that_settles():
-    time = np.linspace(0, 300e-9, 30001)
-    rate = 50e6
-    ramp_end = 100e-9 + 0.4 / rate
-    vout = np.where(time < 100e-9, 0.4, 0.4 + rate * (time - 100e-9))
-    tail = 0.8 + 0.1 * (1 - np.exp(-(time - ramp_end) / 5e-9))
-    vout = np.where(time < ramp_end, vout, tail)
-    steepest, at = fit.slew_rate(time, vout)
-    assert steepest == pytest.approx(rate, rel=0.03)
-    assert 100e-9 < at < ramp_end
+    slope = np.where(time < 100e-9, rates[0], rates[1]) * ((time % 100e-9) > 20e-9) * ((time % 100e-9) < 40e-9)
+    signal = np.concatenate(([0.0], np.cumsum(slope[1:] * np.diff(time))))
+    steepest, at = fit.slew_rate(time, signal)
+    assert steepest == pytest.approx(60e6, rel=0.01)
+    assert at == pytest.approx(30e-9 if rates[0] > rates[1] else 130e-9, abs=10e-9)
 
 
 def test_slew_rate_of_a_falling_signal_fails():
@@ -158,10 +121,445 @@ def test_slew_rate_of_a_falling_signal_fails():
         fit.slew_rate(time, 1 - 1e7 * time)
 
 
-def test_rise_delay_after_a_dip():
-    time = np.linspace(0, 100e-9, 10001)
-    vout = np.where(time < 30e-9, -0.02 * np.sin(np.pi * np.clip(time - 10e-9, 0, 20e-9) / 20e-9), 1e8 * (time - 30e-9))
-    assert fit.rise_delay(time, vout, 10e-9) == pytest.approx(20.5e-9, abs=0.05e-9)
+def slew_record(rate, above=0.0, lag=0.25):
+    """Reference step from 50 mV at 20 ns: n1 falls to its lowest by 24 ns,
+    vout rises at LAG of RATE until then and at RATE after, times the tail's
+    share with the bias line ABOVE its level, and settles at FINAL from 0.8 V."""
+    time = np.arange(0, 250e-9, 0.1e-9)
+    speed = rate * float(fit.tail_current(LEVEL + above, LEVEL, LAW))
+    vout = 0.05 + speed * (lag * np.clip(time - 20e-9, 0, 4e-9) + np.clip(time - 24e-9, 0, None))
+    reached = time[np.argmax(vout >= 0.8)]
+    vout = np.where(time < reached, vout, FINAL - (FINAL - 0.8) * np.exp(-(time - reached) / 5e-9))
+    n1 = np.interp(time, [0, 20e-9, 24e-9, reached, reached + 20e-9, 250e-9], [0.85, 0.85, 0.6, 0.6, 0.85, 0.85])
+    return time, vout, n1, np.full_like(time, LEVEL + above)
+
+
+@pytest.mark.parametrize("above", [0.0, 0.05])
+def test_step_slew_is_referred_to_the_working_tail(above):
+    assert fit.step_slew(*slew_record(50e6, above), LEVEL, LAW) == pytest.approx(50e6, rel=0.02)
+
+
+def test_step_slew_starts_where_n1_has_fallen():
+    # vout stands still until 24 ns and reaches 0.6 V at 35 ns, and n1 comes
+    # within 10 mV of its lowest at 23.84 ns, or at 20.96 ns when it falls at once
+    time, vout, n1, vbn = slew_record(50e6, lag=0.0)
+    assert fit.step_slew(time, vout, n1, vbn, LEVEL, LAW) == pytest.approx(0.55 / 11.16e-9, rel=0.002)
+    n1 = np.where(time < 20e-9, 0.85, np.interp(time, [20e-9, 21e-9], [0.85, 0.6]))
+    assert fit.step_slew(time, vout, n1, vbn, LEVEL, LAW) == pytest.approx(0.55 / 14.04e-9, rel=0.002)
+
+
+def test_step_slew_of_a_small_step_fails():
+    time, vout, n1, vbn = slew_record(50e6)
+    with pytest.raises(MeasureError, match="too little for a slew rate"):
+        fit.step_slew(time, 0.05 + 0.5 * (vout - 0.05), n1, vbn, LEVEL, LAW)
+
+
+def test_step_slew_of_a_falling_step_fails():
+    time, vout, n1, vbn = slew_record(50e6)
+    with pytest.raises(MeasureError, match="too little for a slew rate"):
+        fit.step_slew(time, FINAL - vout, n1, vbn, LEVEL, LAW)
+
+
+def test_step_slew_that_sets_in_late_fails():
+    time, vout, n1, vbn = slew_record(50e6)
+    n1 = np.interp(time, [0, 20e-9, 34e-9, 250e-9], [0.85, 0.85, 0.6, 0.6])
+    with pytest.raises(MeasureError, match="too short to measure"):
+        fit.step_slew(time, vout, n1, vbn, LEVEL, LAW)
+
+
+# bias law
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_bias_law_of_a_known_mirror(order):
+    bias = np.linspace(0.38, 0.48, 11)
+    current = 10e-6 * np.exp(12.0 * (bias - LEVEL) - 25.0 * (bias - LEVEL) ** 2)
+    slope, curvature = fit.bias_law(bias[order], current[order], LEVEL)
+    assert slope == pytest.approx(12.0, rel=1e-6)
+    assert curvature == pytest.approx(-25.0, rel=1e-6)
+
+
+def test_bias_law_of_a_falling_current_fails():
+    bias = np.linspace(0.38, 0.48, 11)
+    with pytest.raises(MeasureError, match="falls as the bias line rises"):
+        fit.bias_law(bias, 10e-6 * np.exp(-12.0 * (bias - LEVEL)), LEVEL)
+
+
+@pytest.mark.parametrize("bias, current, message", [
+    ([0.41, 0.42], [8e-6, 10e-6], "does not move"),
+    ([0.42, 0.42, 0.42], [8e-6, 10e-6, 12e-6], "does not move"),
+    ([0.41, 0.42, 0.43], [0.0, 10e-6, 12e-6], "not positive"),
+])
+def test_bias_law_of_a_bad_sweep_fails(bias, current, message):
+    with pytest.raises(MeasureError, match=message):
+        fit.bias_law(np.array(bias), np.array(current), LEVEL)
+
+
+def test_bias_sweep_is_read(tmp_path):
+    current = np.arange(5e-6, 20.5e-6, 1e-6)
+    bias = 0.423 + np.log(current / 10e-6) / 11.0
+    level, (slope, curvature) = fit.read_bias(write_table(tmp_path / "bias.dat", ["i-sweep", "v(xdut.vbn)"],
+                                                         (current, bias)))
+    assert level == pytest.approx(0.423, abs=1e-6)
+    assert slope == pytest.approx(11.0, rel=1e-4)
+    assert curvature == pytest.approx(0.0, abs=1e-3)
+
+
+def test_bias_sweep_without_the_bias_current_fails(tmp_path):
+    current = np.arange(11e-6, 20.5e-6, 1e-6)
+    path = write_table(tmp_path / "bias.dat", ["i-sweep", "v(xdut.vbn)"], (current, 0.4 + current * 1e3))
+    with pytest.raises(MeasureError, match="does not hold 10 uA"):
+        fit.read_bias(path)
+
+
+# bias line
+
+def test_awake_share_is_half_at_the_delay():
+    delay = 2e-9
+    awake = fit.awake_share(np.array([0.0, 0.5 * delay, delay, 2 * delay]), delay)
+    assert awake[0] < 1e-6 and awake[1] < 1e-3
+    assert awake[2] == pytest.approx(0.5, abs=1e-9)
+    assert awake[3] > 1 - 1e-6
+
+
+# a recharge of 1 V/s and a diode level far above the pin leave only the switch
+IDLE = (5.0, VDD, 1.0, 0.1)
+
+
+@pytest.mark.parametrize("share", [0.3, 0.6])
+def test_landing_takes_the_pin_share_of_the_charge(share):
+    grid = np.arange(0, 60e-9, 0.2e-9)
+    trace = fit.line_run(grid, 0.0, 2e-9, (VDD, 0.0), np.zeros_like(grid), IDLE, (share, 0.05e-9, 0.05, 0.0, 1.0))
+    before = grid < 1.4e-9
+    assert trace[before, 0] == pytest.approx(VDD, abs=1e-3)
+    assert trace[before, 1] == pytest.approx(0.0, abs=1e-3)
+    assert trace[-1] == pytest.approx([share * VDD, share * VDD], abs=1e-4)
+
+
+def test_landing_shares_with_its_time_constant():
+    grid = np.arange(0, 60e-9, 0.2e-9)
+    trace = fit.line_run(grid, 0.0, 1e-9, (VDD, 0.0), np.zeros_like(grid), IDLE, (0.3, 2e-9, 0.05, 0.0, 1.0))
+    apart = trace[:, 0] - trace[:, 1]
+    early, late = np.searchsorted(grid, [3e-9, 7e-9])
+    assert (grid[late] - grid[early]) / math.log(apart[early] / apart[late]) == pytest.approx(2e-9, rel=0.02)
+
+
+def test_diode_holds_the_landed_line_at_its_level():
+    grid = np.arange(0, 150e-9, 0.2e-9)
+    trace = fit.line_run(grid, 0.0, 2e-9, (VDD, 0.0), np.zeros_like(grid), LINE, (0.42, 0.9e-9, 0.18, 0.0, 1.0))
+    assert trace[-1] == pytest.approx([LINE[0], LINE[0]], abs=2e-3)
+
+
+def test_kick_lifts_the_line_as_vout_rises():
+    # with the switch shorted, the charge of pin and line spreads over less
+    # capacitance once the sink's drain has left vss
+    grid = np.arange(0, 100e-9, 0.2e-9)
+    vout = np.where(grid < 40e-9, 0.0, FINAL)
+    trace = fit.line_run(grid, -1e-6, 1e-9, (0.4, 0.4), vout, IDLE, (0.3, 0.05e-9, 0.05, 0.2, 0.1))
+    lifted = 0.4 / (0.3 + 0.7 * (1 - 0.2 * math.tanh(FINAL / 0.1)))
+    assert trace[grid < 39e-9, 1] == pytest.approx(0.4, abs=1e-4)
+    assert trace[-1, 1] == pytest.approx(lifted, abs=1e-3)
+
+
+def test_line_run_error_is_zero_at_its_own_trace():
+    grid = np.arange(0, 60e-9, 0.2e-9)
+    shape = (0.42, 0.9e-9, 0.18, 0.0, 1.0)
+    trace = fit.line_run(grid, 0.0, 2e-9, (VDD, 0.0), np.zeros_like(grid), LINE, shape)
+    error = fit.line_run(grid, 0.0, 2e-9, (VDD, 0.0), np.zeros_like(grid), LINE,
+                         (np.array([0.42, 0.21, 0.42]), 0.9e-9, 0.18, np.zeros(3), 1.0), trace.T)
+    assert error[0] < 1e-20
+    assert error[1] > 1e-3 and error[2] == error[0]
+
+
+LANDED = {"delay_on": 2.9e-9, "share": 0.42, "tau_bias": 0.87e-9, "diode_slope": 0.18}
+
+
+def landing_record(landed, edges=(20e-9, 582e-9), pins=(VDD, 0.8)):
+    """Pin and line after each rising edge from line_run, with vout at vss
+    and the line parked, as in the balance run."""
+    time = np.arange(0, 750e-9, 0.1e-9)
+    pin = np.full_like(time, VDD)
+    vbn = np.zeros_like(time)
+    for edge, start in zip(edges, pins):
+        grid = np.arange(edge, edge + 160e-9, 0.1e-9)
+        trace = fit.line_run(grid, edge, landed["delay_on"], (start, 0.0), np.zeros_like(grid), LINE,
+                             (landed["share"], landed["tau_bias"], landed["diode_slope"], 0.0, 1.0))
+        inside = (time >= edge) & (time < grid[-1])
+        pin[inside] = np.interp(time[inside], grid, trace[:, 0])
+        vbn[inside] = np.interp(time[inside], grid, trace[:, 1])
+        pin[(time < edge) & (time > edge - 10e-9)] = start
+    return time, vbn, pin
+
+
+@pytest.fixture
+def small_grids(monkeypatch):
+    monkeypatch.setattr(fit, "DELAYS", np.array([2.6e-9, 2.8e-9, 3.0e-9, 3.2e-9]))
+    monkeypatch.setattr(fit, "SHARES", np.linspace(0.3, 0.5, 5))
+    monkeypatch.setattr(fit, "SHARE_TAUS", np.geomspace(0.5e-9, 1.6e-9, 4))
+    monkeypatch.setattr(fit, "DIODE_SLOPES", np.geomspace(0.1, 0.3, 4))
+
+
+def test_bias_line_is_fitted_back(small_grids):
+    time, vbn, pin = landing_record(LANDED)
+    fitted = fit.bias_fit(time, vbn, pin, [20e-9, 582e-9], LINE)
+    assert fitted["delay_on"] == pytest.approx(LANDED["delay_on"], abs=0.06e-9)
+    for name in ("share", "tau_bias", "diode_slope"):
+        assert fitted[name] == pytest.approx(LANDED[name], rel=0.04), name
+
+
+def test_bias_line_that_never_lands_fails(small_grids):
+    time, vbn, pin = landing_record(LANDED)
+    with pytest.raises(MeasureError, match="never reaches half"):
+        fit.bias_fit(time, 0.3 * vbn, pin, [20e-9, 582e-9], LINE)
+
+
+def test_landing_past_the_record_fails(small_grids):
+    time, vbn, pin = landing_record(LANDED)
+    with pytest.raises(MeasureError, match="runs past the record"):
+        fit.bias_fit(time, vbn, pin, [20e-9, 660e-9], LINE)
+
+
+def kick_record(kick, swing):
+    """The settled line kicked by vout's ramp from vss to FINAL at 300 ns,
+    as in the balance run."""
+    time = np.arange(0, 750e-9, 0.1e-9)
+    vout = np.interp(time, [0, 300e-9, 315e-9, 450e-9, 465e-9, 750e-9], [0, 0, FINAL, FINAL, 0, 0])
+    grid = np.arange(270e-9, 470e-9, 0.1e-9)
+    trace = fit.line_run(grid, grid[0] - 1e-6, LANDED["delay_on"], (LINE[0], LINE[0]), np.interp(grid, time, vout),
+                         LINE, (LANDED["share"], LANDED["tau_bias"], LANDED["diode_slope"], kick, swing))
+    return time, np.interp(time, grid, trace[:, 1]), np.interp(time, grid, trace[:, 0]), vout
+
+
+@pytest.mark.parametrize("kick, swing", [(0.15, 0.3), (0.12, 0.1), (0.3, 0.05)])
+def test_kick_is_fitted_back(kick, swing):
+    fitted = fit.kick_fit(*kick_record(kick, swing), LINE, LANDED)
+    assert fitted["kick"] == pytest.approx(kick, rel=0.03)
+    assert fitted["kick_swing"] == pytest.approx(swing, rel=0.03)
+
+
+def test_kick_without_a_ramp_fails():
+    time, vbn, pin, vout = kick_record(0.15, 0.3)
+    with pytest.raises(MeasureError, match="does not move in the kick window"):
+        fit.kick_fit(time, vbn, pin, np.zeros_like(vout), LINE, LANDED)
+
+
+# parks
+
+@pytest.mark.parametrize("initial, final", [(0.9, 0.0), (0.84, VDD)])
+def test_exponential_park_with_a_delay(initial, final):
+    time = np.arange(0, 550e-9, 0.1e-9)
+    signal = np.where(time < 258e-9, initial, final + (initial - final) * np.exp(-(time - 258e-9) / 9e-9))
+    tau, start = fit.exponential_park(time, signal, 250e-9, final)
+    assert tau == pytest.approx(9e-9, rel=0.01)
+    assert start == pytest.approx(258e-9, abs=0.1e-9)
+
+
+@pytest.mark.parametrize("taus", [(9e-9, 30e-9), (30e-9, 9e-9)])
+def test_exponential_park_takes_the_first_pass(taus):
+    time = np.arange(0, 800e-9, 0.1e-9)
+    first = 0.9 * np.exp(-np.clip(time - 250e-9, 0, None) / taus[0])
+    second = 0.5 * np.exp(-np.clip(time - 500e-9, 0, None) / taus[1])
+    signal = np.where(time < 500e-9, first, second)
+    tau, _ = fit.exponential_park(time, signal, 250e-9, 0.0)
+    assert tau == pytest.approx(taus[0], rel=0.01)
+
+
+def test_signal_at_its_parked_level_fails():
+    time = np.arange(0, 550e-9, 0.1e-9)
+    with pytest.raises(MeasureError, match="does not step"):
+        fit.exponential_park(time, np.zeros_like(time), 250e-9, 0.0)
+
+
+def test_signal_that_does_not_park_fails():
+    time = np.arange(0, 550e-9, 0.1e-9)
+    with pytest.raises(MeasureError, match="too few points"):
+        fit.exponential_park(time, np.full_like(time, 0.9), 250e-9, 0.0)
+
+
+def recharge_record(rate, knee, start=255e-9):
+    """The pin from the bias level back to vdd, dpin/dt = rate tanh((vdd - pin) / knee)."""
+    time = np.arange(0, 550e-9, 0.1e-9)
+    after = np.clip(time - start, 0, None)
+    return time, VDD - knee * np.arcsinh(np.sinh((VDD - LEVEL) / knee) * np.exp(-rate * after / knee))
+
+
+@pytest.mark.parametrize("rate, knee", [(21.5e6, 0.17), (10e6, 0.08)])
+def test_recharge_of_the_pin(rate, knee):
+    steepest, fitted = fit.recharge_fit(*recharge_record(rate, knee), 250e-9, VDD)
+    assert steepest == pytest.approx(rate, rel=0.01)
+    assert fitted == pytest.approx(knee, rel=0.03)
+
+
+def test_pin_that_never_slows_fails():
+    time = np.arange(0, 300e-9, 0.1e-9)
+    pin = LEVEL + 2e6 * np.clip(time - 255e-9, 0, None)
+    with pytest.raises(MeasureError, match="never slows"):
+        fit.recharge_fit(time, pin, 250e-9, VDD)
+
+
+def test_pin_that_falls_fails():
+    time, pin = recharge_record(21.5e6, 0.17)
+    with pytest.raises(MeasureError, match="never rises"):
+        fit.recharge_fit(time, VDD - pin, 250e-9, VDD)
+
+
+def n1_record(park, coupling, start=258e-9, n1_on=0.9, working=1.17, tau_out=9e-9):
+    """n1 parking from its working level with PARK while vout falls from FINAL
+    with TAU_OUT and pulls it down by COUPLING per volt, from START."""
+    time = np.arange(0, 550e-9, 0.1e-9)
+    after = np.clip(time - start, 0, None)
+    vout = FINAL * np.exp(-after / tau_out)
+    fall = (working * np.exp(-after / park)
+            + coupling * FINAL / tau_out * (np.exp(-after / tau_out) - np.exp(-after / park)) / (1 / park - 1 / tau_out))
+    return time, VDD - fall * (VDD - n1_on), vout
+
+
+@pytest.mark.parametrize("park, coupling", [(13e-9, 2.0), (30e-9, 0.5), (13e-9, -1.0)])
+def test_n1_park_is_fitted_back(park, coupling):
+    time, n1, vout = n1_record(park, coupling)
+    fitted_park, fitted_coupling = fit.n1_park(time, n1, vout, 258e-9, VDD, 0.9)
+    assert fitted_park == pytest.approx(park, rel=0.02)
+    assert fitted_coupling == pytest.approx(coupling, rel=0.02)
+
+
+def test_n1_parked_before_the_window_fails():
+    time, n1, vout = n1_record(13e-9, 2.0)
+    with pytest.raises(MeasureError, match="parks before its fit window"):
+        fit.n1_park(time, n1, vout, 330e-9, VDD, 0.9)
+
+
+def test_n1_that_moves_away_from_vdd_fails():
+    time = np.arange(0, 550e-9, 0.1e-9)
+    n1 = VDD - 0.3 * np.exp(np.clip(time - 258e-9, 0, None) / 500e-9)
+    with pytest.raises(MeasureError, match="does not return to vdd"):
+        fit.n1_park(time, n1, np.zeros_like(time), 258e-9, VDD, 0.9)
+
+
+# mirror
+
+LEVELS = {"vdd": VDD, "vbn": LEVEL, "nd": 0.8, "n1": 0.85, "vout": FINAL, "n1_on": 0.9}
+
+
+def nd_runs(rate, half, pull, n1_falls=(0.05, 0.5, 0.2)):
+    """Tail time to MEASURE_SHARE of nd's fall and n1's fall by then, for
+    the runs with the pair off, with M1 off and balanced, made from a
+    bleeder RATE, HALF the tail's rate and PULL in volts per volt."""
+    fall = fit.MEASURE_SHARE * (LEVELS["vdd"] - LEVELS["nd"])
+    rates = (rate, rate, rate + half)
+    return [((fall - pull * n1) / speed, n1) for speed, n1 in zip(rates, n1_falls)]
+
+
+def test_mirror_split_of_a_known_case():
+    t_mirror, bleed, coupling = fit.mirror_split(LEVELS, *nd_runs(5e6, 40e6, 0.1))
+    assert t_mirror == pytest.approx(0.4 / 40e6, rel=1e-9)
+    assert bleed == pytest.approx(0.125, rel=1e-9)
+    assert coupling == pytest.approx(0.1 * 0.3 / 0.4, rel=1e-9)
+
+
+def test_mirror_split_without_pull():
+    t_mirror, bleed, coupling = fit.mirror_split(LEVELS, *nd_runs(2e6, 20e6, 0.0))
+    assert t_mirror == pytest.approx(20e-9, rel=1e-9)
+    assert bleed == pytest.approx(0.1, rel=1e-9)
+    assert coupling == pytest.approx(0.0, abs=1e-12)
+
+
+def test_runs_that_do_not_tell_bleeder_from_pull_fail():
+    off, _, balanced = nd_runs(5e6, 40e6, 0.1)
+    with pytest.raises(MeasureError, match="do not tell the bleeder"):
+        fit.mirror_split(LEVELS, off, (2 * off[0], 2 * off[1]), balanced)
+
+
+def test_balanced_run_slower_than_the_bleeder_fails():
+    off, opened, _ = nd_runs(5e6, 40e6, 0.1)
+    with pytest.raises(MeasureError, match="cannot both hold"):
+        fit.mirror_split(LEVELS, off, opened, (30e-9, 0.2))
+
+
+def bleed_nd(settle, tau=10e-9):
+    time = np.arange(0, 300e-9, 0.1e-9)
+    return time, np.where(time < 25e-9, VDD, settle + (VDD - settle) * np.exp(-(time - 25e-9) / tau))
+
+
+def test_conduction_share_where_nd_settles():
+    time, nd = bleed_nd(0.9)
+    assert fit.conduction_share(time, nd, LEVELS) == pytest.approx(0.75, abs=1e-6)
+
+
+def test_nd_that_has_not_settled_fails():
+    time, nd = bleed_nd(0.9)
+    with pytest.raises(MeasureError, match="has not settled"):
+        fit.conduction_share(time, nd - 0.2e6 * np.clip(time - 200e-9, 0, None), LEVELS)
+
+
+@pytest.mark.parametrize("settle", [0.75, VDD])
+def test_nd_settled_outside_its_fall_fails(settle):
+    time, nd = bleed_nd(settle)
+    with pytest.raises(MeasureError, match="of its fall with the pair off"):
+        fit.conduction_share(time, nd, LEVELS)
+
+
+def open_record(turn_on=45e-9):
+    """Open start-up: en at 20 ns, the line at its level from 22 ns, n1
+    falling from 25 to 60 ns, vout's source drawn from 28 ns and giving
+    from TURN_ON, nd falling from 25 ns."""
+    time = np.arange(0, 200e-9, 0.1e-9)
+    en = enable(time, [(10e-6, 0)], 20e-9)
+    vbn = np.where(time < 22e-9, 0.0, LEVEL)
+    nd = np.interp(time, [0, 25e-9, 61e-9, 200e-9], [VDD, VDD, 0.84, 0.84])
+    n1 = np.interp(time, [0, 25e-9, 60e-9, 200e-9], [VDD, VDD, 0.85, 0.85])
+    held = np.interp(time, [0, 28e-9, 28.5e-9, turn_on - 5e-9, turn_on + 5e-9, 200e-9], [0, 0, -1e-3, -1e-3, 1e-3, 1e-3])
+    return time, en, np.full_like(time, VDD), vbn, nd, n1, held
+
+
+def test_open_start_up_is_read(tmp_path):
+    path = write_table(tmp_path / "open.dat", fit.OPEN_COLUMNS, open_record())
+    levels = {**LEVELS, "nd": 0.84}
+    t_n1, n1_on, (tail, n1_fall) = fit.read_open(path, LEVEL, LAW, levels)
+    assert t_n1 == pytest.approx(23e-9, abs=0.1e-9)
+    assert n1_on == pytest.approx(VDD - 0.35 * 20 / 35, abs=1e-4)
+    # nd covers a quarter of its fall at 34 ns and n1 has fallen 90 mV by then
+    assert tail == pytest.approx(12e-9, abs=0.1e-9)
+    assert n1_fall == pytest.approx(0.09, abs=1e-4)
+
+
+def test_open_start_up_that_never_draws_fails(tmp_path):
+    time, *rest, held = open_record()
+    path = write_table(tmp_path / "open.dat", fit.OPEN_COLUMNS, (time, *rest, np.abs(held)))
+    with pytest.raises(MeasureError, match="never draws current"):
+        fit.read_open(path, LEVEL, LAW, {**LEVELS, "nd": 0.84})
+
+
+def test_turn_on_after_n1_has_landed_fails(tmp_path):
+    path = write_table(tmp_path / "open.dat", fit.OPEN_COLUMNS, open_record(turn_on=80e-9))
+    with pytest.raises(MeasureError, match="outside its fall"):
+        fit.read_open(path, LEVEL, LAW, {**LEVELS, "nd": 0.84})
+
+
+@pytest.mark.parametrize("falls", [(10e-9, 5e-9), (5e-9, 10e-9)])
+def test_turn_on_of_the_mirror_after_the_first_edge(falls):
+    # nd covers a quarter of its fall FALLS after the line lands at each edge
+    time = np.arange(0, 750e-9, 0.1e-9)
+    en = enable(time, [(540e-9, 22e-9), (10e-6, 0.0)], 20e-9)
+    vbn = np.where((time < 22e-9) | ((time > 560e-9) & (time < 584e-9)), 0.0, LEVEL)
+    nd = np.full_like(time, VDD)
+    for land, fall in zip((22e-9, 584e-9), falls):
+        inside = (time >= land) & (time < land + 30e-9)
+        nd[inside] = VDD - 0.09 * (time[inside] - land) / fall
+    n1 = VDD - 0.1 * np.clip(time - 22e-9, 0, 1e-6) / 1e-6
+    tail, n1_fall = fit.mirror_turn_on(time, en, np.full_like(time, VDD), vbn, nd, n1, LEVEL, LAW,
+                                       {**LEVELS, "nd": 0.84})
+    assert tail == pytest.approx(falls[0], abs=0.1e-9)
+    assert n1_fall == pytest.approx(0.1 * falls[0] / 1e-6, rel=0.01)
+
+
+def test_bleed_run_is_read(tmp_path):
+    time, en, vdd, vbn, nd, n1, _ = open_record()
+    nd = np.where(time < 25e-9, VDD, 0.93 + (VDD - 0.93) * np.exp(-(time - 25e-9) / 20e-9))
+    path = write_table(tmp_path / "bleed.dat", fit.BLEED_COLUMNS, (time, en, vdd, vbn, nd, n1))
+    (tail, n1_fall), share = fit.read_bleed(path, LEVEL, LAW, {**LEVELS, "nd": 0.84})
+    reached = 25e-9 - 20e-9 * math.log(1 - 0.25 * 0.36 / 0.27)
+    assert tail == pytest.approx(reached - 22e-9, abs=0.1e-9)
+    assert n1_fall == pytest.approx(0.35 * (reached - 25e-9) / 35e-9, abs=1e-3)
+    assert share == pytest.approx(0.75, abs=1e-3)
 
 
 # loop and bias line
@@ -194,6 +592,21 @@ def test_three_pole_needs_a_margin_above_the_mirror_lag():
         fit.three_pole(60e6, 80, 1 / (2 * math.pi * 100e6))
 
 
+def crossing_of(unity, pole, tau_mirror):
+    frequency = np.logspace(0, 10, 20001)
+    _, crossing_mhz, margin = fit.loop_figures(frequency, three_pole_loop(frequency, unity, pole, tau_mirror))
+    return crossing_mhz * 1e6, margin
+
+
+@pytest.mark.parametrize("slope", [0.5, 0.7, 1.0])
+def test_ugb_slope_of_a_known_pair(slope):
+    tau_mirror = 1.07e-9
+    low = crossing_of(40e6, 118e6, tau_mirror)
+    high = crossing_of(40e6 * fit.BIAS_RATIO ** slope, 118e6, tau_mirror)
+    assert fit.ugb_slope(low, high, fit.BIAS_RATIO, tau_mirror) == pytest.approx(slope, abs=0.01)
+    assert fit.ugb_slope(high, low, fit.BIAS_RATIO, tau_mirror) == pytest.approx(-slope, abs=0.01)
+
+
 def mirror_record(tau_mirror, feed=0.012, through=2e-4):
     frequency = np.logspace(1, 10, 451)
     loop = three_pole_loop(frequency, 48e6, 118e6, 1e-9)
@@ -222,21 +635,9 @@ def test_mirror_pole_of_a_short_sweep_fails():
 
 def test_loop_run_without_nd_fails(tmp_path):
     frequency, loop, _ = mirror_record(1e-9)
-    path = write_table(tmp_path / "loop10.dat", ["frequency", "loop", "loop"], (frequency, loop.real, loop.imag))
+    path = write_table(tmp_path / "loop.dat", ["frequency", "loop", "loop"], (frequency, loop.real, loop.imag))
     with pytest.raises(MeasureError, match="expected frequency loop loop mirror mirror"):
         fit.read_mirror(path)
-
-
-def test_landing_with_equal_time_constants_is_finite():
-    time = np.linspace(0, 100e-9, 1001)
-    near = fit.landing(time, 5e-9, 5.0001e-9)
-    assert np.allclose(fit.landing(time, 5e-9, 5e-9), near, atol=1e-4)
-
-
-def test_bias_slope_of_a_weak_inversion_mirror():
-    bias = np.array([0.41, 0.42, 0.43])
-    current = 10e-6 * np.exp((bias - 0.42) / 0.04)
-    assert fit.bias_slope(bias, current) == pytest.approx(25, rel=1e-6)
 
 
 def test_settled_line_in_both_orders():
@@ -248,58 +649,245 @@ def test_settled_line_in_both_orders():
         assert offset == pytest.approx(0.4e-3, rel=1e-6)
 
 
+def test_settled_line_of_one_level_fails():
+    with pytest.raises(MeasureError, match="fewer than two input levels"):
+        fit.settled_line(np.array([0.9, 0.9]), np.array([0.9, 0.9]))
+
+
+# operating point
+
+LEVEL_HEADER = " vdd v(vdd) v(xdut.vbn) v(xdut.nd) v(xdut.n1) v(vout)\n"
+
+
+def test_levels_of_the_operating_point(tmp_path):
+    path = tmp_path / "levels.dat"
+    path.write_text(LEVEL_HEADER + " 1.2e+00 1.2e+00 4.23e-01 8.41e-01 8.52e-01 9.007e-01\n")
+    assert fit.read_levels(path) == {"vdd": 1.2, "vbn": 0.423, "nd": 0.841, "n1": 0.852, "vout": 0.9007}
+
+
+@pytest.mark.parametrize("body, message", [
+    (LEVEL_HEADER + " 1.2 1.2 0.423 0.841 garbled 0.9\n", "not a number"),
+    (LEVEL_HEADER + " 1.2 1.2 0.423 0.841 nan 0.9\n", "not finite"),
+    (LEVEL_HEADER + " 1.2 1.2 0.423 0.841 0.852\n", "not one operating point"),
+    (LEVEL_HEADER + " 1.2 1.2 0.423 0.841 0.852 0.9\n 1.2 1.2 0.423 0.841 0.852 0.9\n", "not one operating point"),
+    (" vdd v(vdd) v(xdut.vbn) v(xdut.n1) v(xdut.nd) v(vout)\n 1.2 1.2 0.423 0.852 0.841 0.9\n", "not one operating point"),
+    ("", "not one operating point"),
+])
+def test_garbled_levels_fail(tmp_path, body, message):
+    path = tmp_path / "levels.dat"
+    path.write_text(body)
+    with pytest.raises(MeasureError, match=message):
+        fit.read_levels(path)
+
+
+def test_missing_levels_fail(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        fit.read_levels(tmp_path / "levels.dat")
+
+
+# wake-ups of the compared run
+
+def cycle_record(settles, offs=(20e-9, 100e-9), first_on=1.25e-6, on=500e-9, lead=20e-9):
+    """en and vout of the compared sequence: vout settling exponentially to
+    FINAL after each rising edge, leaving the 1 mV band SETTLES after each,
+    and parked at vss from 5 ns after each falling edge."""
+    periods = [(first_on, offs[0]), (on, offs[1]), (on, 0.0)]
+    time = np.arange(0, lead + sum(high + low for high, low in periods), 0.2e-9)
+    en = enable(time, periods, lead)
+    vout = np.zeros_like(time)
+    start = lead
+    for (high, low), settle in zip(periods, settles):
+        edge = start + 0.1e-9
+        inside = (time >= edge) & (time < start + high + 5e-9)
+        vout[inside] = FINAL * (1 - (1e-3 / FINAL) ** ((time[inside] - edge) / settle))
+        start += high + low
+    return time, en, vout, np.full_like(time, VDD)
+
+
+def write_cycle(path, *args, **kwargs):
+    return write_table(path, fit.WAKE_COLUMNS, cycle_record(*args, **kwargs))
+
+
+@pytest.mark.parametrize("later", [(30e-9, 45e-9), (45e-9, 30e-9)])
+def test_wakes_with_their_off_times(tmp_path, later):
+    t_wake, overshoot, rewakes = fit.read_wakes(write_cycle(tmp_path / "cycle.dat", (55e-9, *later)))
+    assert t_wake == pytest.approx(55e-9, abs=0.2e-9)
+    assert overshoot == pytest.approx(0.0, abs=1e-6)
+    assert [off for off, _ in rewakes] == pytest.approx([20e-9, 100e-9], abs=0.01e-9)
+    assert [wake for _, wake in rewakes] == pytest.approx(list(later), abs=0.2e-9)
+
+
+def test_first_wake_is_held_for_1_us(tmp_path):
+    # settled 1.01 us before en falls, then 0.95 us
+    assert fit.read_wakes(write_cycle(tmp_path / "held.dat", (240e-9, 30e-9, 30e-9)))[0] == pytest.approx(240e-9, abs=0.2e-9)
+    with pytest.raises(MeasureError, match="vout is not settled"):
+        fit.read_wakes(write_cycle(tmp_path / "short.dat", (300e-9, 30e-9, 30e-9)))
+
+
+def test_rewake_that_does_not_settle_fails(tmp_path):
+    with pytest.raises(MeasureError, match="does not settle in on period 3"):
+        fit.read_wakes(write_cycle(tmp_path / "cycle.dat", (55e-9, 30e-9, 400e-9)))
+
+
+def test_record_without_a_fall_fails(tmp_path):
+    time = np.arange(0, 1.5e-6, 0.2e-9)
+    en = enable(time, [(10e-6, 0.0)], 20e-9)
+    vout = np.where(time < 20.1e-9, 0.0, FINAL * (1 - np.exp(-np.clip(time - 20.1e-9, 0, None) / 8e-9)))
+    path = write_table(tmp_path / "cycle.dat", fit.WAKE_COLUMNS, (time, en, vout, np.full_like(time, VDD)))
+    with pytest.raises(MeasureError, match="en never falls"):
+        fit.read_wakes(path)
+
+
+def test_record_without_a_rewake_fails(tmp_path):
+    time, en, vout, vdd = cycle_record((55e-9, 30e-9, 30e-9))
+    cut = time < 1.28e-6
+    path = write_table(tmp_path / "cycle.dat", fit.WAKE_COLUMNS, (time[cut], en[cut], vout[cut], vdd[cut]))
+    with pytest.raises(MeasureError, match="re-wake"):
+        fit.read_wakes(path)
+
+
 # agreement of the wake-up times
 
 @pytest.mark.parametrize("share", [0.84, 1.16])
 def test_model_off_by_16_percent_fails_the_row(tmp_path, share):
-    columns = ["time", "v(en)", "v(vout)", "v(vdd)"]
-    transistor = write_table(tmp_path / "wake.dat", columns, wake_record(80e-9))
-    model = write_table(tmp_path / "model.dat", columns, wake_record(80e-9 * share))
-    t_transistor, _ = fit.read_wake(transistor)
-    t_model, _ = fit.read_wake(model)
-    assert t_transistor == pytest.approx(80e-9, rel=0.02)
-    error = fit.agreement_pct(t_model, t_transistor)
+    transistor = fit.read_wakes(write_cycle(tmp_path / "cycle.dat", (80e-9, 30e-9, 30e-9)))[0]
+    model = fit.read_wakes(write_cycle(tmp_path / "model.dat", (80e-9 * share, 30e-9, 30e-9)))[0]
+    error = fit.agreement_pct(model, transistor)
     assert error == pytest.approx(16, abs=0.5)
     assert error > agreement_limit()
 
 
-def test_model_within_a_few_percent_passes_the_row(tmp_path):
-    columns = ["time", "v(en)", "v(vout)", "v(vdd)"]
-    transistor = write_table(tmp_path / "wake.dat", columns, wake_record(80e-9))
-    model = write_table(tmp_path / "model.dat", columns, wake_record(83e-9))
-    error = fit.agreement_pct(fit.read_wake(model)[0], fit.read_wake(transistor)[0])
+@pytest.mark.parametrize("share", [0.97, 1.03])
+def test_model_within_3_percent_passes_the_row(share):
+    error = fit.agreement_pct(80e-9 * share, 80e-9)
+    assert error == pytest.approx(3, abs=1e-9)
     assert error < agreement_limit()
 
 
-def test_zero_transistor_time_fails():
-    with pytest.raises(MeasureError, match="transistors' wake-up time"):
-        fit.agreement_pct(50e-9, 0.0)
+@pytest.mark.parametrize("model, transistor, message", [
+    (50e-9, 0.0, "transistors' wake-up time"),
+    (50e-9, -50e-9, "transistors' wake-up time"),
+    (0.0, 50e-9, "model's wake-up time"),
+    (float("nan"), 50e-9, "model's wake-up time"),
+])
+def test_wake_up_time_that_is_not_positive_fails(model, transistor, message):
+    with pytest.raises(MeasureError, match=message):
+        fit.agreement_pct(model, transistor)
 
 
-# missing and garbled runs
+# readers of the block runs
 
-def test_missing_run_fails_with_its_name(tmp_path):
-    with pytest.raises(MeasureError, match="settled.dat"):
-        bench.fit_and_compare(tmp_path, tmp_path / "header.spice")
+@pytest.mark.parametrize("reader, arguments", [
+    (fit.read_open, (LEVEL, LAW, LEVELS)),
+    (fit.read_bleed, (LEVEL, LAW, LEVELS)),
+    (fit.read_balance, (LEVEL, LAW, LEVELS, (21.5e6, 0.17))),
+    (fit.read_step, (LEVEL, LAW, LEVELS, 116e6)),
+    (fit.read_settled, ()),
+    (fit.read_bias, ()),
+    (fit.read_loop, ()),
+    (fit.read_wakes, ()),
+])
+def test_run_with_other_columns_fails(tmp_path, reader, arguments):
+    path = tmp_path / "run.dat"
+    path.write_text(" time v(en) v(vdd)\n 0 0 1.2\n 1e-9 1.2 1.2\n 2e-9 1.2 1.2\n")
+    with pytest.raises(MeasureError, match="expected"):
+        reader(path, *arguments)
 
 
 def test_garbled_run_fails(tmp_path):
-    (tmp_path / "balance.dat").write_text(" time v(en) v(xdut.nd) v(vdd)\n 0 0 1.2 1.2\n 1e-9 1.2 garbled 1.2\n")
+    time, *rest = open_record()
+    path = write_table(tmp_path / "bleed.dat", fit.BLEED_COLUMNS, (time, *rest[:5]))
+    lines = path.read_text().splitlines()
+    lines[300] = lines[300].rsplit(" ", 1)[0] + " garbled"
+    path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match="not a number"):
-        fit.read_balance(tmp_path / "balance.dat", 2e-9)
+        fit.read_bleed(path, LEVEL, LAW, LEVELS)
 
 
-def test_run_with_other_columns_fails(tmp_path):
-    columns = ["time", "v(en)", "v(vout)", "v(vdd)"]
-    path = write_table(tmp_path / "cycle.dat", columns, wake_record(80e-9))
-    with pytest.raises(MeasureError, match="expected time v\\(en\\) v\\(vout\\) v\\(vdd\\) v\\(xdut.vbn\\)"):
-        fit.split_cycle(path)
+def test_step_run_with_a_second_edge_fails(tmp_path):
+    time = np.arange(0, 550e-9, 0.1e-9)
+    en = VDD - enable(time, [(100e-9, 50e-9), (10e-6, 0.0)], 250e-9)
+    flat = np.full_like(time, LEVEL)
+    path = write_table(tmp_path / "step.dat", fit.STEP_COLUMNS, (time, en, flat, np.full_like(time, VDD), *[flat] * 4))
+    with pytest.raises(MeasureError, match="expected one falling edge"):
+        fit.read_step(path, LEVEL, LAW, LEVELS, 116e6)
+
+
+# the bench
+
+def test_missing_run_fails_with_its_name(tmp_path):
+    with pytest.raises(MeasureError, match="settled.dat"):
+        bench.parameters_from_blocks(tmp_path)
+
+
+def test_deck_is_composed_with_absolute_includes(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include tb/fixture.sp\n.include $PDK_ROOT/x.spice\n.control\nop\n.endc\n.end\n")
+    lines = bench.compose(deck, [".include /abs/header.spice", ".option reltol=1e-4"]).splitlines()
+    assert lines[1] == f".include {ROOT / 'tb' / 'fixture.sp'}"
+    assert lines[2] == ".include $PDK_ROOT/x.spice"
+    assert lines[3:6] == [".include /abs/header.spice", ".option reltol=1e-4", ".control"]
+
+
+def test_deck_without_control_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include tb/fixture.sp\n.end\n")
+    with pytest.raises(bench.BenchError, match="no .control section"):
+        bench.compose(deck, [])
+
+
+def test_model_card_holds_every_parameter():
+    card = bench.model_card({name: index + 1.0 for index, name in enumerate(PARAMETERS)})
+    words = card.split()
+    assert words[:3] == [".model", "navbuf_model", "navbuf_model"]
+    assert words[3:] == [f"{name}={index + 1.0:.6e}" for index, name in enumerate(PARAMETERS)]
+
+
+def fake_compare(monkeypatch, transistor, model):
+    """bench.compare with the block runs, the compile and the model's run
+    replaced, and the wake-ups TRANSISTOR and MODEL."""
+    parameters = {name: 1.0 for name in PARAMETERS}
+    figures = {"ugb_mhz": 46.0}
+    monkeypatch.setattr(bench, "parameters_from_blocks", lambda folder: (parameters, figures))
+    monkeypatch.setattr(bench, "compile_model", lambda folder: None)
+    monkeypatch.setattr(bench, "run_model", lambda folder, header, given: folder / "model.dat")
+    wakes = {"cycle.dat": transistor, "model.dat": model}
+    monkeypatch.setattr(fit, "read_wakes", lambda path: wakes[Path(path).name])
+    return bench.compare(Path("/nonexistent"), Path("/nonexistent/header.spice"))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_compare_reports_the_worst_rewake(monkeypatch, order):
+    transistor = [(20e-9, 48e-9), (100e-9, 55e-9)]
+    model = [(20e-9, 54e-9), (100e-9, 51e-9)]
+    out = fake_compare(monkeypatch, (55e-9, 0.04, transistor[::order]), (51e-9, 0.042, model[::order]))
+    assert out["wake_err_pct"] == pytest.approx(100 * 4 / 55)
+    assert out["overshoot_mv"] == pytest.approx(40) and out["model_overshoot_mv"] == pytest.approx(42)
+    assert out["rewake20_err_pct"] == pytest.approx(12.5)
+    assert out["rewake100_err_pct"] == pytest.approx(100 * 4 / 55)
+    assert out["rewake20_transistor_ns"] == pytest.approx(48) and out["rewake20_model_ns"] == pytest.approx(54)
+    assert out["rewake_err_pct"] == pytest.approx(12.5)
+    assert out["ugb_mhz"] == 46.0
+    for figure, scale in PARAMETERS.values():
+        assert out[figure] == pytest.approx(scale)
+
+
+def test_compare_with_other_rewakes_fails(monkeypatch):
+    with pytest.raises(bench.BenchError, match="1 re-wakes, the transistors' 2"):
+        fake_compare(monkeypatch, (55e-9, 0.04, [(20e-9, 48e-9), (100e-9, 55e-9)]), (51e-9, 0.04, [(20e-9, 54e-9)]))
+
+
+def test_bench_with_other_arguments_prints_usage(capsys):
+    assert bench.main(["bench.py", "cycle"]) == 2
+    captured = capsys.readouterr()
+    assert "usage:" in captured.err
+    assert captured.out == ""
 
 
 def test_bench_outside_signoff_fails():
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], cwd=ROOT,
-                            capture_output=True, text=True, env=env)
+                            capture_output=True, text=True, env=env, timeout=60)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
     assert result.stdout == ""
@@ -309,7 +897,7 @@ def test_bench_with_a_failing_simulation_fails(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "none.spice"),
                SIGNOFF_NETLIST=str(tmp_path / "none.spice"), SPICE_USERINIT_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], cwd=ROOT,
-                            capture_output=True, text=True, env=env)
+                            capture_output=True, text=True, env=env, timeout=120)
     assert result.returncode != 0
     assert "loop run failed" in result.stderr
     assert result.stdout == ""
