@@ -79,7 +79,7 @@ SPEC_CORNERS := tt,slow_cold,slow_hot,fast_hot,slow_cold_bcs,fast_cold,fast_cold
 TOLERANCE_CORNERS := slow_cold_bcs,fast_cold_wcs,fast_hot
 RECORD_PAGE := python3 doc/records.py
 
-.PHONY: psrr noise nobias overdrive loop-samples tolerance
+.PHONY: psrr noise nobias overdrive loop-samples tolerance model-loads
 
 PSRR_RUN = signoff sim $(RECORD_CONFIG) psrr --corner $(SPEC_CORNERS) --at vref=0.8,0.9 -j 3 --out build/rec/psrr
 psrr:
@@ -113,3 +113,11 @@ TOLERANCE_RUN = signoff sim $(RECORD_CONFIG) tolerance --corner $(TOLERANCE_CORN
 tolerance:
 	$(TOLERANCE_RUN)
 	$(RECORD_PAGE) tolerance --command "$(TOLERANCE_RUN)"
+
+# the model bench at both ends of the load range. its exit status is ignored so that an
+# agreement beyond 15% at 2 pF, where the model rows are not set, is still recorded, and
+# records.py fails on any run that printed no figures
+MODEL_LOADS_RUN = signoff sim $(CONFIG) model --corner tt,slow_cold_bcs --at vref=0.9 --at cload=2p,10p -j 2 --out build/rec/model_loads
+model-loads:
+	-$(MODEL_LOADS_RUN)
+	$(RECORD_PAGE) model_loads --command "$(MODEL_LOADS_RUN)"

@@ -82,11 +82,11 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every row below is held at each of twelve corners and at vref 0.8 and 0.9 V, except power and function_tt, which the specification states at tt, and offset_sigma, a 30-sample fixed-seed mismatch run at tt. The corners are tt, slow_cold, slow_hot and fast_hot of the specification, and slow_cold_bcs, fast_cold, fast_cold_wcs, fast_cold_rw_cb, slow_hot_rb_cw, typical_low_hot, fs_low_hot and ff_low_hot, the crossings of the specified ranges that bound the loop (doc/crossings.rst). The rows are held by ``signoff``, the sign-off command of this machine, on the netlist that it extracts from the drawn cell (capacitance only), with the testbench's enable inverter, a kit cell, extracted from the kit's own layout. Rows marked model come from the Verilog-A model, whose parameters are fitted at each corner to block runs of the same extracted netlist. pair_saturation, phase_margin_cold, wake_tail and model_ugb are rows of the project's own, and wake_stretch is a stretch row that gates nothing. The typical figure is the worst at tt over the row's references and loads.
+Every row below is held at each of twelve corners and at vref 0.8 and 0.9 V, except power and function_tt, which the specification states at tt, and offset_sigma, a 30-sample fixed-seed mismatch run at tt. The corners are tt, slow_cold, slow_hot and fast_hot of the specification, and slow_cold_bcs, fast_cold, fast_cold_wcs, fast_cold_rw_cb, slow_hot_rb_cw, typical_low_hot, fs_low_hot and ff_low_hot, the crossings of the specified ranges that bound the loop (doc/crossings.rst). The rows are held by ``signoff``, the sign-off command of this machine, on the netlist that it extracts from the drawn cell (capacitance only), with the testbench's enable inverter, a kit cell, extracted from the kit's own layout. Rows marked model come from the Verilog-A model, whose parameters are taken at each corner from block runs of the same extracted netlist. pair_saturation, phase_margin_cold, wake_tail, model_rewake and model_ugb are rows of the project's own, and wake_stretch is a stretch row that gates nothing. The typical figure is the worst at tt over the row's references and loads.
 
 .. include:: results.rst
 
-The loop rows keep the least margin at their worst corner: phase margin 1.7 degrees, bandwidth 0.9 MHz and loop gain 0.74 dB. Under mismatch, with 30 fixed-seed samples at each row's worst corner (``make loop-samples``, doc/records.rst), every sample still meets its limit, and the worst are 56.69 degrees, 30.14 MHz and 50.65 dB. model_agreement keeps 0.6 points at fast_cold_rw_cb. The design failures behind these margins are recorded in doc/failures.rst.
+The loop rows keep the least margin at their worst corner: phase margin 1.7 degrees, bandwidth 0.9 MHz and loop gain 0.74 dB. Under mismatch, with 30 fixed-seed samples at each row's worst corner (``make loop-samples``, doc/records.rst), every sample still meets its limit, and the worst are 56.69 degrees, 30.14 MHz and 50.65 dB. model_agreement misses its limit by 0.6 points at fast_cold_wcs and stands in signoff/pending, and model_rewake keeps 0.6 points at slow_cold. The design failures behind these margins are recorded in doc/failures.rst.
 
 Wake-up
 -------
@@ -128,34 +128,56 @@ With en held high while vdd ramps from 0 to its final value over 1 us, vout foll
      - 5.3 mV
      - 17.0 mV
 
-When en toggles in bursts, the wake-up depends on how long en was low. After 100 ns or more the cell is parked again and wakes as from a long park. After about 20 ns the preset is only partly recharged, but n1, nd and vout have not reached their park levels either, so the cell wakes in 48 to 53 ns, no later than from a long park. The figures come from the burst bench of sweeps/records.toml (``make records`` on commit 43be8d8, on 1 us, vref 0.9 V, extracted netlist).
+When en toggles in bursts, vout falls toward vss while en is low, and the wake-up depends on how far the cell has parked. The dip is the lowest vout from the falling edge of en until the wake-up, taken below the value that vout had settled to 1 ns before en fell. After 100 ns or more the cell is parked again, vout reaches vss and undershoots it by 9 to 26 mV within 26 ns of the rising edge, and the cell wakes as from a long park. After 10 or 20 ns vout has fallen by 121 to 753 mV, the preset is only partly recharged and n1 and nd have not reached their park levels either. The cell then wakes in 45 to 56 ns, at most 1.1 ns later than from a long park (fast_hot, 20 ns off) and up to 26 ns earlier (slow_cold_bcs, 10 ns off). The figures come from the burst bench of sweeps/records.toml, run as ``signoff sim sweeps/records.toml burst --corner CORNER --at vref=0.9 -j 1`` at each corner (as in ``make records``) on commit 0933d25. en is on for 1 us between the off times, with vref 0.9 V, 10 pF and the string on the extracted netlist.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 14 14 14
+   :widths: 20 10 10 10 10 10 10
 
-   * - Wake-up to 1 mV after en was low for
-     - tt
-     - slow_cold_bcs
-     - fast_hot
+   * - en low for
+     - dip, tt
+     - dip, slow_cold_bcs
+     - dip, fast_hot
+     - wake-up to 1 mV, tt
+     - wake-up to 1 mV, slow_cold_bcs
+     - wake-up to 1 mV, fast_hot
    * - a long park (the first edge)
+     - from vss
+     - from vss
+     - from vss
      - 55.8 ns
      - 71.2 ns
      - 52.0 ns
+   * - 10 ns
+     - 217 mV
+     - 121 mV
+     - 366 mV
+     - 55.8 ns
+     - 44.8 ns
+     - 52.1 ns
    * - 20 ns
-     - 48.2 ns
+     - 633 mV
+     - 415 mV
+     - 753 mV
+     - 48.1 ns
      - 51.6 ns
      - 53.1 ns
    * - 100 ns
+     - 927 mV
+     - 924 mV
+     - 910 mV
      - 55.1 ns
      - 69.4 ns
      - 52.1 ns
    * - 1 us
+     - 927 mV
+     - 924 mV
+     - 910 mV
      - 55.4 ns
      - 69.9 ns
      - 52.0 ns
 
-The long burst record runs on the model: 1000 enable cycles with on times drawn uniform over 1 to 10 us and off times log-uniform over 10 ns to 5 us from a fixed seed (``python3 model/burst.py FIGURES CORNER 0.9``), with the parameters that the model bench fitted at each corner in ``signoff run signoff/navbuf.toml`` on commit 43be8d8 (vref 0.9 V). Every on period settled within 1 mV.
+The long burst record runs on the model: 1000 enable cycles with on times drawn uniform over 1 to 10 us and off times log-uniform over 10 ns to 5 us from a fixed seed. ``make burst CORNER=CORNER`` runs the model bench at the corner with vref 0.9 V and 10 pF (``signoff sim signoff/navbuf.toml model --corner CORNER --at vref=0.9 -j 1``) and then ``python3 model/burst.py build/signoff/navbuf.sim.model/spec/model/CORNER_vref_0.9 CORNER 0.9`` with the parameters that the bench took from the block runs. It was run at tt, slow_cold_bcs and fast_hot on commit e37957a. Every on period settled within 1 mV.
 
 .. list-table::
    :header-rows: 1
@@ -166,23 +188,56 @@ The long burst record runs on the model: 1000 enable cycles with on times drawn 
      - slow_cold_bcs
      - fast_hot
    * - worst wake-up to 1 mV
-     - 59.0 ns
-     - 77.1 ns
-     - 57.3 ns
+     - 58.3 ns
+     - 66.2 ns
+     - 53.3 ns
    * - off time before the worst edge
-     - 14.3 ns
-     - 44.6 ns
      - 10.0 ns
+     - 351 ns
+     - 15.8 ns
    * - median wake-up
-     - 52.6 ns
-     - 68.3 ns
-     - 50.4 ns
+     - 51.4 ns
+     - 66.2 ns
+     - 49.6 ns
    * - on periods not settled
      - 0
      - 0
      - 0
 
-On the burst bench's own sequence (``python3 model/burst.py --bench``, same parameters) the model wakes 3 to 6% earlier than the transistors from a long park and after 100 ns and 1 us off. After 20 ns off it wakes later, in 55.6, 71.9 and 54.8 ns at tt, slow_cold_bcs and fast_hot against 48.2, 51.6 and 53.1 ns on the transistors, because the model lands the partly recharged preset lower than the circuit does and holds no memory of n1, nd and vout short of their park levels. The record therefore overstates the wake-up after off times of a few tens of ns, by up to 39% at slow_cold_bcs, and the transistor figures of the table above apply there.
+The model was also run on the burst bench's own sequence with the same parameters (``python3 model/burst.py --bench build/signoff/navbuf.sim.model/spec/model/CORNER_vref_0.9 CORNER 0.9``, same commit). The table gives the model's wake-up to 1 mV and, in parentheses, its difference from the transistors' wake-up in the table above, in percent of the transistors'.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14
+
+   * - Model on the burst bench, en low for
+     - tt
+     - slow_cold_bcs
+     - fast_hot
+   * - a long park (the first edge)
+     - 51.4 ns (-7.8%)
+     - 66.2 ns (-7.0%)
+     - 49.6 ns (-4.7%)
+   * - 10 ns
+     - 58.3 ns (+4.5%)
+     - 55.8 ns (+24.8%)
+     - 50.8 ns (-2.5%)
+   * - 20 ns
+     - 52.5 ns (+9.1%)
+     - 53.0 ns (+2.7%)
+     - 52.1 ns (-1.8%)
+   * - 100 ns
+     - 51.4 ns (-6.8%)
+     - 66.0 ns (-4.9%)
+     - 49.6 ns (-5.0%)
+   * - 1 us
+     - 51.4 ns (-7.2%)
+     - 66.2 ns (-5.3%)
+     - 49.6 ns (-4.7%)
+
+From a long park and after 100 ns and 1 us off the model wakes 4.7 to 7.8% earlier than the transistors. The record's worst wake-up at slow_cold_bcs, which follows a long park, is therefore 5 ns short of the transistors' 71.2 ns. After 10 ns off at slow_cold_bcs the model wakes 11 ns late, because its delay before vout parks (delay_out, 12.7 ns at that corner) is longer than the off time. Its vout dips by 9 mV where the transistors' dips by 121 mV, then overshoots and leaves the 1 mV band for the last time at 55.8 ns.
+
+Over these runs and the model's record at 2 and 10 pF (``make model-loads`` at tt and slow_cold_bcs, doc/records.rst), the model holds to 15% at both loads from a long park and after 100 ns off, at 10 pF after every off time from 10 ns to 1 us except 10 ns at slow_cold_bcs (24.8%), and at 2 pF after 20 ns off at tt but not at slow_cold_bcs (29.9%). The 10 ns and 1 us off times, fast_hot and the 1000-cycle record were not run at 2 pF, and none of these model records was run with vref 0.8 V.
 
 Loop
 ----
@@ -253,7 +308,7 @@ With vin raised above 0.90 V at vdd 1.08 V, vout follows within 0.60 mV at 0.95 
 Model
 -----
 
-model/navbuf.va is a continuous-time Verilog-A model for OpenVAF. It senses en against vdd/2 through a tanh, because OpenVAF gives no event functions, and holds eight states:
+model/navbuf.va is a continuous-time Verilog-A model of wake-up and settling for OpenVAF. It senses en against vdd/2 through a tanh, because OpenVAF gives no event functions, and holds eight states:
 
 .. list-table::
    :header-rows: 1
@@ -261,39 +316,73 @@ model/navbuf.va is a continuous-time Verilog-A model for OpenVAF. It senses en a
 
    * - State
      - Equation
+   * - gate
+     - the enable buffer, a first-order lag of the sensed enable whose threshold gives the delays delay_on and delay_off to the switches
+   * - pin
+     - the bias pin, recharged by the outside source while parked and drained by the bias diode while awake, with the diode's current exp((pin - vbn) / diode_slope) times the source's at the working level
    * - charge
-     - the preset's charge, 1 when full, dumped onto the bias line with tau_bias after the edge and recharged with tau_recharge while en is low
-   * - bias
-     - the bias line, 0 parked and 1 settled, landed at land times the charge and filled through the bias diode with tau_fill, plus kick times the step of vout through kick_swing as the sink's drain leaves vss; the tail current is exp(bias_slope vbn (bias - 1))
+     - the bias line's charge, shared with the pin through the isolation switch with tau_bias, the pin holding share of the capacitance, and parked to vss with park_bias. The line's capacitance falls by kick as the sink's drain follows vout out of vss over kick_swing, which kicks vbn up. The tail current is exp(bias_slope (vbn - vbn0) + bias_curve (vbn - vbn0)^2) of its working value
    * - fall
-     - n1 from vdd to the turn-on of M6, discharged by the tail current in t_n1
+     - n1 from vdd, discharged by what M2 takes beyond M4's current in t_n1 to where M6 turns on, and on to its working level n1_working. Parked, it returns to vdd with park_n1 while vout's fall pulls it down through Cc (n1_coupling)
    * - mirror
-     - nd from vdd, discharged in t_mirror by M1's share of the tail and the bleeder (bleed times that share) before the mirror conducts
+     - nd from vdd, discharged by M1's share of the tail and the bleeder (bleed of half the tail) in t_mirror for the whole fall, and pulled by n1's fall through M4 (mirror_coupling), until the mirror conducts at mirror_share of the fall; parked with park_nd
    * - load
      - M4's current, following M1's share through the mirror's pole tau_mirror once the mirror conducts
    * - stage1
-     - the first stage into Cc, M2's share of the tail less M4's current, slew-limited at slew_rate times the tail current, with unity-gain frequency ugb and the pair's share a tanh of the error
+     - the first stage into Cc: M2's share of the tail less M4's current, slew-limited at slew_rate times the tail current, with the pair's share a tanh of the error and a unity-gain frequency ugb that follows the tail current to the power ugb_slope; parked toward vss with tau_out
    * - stage2
      - the second pole fp2, settling onto (1 + gain_error) vin + offset
 
-When en falls, vout parks with tau_out, and vbn, nd and n1 with park_bias, park_nd and park_n1. The parameters come from three decks of the extracted cell at the same corner, run inside the model bench:
+The pin, the line, n1, nd and vout relax toward their parked levels while en is low, so a re-wake after a short off time starts where the circuit is. The load enters through the second pole, the unity-gain frequency and the slew rate, which are taken at the bench's load.
+
+Every parameter comes from a block run of the extracted cell at the same corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, inside the model bench (model/bench.py, bench ``model`` of signoff/navbuf.toml). model/fit.py gives the deck beside each function. None of them is the run that the model is compared with.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 40
+   :widths: 22 44 34
 
-   * - Deck
-     - Parameters
-   * - model/loop.sp: operating point, settled sweep at vref plus and minus 50 mV, bias sweep of 9 to 11 uA, loop gain at 10 and 5 pF with nd over M1's gate
-     - offset, gain_error, vbn, bias_slope, tau_mirror (nd over M1's gate fitted to one pole with a term for vout leaking in through the loop), then ugb and fp2 so that the three-pole loop has the transistors' crossover and phase margin at 10 pF
-   * - model/cycle.sp: one wake-up from a long park and the park that follows, with steps of at most 0.5 ns
-     - tau_bias, land, tau_fill, kick, kick_swing and slew_rate from the wake-up, tau_out, tau_recharge, park_bias, park_nd and park_n1 from the park
-   * - model/balance.sp: a start-up with the pair balanced
-     - t_mirror, taken at 0.25 of the fall of nd, one constant for every corner
+   * - Parameter
+     - Taken as
+     - Deck
+   * - vbn, bias_slope, bias_curve
+     - the bias line at 10 uA, and ln(I) against vbn as a quadratic over 5 to 20 uA
+     - model/loop.sp, bias sweep
+   * - offset, gain_error
+     - vout against vin 50 mV either side of vref
+     - model/loop.sp, settled sweep
+   * - ugb, fp2, tau_mirror
+     - nd over M1's gate for the mirror's pole, then the integrator and second pole that cross at the loop's crossover with its phase margin at the bench's load
+     - model/loop.sp, loop gain
+   * - ugb_slope
+     - the integrator's unity-gain frequency at 8 and 12 uA of bias
+     - model/loop.sp, loop gain
+   * - delay_on, share, tau_bias, diode_slope
+     - the pin and the line landing from a full pin after a long park and from a pin recharged for 22 ns, with vout held at vss
+     - model/balance.sp
+   * - kick, kick_swing
+     - the line while vout is ramped by a source from vss to vref at the slew rate of a wake-up
+     - model/balance.sp
+   * - t_n1, n1_working
+     - the tail time from the edge until M6 overtakes the pull of Cc, where the current of the source holding vout at vss turns, with the loop open at its starting state, and n1 there against its working level
+     - model/open.sp
+   * - t_mirror, bleed, mirror_coupling
+     - nd's fall to a quarter of its swing with the pair off, with M1 off and with the pair balanced, and the fall of n1 by then in each
+     - model/bleed.sp, open.sp, balance.sp
+   * - mirror_share
+     - where nd settles with the pair off, as M3 carries the bleeder's current
+     - model/bleed.sp
+   * - slew_rate
+     - a reference step of vref - 50 mV while enabled, from where n1 has settled to 300 mV before the end, over the tail time
+     - model/step.sp
+   * - delay_off, tau_out, park_bias, park_nd, park_n1, n1_coupling, recharge, recharge_knee
+     - the park of the settled cell after en falls: vout, vbn and nd as exponentials, n1 with the pull of vout's fall, the pin's recharge slope and the knee below vdd
+     - model/step.sp
 
-Two parameters are set from the same cycle run that the model is compared with: t_n1, so that the model's vout starts to rise when the transistors' does, and bleed, so that the model overshoots as far as the transistors. The comparison therefore judges the settling after the overshoot. The bench runs the model's wake-up and prints each fitted figure with wake_err_pct, 100 abs(t_model - t_transistor) / t_transistor, against the cycle run's wake-up. The short bench model_loop runs the loop deck alone and prints the unity-gain bandwidth at 5 pF that the model takes from it, which the project's row model_ugb holds to 30 MHz and the half-tail fault must fail.
+The bench then runs the transistors on model/cycle.sp, a wake-up from a long park held settled for 1 us, then en low for 20 ns, high for 500 ns, low for 100 ns and high for 500 ns, and the model on the same sequence (model/model.sp). It prints wake_err_pct, 100 abs(t_model - t_transistor) / t_transistor for the wake-up, which the specification's row model_agreement holds to 15%, and the same for the two re-wakes, whose worse is the project's row model_rewake. From that run only the transistors' wake-up times and overshoot are read. The short bench model_loop runs the loop deck alone and prints the unity-gain bandwidth at 5 pF that the model takes from it, which the project's row model_ugb holds to 30 MHz and the half-tail fault must fail.
 
-On the extracted cell every one of the 24 runs agrees within 15%, and all but four within 8.6%. The least margin is at fast_cold_rw_cb and fast_cold_wcs (14.4 and 13.9% with vref 0.9, model early), where the transistors ring at about 100 MHz after the overshoot with an undershoot as large as the overshoot, while the model damps after the undershoot. The figures of each corner are in the second results table.
+On the extracted cell (``signoff run signoff/navbuf.toml`` on commit e37957a) the model predicts the wake-up within 9.9% at 22 of the 24 runs and the re-wakes after 20 and 100 ns off within 14.4% at all 24. The agreement of each corner for the wake-up and both re-wakes is in the second results table. At fast_cold_wcs (ff, 1.32 V, -40 C, passives at wcs) it misses model_agreement, waking in 37.2 ns against 44.0 ns with vref 0.9 (15.6%) and 15.1% off with 0.8. There the transistors slow down towards the end of the slew and overshoot by 26 mV, while the model overshoots by 49 mV and settles sooner. The row stands in signoff/pending with the attempts recorded in doc/failures.rst.
+
+The model's record at 2 and 10 pF and on the burst bench's own sequence is given under power-up and burst operation above (``make model-loads`` and ``make burst``). It holds to 15% at both loads from a long park and after 100 ns off, and at 10 pF after every off time from 10 ns to 1 us, except 10 ns at slow_cold_bcs (24.8%). At 2 pF after 20 ns off it holds at tt (12.9%) but not at slow_cold_bcs (29.9%). For shorter off times and lighter loads at the slow cold corners the transistor figures of that section apply.
 
 Layout
 ------

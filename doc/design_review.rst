@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of navbuf was reviewed before design work against the specification and the locked limits, by hand calculation from the kit's process figures and model cards. A second review of the plan later added three cases (R11 to R13), a review of the built design, which had moved away from the plan, added R14 to R17, a review of commit 4c59c73 before the layout added F1 to F4, and a review of commit c37abae added F5 to F9. Each line gives the failing case, its severity, the fix taken into the design and the row or run that covers it. No limit was eased for any of them.
+The plan of navbuf was reviewed before design work against the specification and the locked limits, by hand calculation from the kit's process figures and model cards. A second review of the plan later added three cases (R11 to R13), a review of the built design, which had moved away from the plan, added R14 to R17, a review of commit 4c59c73 before the layout added F1 to F4, a review of commit c37abae added F5 to F9, and a review of commit 43ee969 added F10 and F11. Each line gives the failing case, its severity, the fix taken into the design and the row or run that covers it. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,13 @@ The plan of navbuf was reviewed before design work against the specification and
      - minor
      - signoff/navbuf.toml lists sg13g2_inv_1 with parasitics "c", so the inverter runs from the kit's layout, extracted, and signoff reports the rows as met on the configured netlists.
      - signoff's source of each row in ``signoff run signoff/navbuf.toml``
+   * - F10
+     - The model was fitted to the run that it is compared with. The start delay of n1 was iterated until the model's vout started when the transistors' did in the compared wake-up, the bleeder until it overshot as far, and the bias line's landing, fill and kick and the slew rate were read from that same wake-up, so model_agreement judged only the settling after the overshoot. On runs it was not fitted to the model missed, waking in 71.9 ns against 51.6 ns after 20 ns off at slow_cold_bcs (39%).
+     - serious
+     - Every parameter now comes from block runs of the extracted cell at the corner that are not the compared wake-up (model/loop.sp, open.sp, bleed.sp, balance.sp and step.sp), and the compared run gives only the transistors' wake-up, overshoot and re-wake times. The pin and the bias line, n1, nd and vout park toward their parked levels with the time constants of the park, so that a re-wake starts where the circuit is, and the second pole and slew rate are measured at the bench's load.
+     - model_agreement as a prediction, and the project's row model_rewake, in ``signoff run signoff/navbuf.toml``
+   * - F11
+     - A short off time costs a whole wake-up, which the datasheet did not state. With en low for 10 ns vout falls by 112 to 365 mV (the clamp and the string) and is back within 1 mV 53 to 57 ns after en returns at tt, slow_cold and fast_hot.
+     - minor
+     - The datasheet gives the dip and the wake-up after 10, 20 and 100 ns and 1 us off at tt, slow_cold_bcs and fast_hot from the transistor burst bench.
+     - ``make records`` (burst bench of sweeps/records.toml), and model_rewake

@@ -140,6 +140,32 @@ The model now holds seven states: the preset charge, the bias line and its kick,
 
 The model now carries M4's current as a state behind the mirror's pole, fitted from nd over M1's gate in the loop deck's ac runs, and ugb and fp2 are solved so that the three-pole loop keeps the transistors' crossover and phase margin at 10 pF. The bleeder share then fits between 0.014 and 0.40 and the model's overshoot lies within 0.5 mV of the transistors'. The row is met, and the fast cold corners keep the least margin, because the model still damps the ring after the undershoot faster than the transistors. The figures of each run are in the README.
 
+Up to commit 43ee969 two of those parameters, the n1 start delay and the bleeder share, were iterated against the compared wake-up itself, and the bias line's landing, fill and kick and the slew rate were read from it. The row then judged only the settling after the overshoot, and after 20 ns off the model woke up to 39% late at slow_cold_bcs. The model was rebuilt from block runs alone (below).
+
+Model from block runs
+---------------------
+
+Every parameter of the model now comes from block runs of the extracted cell at the corner, and the compared run gives only the transistors' wake-up, overshoot and re-wake times. Each step below was judged with the model bench at the 24 corner and reference pairs of the CI run, on the extracted cell of commit 43ee969 with the working-tree changes of the step, on the wake-up (model_agreement) and the re-wakes after 20 and 100 ns off (model_rewake). The failures on the way, in order:
+
+1. The bias line's landing was first taken with vout held at its final value. vbn then landed at 101% of its level at tt, against 93% in a wake-up, because M7b is in triode while vout is at vss and its gates load the line more than in saturation. The landing is now taken with vout held at vss, and the change of that load as vout rises is the kick, fitted from a ramp of vout in the same deck.
+2. The bleeder share from the open start-up (M1 off) against the balanced one came to 0.24, four times the unit ratio, because n1's fall pulls nd down through the gate-drain capacitance of M4. A third deck starts the cell with both gates of the pair at vss, so that the bleeder, the pull of n1 and M1's half of the tail are told apart.
+3. With the mirror conducting at a quarter of nd's fall, the model overshot by 11 mV against 40 mV at tt. M3 carries little current until nd is near its level, so the model's mirror now turns on where nd settles with the pair off, where M3 carries the bleeder's current (0.53 to 0.84 of the fall).
+4. A bias line filled through one time constant landed too low after a short park (0.27 against 0.33 V at tt after 20 ns off). The pin and the line now share their charge through the isolation switch while the bias diode draws from the pin with an exponential law, fitted to two landings in the balance deck, from a full pin and from a pin recharged for 22 ns. The first fitting run integrated the diode by forward Euler at 0.2 ns and drained the pin too fast, so the model landed 10% away from the fit. The fit now follows the model's own enable delay and integrates backward with a finer step just after the switches close.
+5. With n1's fall timed to its working level the model started 3 ns late at the hot low-supply corners and missed by 16 to 17% at ff_low_hot, fs_low_hot and typical_low_hot. vout turns where M6 overtakes the pull of Cc, which the open start-up shows as the turn of the current of the source that holds vout, 1 to 3.5 ns before n1 reaches its working level. The model turns M6 on there, and the worst of those corners came to 10%.
+6. With a fixed gm of the pair the model settled early after a re-wake with the tail still 20% low, and missed by 30.6% after 20 ns off at slow_hot with vref 0.8. The pair's gm now follows the tail with the exponent of two loop runs at 8 and 12 uA (0.56 to 0.93), and the worst re-wake came to 16.1%. The exponent is highest at fast_cold_wcs, where the wake-up went from 13.9 to 17.5% (model early).
+7. The slew rate was taken over 10 to 50% of a 0.7 V reference step. The transistors slew fastest just after the slew sets in, near vout 0.3 V, and 10 to 15% slower above 0.5 V, so that window gave too fast a slew for most of a wake-up. The step now starts 50 mV above vss, and the slew rate is taken from where n1 has settled to 300 mV before the end. fast_cold_wcs came to 15.6%.
+8. vout's park was started with the switches' delay, taken from where vout's exponential begins (7.7 ns at tt). The bias pin's recharge then started about 2 ns late, and after 20 ns off the model landed vbn 4% low and woke 14.3% late at tt. The switches' delay is now taken where vbn falls to half its level, and vout parks after a delay of its own. The worst re-wake came to 14.4% (slow_cold, model early).
+
+The model then meets model_rewake at every corner and model_agreement at every corner but fast_cold_wcs, where it wakes in 37.2 ns against 44.0 ns with vref 0.9 (15.6%) and 15.1% off with 0.8, and overshoots by 49 mV against 26 mV (``signoff run signoff/navbuf.toml`` on commit e37957a). There the loop's phase margin of 63 degrees at 10 pF gives a second pole of 180 MHz (130 MHz at fast_cold with passives at bcs), and the transistors slow down towards the end of the slew and ring, as the model does not. Three attempts at that corner did not close it:
+
+1. A slew rate following the tail with an exponent below one. With 0.5 the wake-up at fast_cold_wcs came to 10.7%, but the re-wake after 20 ns off at slow_cold went from 8.5 to 19.7%, and a step at 15 uA of bias showed the slew rising with the tail as its first power (89.6 against 56.6 V/us for 1.49 times the tail at fast_cold_wcs), so it was not kept.
+2. A slew rate falling linearly with vout, fitted to the step. From where the rise first reaches 90% of its steepest, the worst wake-up was 15.5% (ff_low_hot, where the slew sets in slowly and the fall came out negative) and the worst re-wake 20.1%. From where n1 has settled, fast_cold_wcs came to 19.1%, since the slew falls by steps and not along a line. With the window ending 200 mV before the end in place of 300 mV, fast_cold_wcs came to 15.1% and the re-wake at slow_hot to 15.1%.
+3. A second pole from the loop's magnitude alone (236 MHz at fast_cold_wcs), and a pole with a zero fitted to the loop from 2 to 400 MHz, whose zero stayed at the edge of its grid with large residuals. Neither gives a slower approach than the phase margin does.
+
+With the kick left out the wake-up there comes to 7%, and without the exponent of the pair's gm to 14%, but the kick is measured in the balance deck and follows the transistors' vbn within 2 mV through that wake-up, and the exponent is measured in the loop runs, so neither was dropped. model_agreement stands in signoff/pending with its best figure, and the figures of every run are in the README and the datasheet.
+
+Outside the CI rows, the records of ``make model-loads`` and ``make burst`` on commit e37957a found two misses at slow_cold_bcs: 24.8% after 10 ns off at 10 pF and 29.9% after 20 ns off at 2 pF, with the model late. vout's park delay is taken where its exponential, traced back, meets the whole step (12.7 ns at slow_cold_bcs), while the transistors' vout has already fallen by 104 mV 10 ns after en falls, so the model's vout dips by 9 mV in a 10 ns gap against 121 mV. Taking the delay where vout has fallen by 5%, less what the exponential takes for that, gave 3.1 to 3.3 ns, closed the re-wake at slow_cold after 20 ns off (14.4 to 4.0%), but took slow_cold_bcs after 20 ns off with vref 0.9 from 3.2 to 15.6%, a miss of model_rewake, so it was not kept. The datasheet states over which loads and off times the model holds.
+
 Model bench blocks that stalled or lost their nets
 --------------------------------------------------
 

@@ -48,8 +48,15 @@ SAMPLES = 30
 # the default TOLERANCE_CORNERS of the Makefile
 TOLERANCE_CORNERS = ("slow_cold_bcs", "fast_cold_wcs", "fast_hot")
 TOLERANCE_GOAL_PCT = 2.0
-RECORDS = ("psrr", "noise", "loop_samples", "tolerance", "overdrive", "nobias")
-TARGETS = {"loop_samples": "loop-samples"}
+MODEL_CORNERS = ("tt", "slow_cold_bcs")
+MODEL_LOADS = ("2p", "10p")
+# spec rows of the model bench's agreements, each with the figures it judges
+MODEL_ROWS = {"model_agreement": ("wake_err_pct",),
+              "model_rewake": ("rewake20_err_pct", "rewake100_err_pct")}
+MODEL_LABELS = {"wake_err_pct": "from a long park", "rewake20_err_pct": "after 20 ns off",
+                "rewake100_err_pct": "after 100 ns off"}
+RECORDS = ("psrr", "noise", "loop_samples", "tolerance", "overdrive", "nobias", "model_loads")
+TARGETS = {"loop_samples": "loop-samples", "model_loads": "model-loads"}
 
 
 class RecordError(Exception):
@@ -74,11 +81,12 @@ def spec_corners():
     return read_configs()[1]
 
 
-def spec_limit(row):
+def spec_limit(row, bound="min"):
     rows, _ = read_configs()
-    if "min" not in rows.get(row, {}):
-        raise RecordError(f"the specification gives no lower limit for row {row}")
-    return float(rows[row]["min"])
+    if bound not in rows.get(row, {}):
+        side = "lower" if bound == "min" else "upper"
+        raise RecordError(f"the specification gives no {side} limit for row {row}")
+    return float(rows[row][bound])
 
 
 # run folders
@@ -275,6 +283,22 @@ def record_tolerance(base, out):
     return {"runs": runs, "largest": largest}
 
 
+MODEL_NAMES = ["t_transistor_ns", "t_model_ns", "wake_err_pct", "rewake20_err_pct", "rewake100_err_pct",
+               "ugb_load_mhz"]
+
+
+def record_model_loads(base, out):
+    grid = [{"cload": load, "vref": "0.9"} for load in MODEL_LOADS]
+    runs = collect(base, "model", MODEL_CORNERS, grid, MODEL_NAMES, log="command.log")
+    # identical loop figures at both loads would mean that cload never reached the decks
+    for corner in MODEL_CORNERS:
+        crossings = {run["figures"]["ugb_load_mhz"] for run in runs if run["corner"] == corner}
+        if len(crossings) < len(MODEL_LOADS):
+            raise RecordError(f"the loop crossover at {corner} is the same at every load; cload did not reach the decks")
+    limits = {row: spec_limit(row, "max") for row in MODEL_ROWS}
+    return {"runs": runs, "limits": limits}
+
+
 MAKERS = {
     "psrr": record_psrr,
     "noise": record_noise,
@@ -282,6 +306,7 @@ MAKERS = {
     "overdrive": record_overdrive,
     "loop_samples": record_loop_samples,
     "tolerance": record_tolerance,
+    "model_loads": record_model_loads,
 }
 
 
@@ -410,6 +435,30 @@ def page_nobias(result):
     return lines
 
 
+def page_model_loads(result):
+    wake, rewake = (result["limits"][row] for row in MODEL_ROWS)
+    beyond = [f"{where(run)} ({run['figures'][name]:.1f}% {MODEL_LABELS[name]})"
+              for run in result["runs"] for row, names in MODEL_ROWS.items() for name in names
+              if run["figures"][name] > result["limits"][row]]
+    held = ("Every agreement is within its limit at both loads." if not beyond else
+            "The agreement exceeds the limit of its row at " + ", ".join(beyond) + ".")
+    lines = ["Model agreement at 2 and 10 pF", "------------------------------", "",
+             "The model bench was run with vref 0.9 V and a load of 2 and 10 pF at tt and slow_cold_bcs. Every "
+             "parameter of the model comes from block decks of the extracted cell at the same load, and the model "
+             "takes the load through the second pole and the slew rate measured there. The agreement is the "
+             "difference between the model's and the transistors' wake-up to 1 mV, in percent of the "
+             "transistors', on model/cycle.sp: from a long park, and after en was low for 20 ns and for 100 ns. "
+             f"The specification's row model_agreement holds the first to at most {number(wake)}% and the "
+             f"project's row model_rewake the worse of the re-wakes to at most {number(rewake)}%, both at 10 pF. "
+             "The loop crossover at the load "
+             "shows that the load reached the block decks. " + held + " " + source(result), ""]
+    columns = ("ugb_load_mhz", "t_transistor_ns", "t_model_ns", *MODEL_LABELS)
+    rows = [[where(run)] + [f"{run['figures'][name]:.1f}" for name in columns] for run in result["runs"]]
+    lines += table(["Where", "Crossover at the load (MHz)", "Wake-up, transistors (ns)", "Wake-up, model (ns)",
+                    "Agreement, long park (%)", "Agreement, 20 ns off (%)", "Agreement, 100 ns off (%)"], rows)
+    return lines
+
+
 PAGES = {
     "psrr": page_psrr,
     "noise": page_noise,
@@ -417,6 +466,7 @@ PAGES = {
     "tolerance": page_tolerance,
     "overdrive": page_overdrive,
     "nobias": page_nobias,
+    "model_loads": page_model_loads,
 }
 
 INTRODUCTION = [
@@ -454,7 +504,8 @@ def write_page(results=RESULTS, page=PAGE):
         except (KeyError, TypeError) as error:
             raise RecordError(f"{results / (name + '.json')} lacks {error}") from None
     decks = {"psrr": "tb/psrr.sp", "noise": "tb/noise.sp", "loop_samples": "tb/loop.sp",
-             "tolerance": "tb/wake.sp", "overdrive": "tb/overdrive.sp", "nobias": "tb/nobias.sp, tb/nobias_open.sp"}
+             "tolerance": "tb/wake.sp", "overdrive": "tb/overdrive.sp", "nobias": "tb/nobias.sp, tb/nobias_open.sp",
+             "model_loads": "model/cycle.sp, model/model.sp"}
     lines = list(INTRODUCTION)
     for name in RECORDS:
         lines += [f"   * - {sections[name][0]}", f"     - make {TARGETS.get(name, name)}", f"     - {decks[name]}"]

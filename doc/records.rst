@@ -27,6 +27,9 @@ These records hold navbuf beyond the rows of the specification. Each runs outsid
    * - Enabled without bias current
      - make nobias
      - tb/nobias.sp, tb/nobias_open.sp
+   * - Model agreement at 2 and 10 pF
+     - make model-loads
+     - model/cycle.sp, model/model.sp
 
 Supply rejection
 ----------------
@@ -262,3 +265,47 @@ en rises at 300 ns with nothing flowing into ibias, either with the pin left ope
      - 8.5
      - 8.5
      - 874
+
+Model agreement at 2 and 10 pF
+------------------------------
+
+The model bench was run with vref 0.9 V and a load of 2 and 10 pF at tt and slow_cold_bcs. Every parameter of the model comes from block decks of the extracted cell at the same load, and the model takes the load through the second pole and the slew rate measured there. The agreement is the difference between the model's and the transistors' wake-up to 1 mV, in percent of the transistors', on model/cycle.sp: from a long park, and after en was low for 20 ns and for 100 ns. The specification's row model_agreement holds the first to at most 15% and the project's row model_rewake the worse of the re-wakes to at most 15%, both at 10 pF. The loop crossover at the load shows that the load reached the block decks. The agreement exceeds the limit of its row at slow_cold_bcs cload 2p vref 0.9 (29.9% after 20 ns off). From ``signoff sim signoff/navbuf.toml model --corner tt,slow_cold_bcs --at vref=0.9 --at cload=2p,10p -j 2 --out build/rec/model_loads`` on commit e37957a with uncommitted changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Where
+     - Crossover at the load (MHz)
+     - Wake-up, transistors (ns)
+     - Wake-up, model (ns)
+     - Agreement, long park (%)
+     - Agreement, 20 ns off (%)
+     - Agreement, 100 ns off (%)
+   * - tt cload 2p vref 0.9
+     - 47.6
+     - 46.8
+     - 41.0
+     - 12.4
+     - 12.9
+     - 9.8
+   * - tt cload 10p vref 0.9
+     - 43.0
+     - 55.6
+     - 51.4
+     - 7.6
+     - 9.4
+     - 6.2
+   * - slow_cold_bcs cload 2p vref 0.9
+     - 56.1
+     - 64.5
+     - 58.3
+     - 9.6
+     - 29.9
+     - 7.5
+   * - slow_cold_bcs cload 10p vref 0.9
+     - 50.4
+     - 71.1
+     - 66.2
+     - 6.8
+     - 3.2
+     - 4.4

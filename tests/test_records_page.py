@@ -147,6 +147,82 @@ def test_tolerance_largest_move_either_sign(tmp_path):
     assert (largest["corner"], largest["params"]["vref"]) == ("slow_cold_bcs", "0.9")
 
 
+# model agreement at 2 and 10 pf
+
+def model_runs(base, rewake20=None, same_crossover=False):
+    """Model bench runs at each corner and load of the record, every agreement
+    5% except the re-wake after 20 ns at each (corner, load) in REWAKE20."""
+    for corner in records.MODEL_CORNERS:
+        for load in records.MODEL_LOADS:
+            light = load == "2p" and not same_crossover
+            run_folder(base, "model", f"{corner}_cload_{load}_vref_0.9", {
+                "t_transistor_ns": 50, "t_model_ns": 52.5, "wake_err_pct": 5, "rewake100_err_pct": 5,
+                "rewake20_err_pct": (rewake20 or {}).get((corner, load), 5), "ugb_load_mhz": 48 if light else 43,
+                "rewake_err_pct": 5, "fp2_mhz": 900}, log="command.log")
+    return base
+
+
+def test_model_loads_known_answer(tmp_path):
+    summary = records.record_model_loads(model_runs(tmp_path, {("slow_cold_bcs", "2p"): 21.25}), tmp_path)
+    assert summary["limits"] == {"model_agreement": 15, "model_rewake": 15}
+    assert [(run["corner"], run["params"]["cload"]) for run in summary["runs"]] == [
+        ("tt", "2p"), ("tt", "10p"), ("slow_cold_bcs", "2p"), ("slow_cold_bcs", "10p")]
+    assert summary["runs"][2]["figures"]["rewake20_err_pct"] == 21.25
+    summary.update({"command": "make model-loads", "commit": "abc1234"})
+    text = "\n".join(records.page_model_loads(summary))
+    assert "exceeds the limit of its row at slow_cold_bcs cload 2p vref 0.9 (21.2% after 20 ns off)." in text
+    assert "     - 21.2\n" in text
+    assert "From ``make model-loads`` on commit abc1234." in text
+
+
+def test_model_loads_within_limits(tmp_path):
+    summary = records.record_model_loads(model_runs(tmp_path), tmp_path)
+    summary.update({"command": "make model-loads", "commit": "abc1234"})
+    assert "Every agreement is within its limit at both loads." in "\n".join(records.page_model_loads(summary))
+
+
+def test_model_loads_missing_load_fails(tmp_path):
+    base = model_runs(tmp_path)
+    shutil.rmtree(base / "spec" / "model" / "slow_cold_bcs_cload_2p_vref_0.9")
+    with pytest.raises(records.RecordError, match="no run of slow_cold_bcs at cload=2p vref=0.9"):
+        records.record_model_loads(base, tmp_path)
+
+
+def test_model_loads_failed_run_fails(tmp_path):
+    base = model_runs(tmp_path)
+    shutil.copy(CASES / "model_failed.log", base / "spec" / "model" / "tt_cload_10p_vref_0.9" / "command.log")
+    with pytest.raises(records.RecordError, match="prints t_transistor_ns 0 times"):
+        records.record_model_loads(base, tmp_path)
+
+
+def test_model_loads_garbled_agreement_fails(tmp_path):
+    base = model_runs(tmp_path)
+    log = base / "spec" / "model" / "tt_cload_2p_vref_0.9" / "command.log"
+    log.write_text(log.read_text().replace("wake_err_pct = 5\n", "wake_err_pct = nan\n", 1))
+    with pytest.raises(records.RecordError, match="wake_err_pct = nan is not finite"):
+        records.record_model_loads(base, tmp_path)
+
+
+def test_model_loads_load_not_reached_fails(tmp_path):
+    with pytest.raises(records.RecordError, match="cload did not reach the decks"):
+        records.record_model_loads(model_runs(tmp_path, same_crossover=True), tmp_path)
+
+
+def test_model_loads_page(tmp_path):
+    summary = records.record_model_loads(model_runs(tmp_path / "runs"), tmp_path)
+    summary.update({"record": "model_loads", "command": "make model-loads", "commit": "abc1234"})
+    for name in records.RECORDS:
+        if name != "model_loads":
+            shutil.copy(records.RESULTS / f"{name}.json", tmp_path)
+    (tmp_path / "model_loads.json").write_text(json.dumps(summary))
+    assert "Model agreement at 2 and 10 pF" in records.write_page(tmp_path, tmp_path / "records.rst").read_text()
+
+    del summary["limits"]
+    (tmp_path / "model_loads.json").write_text(json.dumps(summary))
+    with pytest.raises(records.RecordError, match="model_loads.json lacks 'limits'"):
+        records.write_page(tmp_path, tmp_path / "records.rst")
+
+
 # page
 
 def test_page_from_results(tmp_path):
@@ -161,7 +237,7 @@ def test_page_from_results(tmp_path):
     saved = json.loads((results / "psrr.json").read_text())
     assert saved["command"] == "make psrr"
     assert saved["commit"]
-    for name in ("noise", "tolerance", "overdrive", "nobias"):
+    for name in ("noise", "tolerance", "overdrive", "nobias", "model_loads"):
         (results / f"{name}.json").write_text("{}")
     with pytest.raises(records.RecordError, match="lacks"):
         records.write_page(results, tmp_path / "records.rst")

@@ -21,7 +21,7 @@ navbuf is a power-gated unity-gain reference buffer on IHP SG13G2 for the burst-
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its limit, typical and worst figure, corner, margin and source, the wake-up at each corner beside its settling tail and overshoot, the power-up and burst behaviour, the supply rejection and noise, and the model. The table below is from the same run, `signoff run signoff/navbuf.toml` on commit 43be8d8, which ended SIGNOFF PASS in 18.0 minutes on the 8 cores of this machine. Every row of navbuf runs on the netlist that signoff extracts from the drawn cell (capacitance only), and the testbench's enable inverter runs from the kit's own layout, extracted. Each row was held at vref 0.8 and 0.9 V at 12 corners: tt, slow_cold, slow_hot and fast_hot of the specification, and slow_cold_bcs, fast_cold, fast_cold_wcs, fast_cold_rw_cb, slow_hot_rb_cw, typical_low_hot, fs_low_hot and ff_low_hot, which the crossings showed to be the worst for the loop (doc/crossings.rst). Power and function_tt are held at tt only, and the offset at tt with 30 fixed-seed mismatch samples. The model rows come from the Verilog-A model, fitted at each corner to block runs of the extracted cell.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its limit, typical and worst figure, corner, margin and source, the wake-up at each corner beside its settling tail and overshoot, the power-up and burst behaviour, the supply rejection and noise, and the model. The table below is from the same run, `signoff run signoff/navbuf.toml` on commit e37957a, which ended SIGNOFF OPEN in 15.5 minutes on the 8 cores of this machine, with every row met but model_agreement, which stands in `signoff/pending` at 15.6% at one corner. Every row of navbuf runs on the netlist that signoff extracts from the drawn cell (capacitance only), and the testbench's enable inverter runs from the kit's own layout, extracted. Each row was held at vref 0.8 and 0.9 V at 12 corners: tt, slow_cold, slow_hot and fast_hot of the specification, and slow_cold_bcs, fast_cold, fast_cold_wcs, fast_cold_rw_cb, slow_hot_rb_cw, typical_low_hot, fs_low_hot and ff_low_hot, which the crossings showed to be the worst for the loop (doc/crossings.rst). Power and function_tt are held at tt only, and the offset at tt with 30 fixed-seed mismatch samples. The model rows come from the Verilog-A model, whose parameters are taken at each corner from block runs of the extracted cell.
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
@@ -35,10 +35,11 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its 
 | offset_sigma | at most 3 mV | 0.95 mV | tt, vref 0.8 | 2.05 mV |
 | disabled_current | at most 1 uA | 0.85 uA | fast_hot, vref 0.9 | 0.15 uA |
 | power | at most 1.1 mW | 1.045 mW | tt, vref 0.9 | 0.055 mW |
-| model_agreement | at most 15 % | 14.4 % | fast_cold_rw_cb, vref 0.9 | 0.6 % |
+| model_agreement | at most 15 % | 15.6 % | fast_cold_wcs, vref 0.9 | -0.6 % (missed, pending) |
 | pair_saturation (own row) | at least 0 mV | 61.1 mV | fs_low_hot, vref 0.9 | 61.1 mV |
 | phase_margin_cold (own row) | at least 55 deg | 56.7 deg | fast_cold_rw_cb, 10 pF, vref 0.9 | 1.7 deg |
 | wake_tail (own row) | at most 20 ns | 10.0 ns | fs_low_hot, vref 0.8 | 10.0 ns |
+| model_rewake (own row) | at most 15 % | 14.4 % | slow_cold, vref 0.9 | 0.6 % |
 | model_ugb (own row) | at least 30 MHz | 30.9 MHz | slow_hot_rb_cw, vref 0.9 | 0.9 MHz |
 
 `signoff run signoff/navbuf_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, 2.64 pF of extracted wiring capacitance, and a settled error at tt of 0.70 mV on the extracted netlist. The cell is 67.1 x 218 um (14,628 um2).
@@ -47,9 +48,9 @@ The loop rows keep the least margin at their worst corner: the phase margin 1.7 
 
 The wake-up settles on no tail: the last exit from 0.5 mV follows the last exit from 1 mV by at most 10.0 ns at any CI corner (1.4 ns at tt), against up to 39 ns before the bias line was mended, and the wake-up time moves by at most 0.7% between reltol 1e-4 and 1e-5 (`make tolerance`, doc/records.rst). Outside CI, at the crossing ff, 1.32 V, 105 C with passives at wcs, the tail is 19.9 ns, the least margin of that row (doc/crossings.rst). The wake-up is 43.8 ns at its shortest (fast_cold_wcs, vref 0.8) and 71.2 ns at its longest (slow_cold_bcs, vref 0.9), and it overshoots by 20.0 mV (slow_hot, vref 0.9) to 69.0 mV (slow_cold_bcs, vref 0.8). That is short of the aim of about 40 ns and 20 mV, because n1 and nd are parked at vdd, and the aim stands in `signoff/pending`.
 
-model_agreement is met at every one of the 24 runs, with 0.6 points left at fast_cold_rw_cb and 1.1 at fast_cold_wcs, where the model is early: the transistors ring at about 100 MHz after the overshoot and the model damps after the undershoot. Every other run is within 8.6%.
+The model predicts the transistors' wake-up within 9.9% at 22 of the 24 runs and their re-wakes after 20 and 100 ns off within 14.4% at all 24, with no parameter taken from the compared run. It misses model_agreement at fast_cold_wcs, where it wakes in 37.2 ns against 44.0 ns with vref 0.9 (15.6%) and 15.1% with 0.8: there the transistors slow down towards the end of the slew and overshoot by 26 mV, against 49 mV in the model. Three attempts at that corner are recorded in doc/failures.rst, and the row stands in `signoff/pending`. model_rewake keeps 0.6 points at slow_cold with vref 0.9, where the model is early after 20 ns off.
 
-At tt with vref 0.9 the loop gain is 58.1 dB, the phase margin at 10 pF 61.7 degrees, the bandwidth at 5 pF 46.2 MHz and the least pair margin 221 mV. rz_gm6, Rz times gm6 at the operating point, is 7.4 at tt and 5.3 to 10.4 over the corners. The planted faults are caught: the Miller capacitor returned to vss, in the netlist and the drawn cell alike, fails phase_margin, the tail drawn with 17 units in place of 34 fails model_ugb, and the plates of Cc swapped in the layout fail lvs in navbuf_core.toml. The open items in `signoff/pending` are the nulling resistor, which sits at 5 to 10 times 1/gm6 rather than near it, the wake-up aims, and the programmable output level, which the specification names as later work.
+At tt with vref 0.9 the loop gain is 58.1 dB, the phase margin at 10 pF 61.7 degrees, the bandwidth at 5 pF 46.2 MHz and the least pair margin 221 mV. rz_gm6, Rz times gm6 at the operating point, is 7.4 at tt and 5.3 to 10.4 over the corners. The planted faults are caught: the Miller capacitor returned to vss, in the netlist and the drawn cell alike, fails phase_margin, the tail drawn with 17 units in place of 34 fails model_ugb, and the plates of Cc swapped in the layout fail lvs in navbuf_core.toml. The open items in `signoff/pending` are model_agreement at fast_cold_wcs, the nulling resistor, which sits at 5 to 10 times 1/gm6 rather than near it, the wake-up aims, and the programmable output level, which the specification names as later work.
 
 ## Circuit
 
@@ -82,7 +83,9 @@ navbuf contains no synthesised logic. Its enable path is two transistor-level in
 
 ## Model
 
-`model/navbuf.va` is a continuous-time Verilog-A model of wake-up and settling, compiled by OpenVAF. It senses en against vdd/2 through a tanh and holds eight states: the preset charge, the bias line with the step that vout gives it as the sink's drain leaves vss, the fall of n1, nd before the mirror conducts, M4's current behind the mirror's pole, the first stage on Cc with its slew limit, and the second pole. The model bench (`model/bench.py`, bench `model` in `signoff/navbuf.toml`) runs three decks of the extracted cell at each corner: the loop block (operating point, settled and bias sweeps, loop gain at 10 and 5 pF), one transient of a wake-up and the park after it, and a start-up with the pair balanced. `model/fit.py` fits the parameters from them, and the bench runs the model's wake-up and prints wake_err_pct with every fitted figure. The start delay and the bleeder's share are set from the very run that the model is compared with, so the agreement covers the settling after the overshoot. The short bench `model_loop` runs the loop block alone and prints the model's bandwidth at 5 pF for the row model_ugb, so that the half-tail fault reruns only that block. The datasheet lists the states and where each parameter comes from.
+`model/navbuf.va` is a continuous-time Verilog-A model of wake-up and settling, compiled by OpenVAF. It senses en against vdd/2 through a tanh and a lag that gives the enable buffer's delays, and holds eight states: that lag, the bias pin and the bias line's charge (shared through the isolation switch, drained by the bias diode, recharged by the outside source while parked, and kicked as the sink's drain follows vout), the fall of n1, nd before the mirror conducts, M4's current behind the mirror's pole, the first stage on Cc with its slew limit, and the second pole. The pin, the line, n1, nd and vout relax toward their parked levels while en is low, so a re-wake starts where the circuit is.
+
+Every parameter comes from block runs of the extracted cell at the same corner, run by the model bench (`model/bench.py`, bench `model` in `signoff/navbuf.toml`): the loop deck (`model/loop.sp`: levels, settled and bias sweeps, loop gain at the bench's load, at 5 pF and at 8 and 12 uA of bias), a start-up with the loop open and vout held at vss (`model/open.sp`), a start-up with the pair off (`model/bleed.sp`), a start-up with the pair balanced and vout held, with a second landing from a partly recharged pin and a ramp of vout (`model/balance.sp`), and a reference step followed by a park (`model/step.sp`). `model/fit.py` takes the parameters from them, naming the deck of each. The bench then runs the transistors and the model on `model/cycle.sp`, a wake-up from a long park followed by re-wakes after 20 and 100 ns off, and prints wake_err_pct for the row model_agreement and rewake_err_pct, the worse re-wake, for the project's row model_rewake. Only the transistors' wake-up times and overshoot are read from that run. The model takes the load through the second pole, the unity-gain frequency and the slew rate measured at the bench's load. The short bench `model_loop` runs the loop deck alone and prints the model's bandwidth at 5 pF for the row model_ugb, so that the half-tail fault reruns only that block. The datasheet lists the states, each parameter with its deck, and the agreement at every corner.
 
 ## Layout
 
@@ -119,18 +122,19 @@ make check    # the tests, the layout and its rule check, both signoff runs, the
 
 `make core` runs `signoff run signoff/navbuf_core.toml`, which holds the drawn cell alone to zero DRC errors, an LVS match and its settled error at tt on the extracted netlist, and plants the plate-swap fault. `signoff/navbuf.toml` names the same GDS, so every row there runs on the netlist that signoff extracts from it.
 
-Three targets make records that CI does not hold, for the datasheet. `make plots` runs the loop, offset and model benches at the corners that bound each curve and draws the PNG plots in `doc/` with `doc/plots.py`. `make burst` runs the model bench at `CORNER` and then the model through 1000 enable cycles with `model/burst.py` (on times of 1 to 10 us and off times of 10 ns to 5 us from a fixed seed), reporting the worst wake-up to 1 mV. `make records` runs the power-up and burst benches of `sweeps/records.toml` on the transistors at tt, slow_cold_bcs and fast_hot. `python3 doc/results.py "RUN"` writes the datasheet's results tables (`doc/results.rst`) from the last `signoff run signoff/navbuf.toml`.
+Three targets make records that CI does not hold, for the datasheet. `make plots` runs the loop, offset and model benches at the corners that bound each curve and draws the PNG plots in `doc/` with `doc/plots.py`. `make burst` runs the model bench at `CORNER` and then the model through 1000 enable cycles with `model/burst.py` (on times of 1 to 10 us and off times of 10 ns to 5 us from a fixed seed), reporting the worst wake-up to 1 mV. `make records` runs the power-up and burst benches of `sweeps/records.toml` on the transistors at tt, slow_cold_bcs and fast_hot, the burst bench with en low for 10 ns, 20 ns, 100 ns and 1 us between 1 us on periods, printing the dip of vout and the wake-up after each. `python3 doc/results.py "RUN"` writes the datasheet's results tables (`doc/results.rst`) from the last `signoff run signoff/navbuf.toml`.
 
-Six more targets make the records of `doc/records.rst` from benches in `sweeps/records.toml`, each run in its own folder under `build/rec`. After the runs, `doc/records.py` writes the record's results file in `doc/records/`, with the commit and the command of the run, and its plot, and then rewrites the page from every results file. A missing run folder, an unread figure or a failed run fails the target.
+Seven more targets make the records of `doc/records.rst`, each run in its own folder under `build/rec`, six from benches in `sweeps/records.toml` and one from the model bench. After the runs, `doc/records.py` writes the record's results file in `doc/records/`, with the commit and the command of the run, and its plot, and then rewrites the page from every results file. A missing run folder, an unread figure or a failed run fails the target.
 
 - `make psrr` runs `tb/psrr.sp` at every corner with vref 0.8 and 0.9 V and reports the supply rejection at tt and at the corner with the least rejection over 1 Hz to 100 MHz.
 - `make noise` runs `tb/noise.sp` at every corner, vref 0.8 and 0.9 V and loads of 2 and 10 pF, and reports the output noise from 1 kHz to 1 GHz and the density at 1 MHz at tt and at the noisiest corner.
 - `make loop-samples` runs the loop bench with 30 mismatch samples at the worst corner of each loop row, and reports each row's worst sample and its margin.
 - `make tolerance` runs the wake deck with reltol 1e-4 and 1e-5 at `TOLERANCE_CORNERS` (slow_cold_bcs, fast_cold_wcs and fast_hot by default, the longest wake-up, the longest settling tail and the corner where the tail was longest before the bias line was mended) through `meas/tolerance.py`, and reports the move of t_wake_ns between the two.
 - `make overdrive` runs `tb/overdrive.sp` at tt and slow_hot with vdd at 1.08 V, and reports where vout stops following vin above 0.90 V, the settled error at 0.95 and 1.00 V and the recovery after vin returns.
+- `make model-loads` runs the model bench at tt and slow_cold_bcs with vref 0.9 V at 2 and 10 pF, and reports the model's agreement with the transistors on the wake-up and on the re-wakes after 20 and 100 ns off at each load.
 - `make nobias` runs `tb/nobias_open.sp` and `tb/nobias.sp` at tt and fast_hot, and reports vout, the supply current and vbn when en is high and no bias current flows.
 
-CI (`.ci/run`) installs the packages, checks that ngspice, Magic, OpenVAF, signoff and the kit are present, and runs `make check`. On a clean clone of commit 8424362 with an empty HOME it passed in 14.3 minutes on the 8 cores of this machine, with 257 tests passed and both signoff runs ending SIGNOFF PASS. `signoff run signoff/navbuf.toml` takes most of that: 120 loop runs for the phase margin and their rerun under the Miller fault, 24 wake-ups, and the model bench's three decks at each of the 24 corner and reference pairs.
+CI (`.ci/run`) installs the packages, checks that ngspice, Magic, OpenVAF, signoff and the kit are present, and runs `make check`. On a clean clone of commit 8424362 with an empty HOME it passed in 14.3 minutes on the 8 cores of this machine, with 257 tests passed and both signoff runs ending SIGNOFF PASS. `signoff run signoff/navbuf.toml` takes most of that: 120 loop runs for the phase margin and their rerun under the Miller fault, 24 wake-ups, and the model bench's five block decks and compared run at each of the 24 corner and reference pairs.
 
 ## Files
 
