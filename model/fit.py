@@ -466,7 +466,7 @@ def conduction_share(time, nd, levels):
 # readers of the block runs
 
 def read_levels(path):
-    """Supply and working levels of vbn, nd, n1 and vout at the loop deck's operating
+    """Supply and working levels of vbn, nd, n1 and vout at the operating point of model/loop.sp
     point. wrdata after an operating point writes one row, under a scale
     column named after the first vector of the circuit."""
     try:
@@ -486,13 +486,14 @@ def read_levels(path):
 
 
 def read_settled(path):
+    """Gain error and offset from the settled sweep of model/loop.sp."""
     data = read_table(path, ["v-sweep", "v(vin)", "v(vout)"])
     return settled_line(data[:, 1], data[:, 2])
 
 
 def read_bias(path):
     """Working level of the bias line at BIAS_CURRENT and the law of the
-    mirrored currents against it."""
+    mirrored currents against it, from the bias sweep of model/loop.sp."""
     data = read_table(path, ["i-sweep", "v(xdut.vbn)"])
     current, bias = data[:, 0], data[:, 1]
     if not current[0] < BIAS_CURRENT < current[-1]:
@@ -503,14 +504,14 @@ def read_bias(path):
 
 
 def read_loop(path):
-    """DC gain in dB, crossing in Hz and phase margin of a loop.dat."""
+    """DC gain in dB, crossing in Hz and phase margin of a loop run of model/loop.sp."""
     data = read_table(path, LOOP_COLUMNS)
     gain_db, ugb_mhz, pm_deg = loop_figures(data[:, 0], data[:, 1] + 1j * data[:, 2])
     return gain_db, ugb_mhz * 1e6, pm_deg
 
 
 def read_mirror(path):
-    """Time constant of the mirror's pole from a loop.dat."""
+    """Time constant of the mirror's pole from a loop run of model/loop.sp."""
     data = read_table(path, LOOP_COLUMNS)
     return mirror_pole(data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4])
 
@@ -528,7 +529,7 @@ def mirror_turn_on(time, en, vdd, vbn, nd, n1, level, law, levels):
 
 
 def read_open(path, level, law, levels):
-    """From the open start-up: t_n1, the tail time from the edge until M6
+    """From the open start-up of model/open.sp: t_n1, the tail time from the edge until M6
     overtakes the pull of Cc on vout, where the current of the source that
     holds vout turns from drawn to given once n1 is on its way down; n1 at
     that moment, where the model turns M6 on; and nd's fall."""
@@ -548,14 +549,14 @@ def read_open(path, level, law, levels):
 
 
 def read_bleed(path, level, law, levels):
-    """From the start-up with the pair off: nd's fall, and the share of it
+    """From the start-up with the pair off of model/bleed.sp: nd's fall, and the share of it
     at which the mirror conducts."""
     time, en, vdd, vbn, nd, n1 = read_table(path, BLEED_COLUMNS).T
     return mirror_turn_on(time, en, vdd, vbn, nd, n1, level, law, levels), conduction_share(time, nd, levels)
 
 
 def read_balance(path, level, law, levels, source):
-    """From the balanced start-up with vout held: the landing of the bias
+    """From the balanced start-up with vout held of model/balance.sp: the landing of the bias
     line from the long park and from the short one, its kick from the ramp
     of vout, and nd's fall. SOURCE is the bias pin's recharge slope and knee."""
     time, en, vdd, vbn, pin, nd, n1, vout = read_table(path, BALANCE_COLUMNS).T
@@ -569,7 +570,7 @@ def read_balance(path, level, law, levels, source):
 
 
 def read_step(path, level, law, levels, pole):
-    """From the reference step and the park after it: the slew rate referred
+    """From the reference step and the park after it of model/step.sp: the slew rate referred
     to the working tail, the delays of the switches (vbn at half its level)
     and of vout's park, and the time constants of the park. POLE is the
     second pole in Hz, whose lag the model adds to vout's park."""
@@ -590,13 +591,14 @@ def read_step(path, level, law, levels, pole):
     park_nd, _ = exponential_park(time, nd, edge, supply)
     park_n1, coupling = n1_park(time, n1, vout, edge + delay_off, supply, levels["n1_on"])
     recharge, knee = recharge_fit(time, pin, edge, supply)
-    return {"slew_rate": rate, "delay_off": delay_off, "delay_out": delay_out, "tau_out": tau_out, "park_bias": park_bias,
-            "park_nd": park_nd, "park_n1": park_n1, "n1_coupling": coupling,
+    return {"slew_rate": rate, "delay_off": delay_off, "delay_out": delay_out, "tau_out": tau_out,
+            "park_bias": park_bias, "park_nd": park_nd, "park_n1": park_n1, "n1_coupling": coupling,
             "recharge": recharge, "recharge_knee": knee}
 
 
 def read_wakes(path):
-    """Wake-up time and overshoot after the first rising edge of en, held to
+    """From the compared run of model/cycle.sp, or the model's of model/model.sp:
+    wake-up time and overshoot after the first rising edge of en, held to
     the wake bench's settled stretch, and the wake-up time after each later
     rising edge with the off time before it."""
     time, en, vout, vdd = read_table(path, WAKE_COLUMNS).T
