@@ -134,7 +134,7 @@ Seven more targets make the records of `doc/records.rst`, each run in its own fo
 - `make model-loads` runs the model bench at tt and slow_cold_bcs with vref 0.9 V at 2 and 10 pF, and reports the model's agreement with the transistors on the wake-up and on the re-wakes after 20 and 100 ns off at each load.
 - `make nobias` runs `tb/nobias_open.sp` and `tb/nobias.sp` at tt and fast_hot, and reports vout, the supply current and vbn when en is high and no bias current flows.
 
-CI (`.ci/run`) installs the packages, checks that ngspice, Magic, OpenVAF, signoff and the kit are present, and runs `make check`. On a clean clone of commit 8424362 with an empty HOME it passed in 14.3 minutes on the 8 cores of this machine, with 257 tests passed and both signoff runs ending SIGNOFF PASS. `signoff run signoff/navbuf.toml` takes most of that: 120 loop runs for the phase margin and their rerun under the Miller fault, 24 wake-ups, and the model bench's five block decks and compared run at each of the 24 corner and reference pairs.
+CI (`.ci/run`) installs the packages, checks that ngspice, Magic, OpenVAF, signoff and the kit are present, and runs `make check`. On a clean clone of commit 7d56af6 with an empty HOME it passed in 14.5 minutes on the 8 cores of this machine, with 390 tests passed, `signoff run signoff/navbuf_core.toml` ending SIGNOFF PASS and `signoff run signoff/navbuf.toml` ending SIGNOFF OPEN with only model_agreement open (15.6% at fast_cold_wcs, in `signoff/pending`) and both faults caught. Only SIGNOFF PASS is signed off. `signoff run signoff/navbuf.toml` takes most of that: 120 loop runs for the phase margin and their rerun under the Miller fault, 24 wake-ups, and the model bench's five block decks and compared run at each of the 24 corner and reference pairs.
 
 ## Files
 
