@@ -14,7 +14,7 @@ from records import crossings, cycles  # noqa: E402
 from wake import wake_time  # noqa: E402
 from wrdata import MeasureError, read_table  # noqa: E402
 
-LEVEL_COLUMNS = ["v(vdd)", "v(xdut.vbn)", "v(xdut.nd)", "v(xdut.n1)", "v(vout)"]
+LEVEL_COLUMNS = ["v(vdd)", "v(xdut.nd)", "v(xdut.n1)"]
 OPEN_COLUMNS = ["time", "v(en)", "v(vdd)", "v(xdut.vbn)", "v(xdut.nd)", "v(xdut.n1)", "i(vhold)"]
 BALANCE_COLUMNS = ["time", "v(en)", "v(vdd)", "v(xdut.vbn)", "v(ibias)", "v(xdut.nd)", "v(xdut.n1)", "v(vout)"]
 BLEED_COLUMNS = ["time", "v(en)", "v(vdd)", "v(xdut.vbn)", "v(xdut.nd)", "v(xdut.n1)"]
@@ -53,12 +53,14 @@ DIODE_SLOPES = np.geomspace(0.04, 0.5, 16)
 KICKS = np.linspace(0, 0.5, 51)
 KICK_SWINGS = np.array([0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.5, 0.8])
 # time step of the bias-line runs, and the windows of the balance run: each
-# landing with vout at vss, and the ramp of vout that kicks the line
+# landing with vout at vss, and the ramp of vout that kicks the line, found
+# where vout leaves vss
 LINE_STEP = 0.2e-9
 FINE_SPAN = 8e-9
 FINE_STEPS = 10
 LANDING_SPAN = 150e-9
-KICK_START = 280e-9
+KICK_FOUND = 0.01
+KICK_LEAD = 20e-9
 KICK_SPAN = 150e-9
 # span and grid of the mirror's pole fit
 MIRROR_SPAN = (1e6, 300e6)
@@ -275,15 +277,16 @@ def bias_fit(time, vbn, pin, edges_up, constants):
 
 def kick_fit(time, vbn, pin, vout, constants, landed):
     """Kick of the bias line and the swing of vout over which it comes, from
-    the ramp of vout after KICK_START with the landing of LANDED: the least-
-    squares fit of line_run() over the grids."""
-    grid = np.arange(KICK_START, KICK_START + KICK_SPAN, LINE_STEP)
-    if grid[-1] > time[-1]:
+    KICK_LEAD before vout first rises KICK_FOUND off vss, with the landing of
+    LANDED: the least-squares fit of line_run() over the grids."""
+    if np.ptp(vout) < 0.1:
+        raise MeasureError("vout does not move in the kick window")
+    begin = first_crossing(time, vout, float(vout[0]) + KICK_FOUND, time[0]) - KICK_LEAD
+    grid = np.arange(begin, begin + KICK_SPAN, LINE_STEP)
+    if grid[0] < time[0] or grid[-1] > time[-1]:
         raise MeasureError("the kick window runs past the record")
     swing = np.interp(grid, time, vout)
-    if np.ptp(swing) < 0.1:
-        raise MeasureError("vout does not move in the kick window")
-    start = (float(np.interp(KICK_START, time, pin)), float(np.interp(KICK_START, time, vbn)))
+    start = (float(np.interp(begin, time, pin)), float(np.interp(begin, time, vbn)))
     target = (np.interp(grid, time, pin), np.interp(grid, time, vbn))
     kick, width = [axis.ravel() for axis in np.meshgrid(KICKS, KICK_SWINGS, indexing="ij")]
     shape = (landed["share"], landed["tau_bias"], landed["diode_slope"], kick, width)
@@ -466,7 +469,7 @@ def conduction_share(time, nd, levels):
 # readers of the block runs
 
 def read_levels(path):
-    """Supply and working levels of vbn, nd, n1 and vout at the operating point of model/loop.sp
+    """Supply and working levels of nd and n1 at the operating point of model/loop.sp
     point. wrdata after an operating point writes one row, under a scale
     column named after the first vector of the circuit."""
     try:
@@ -482,7 +485,7 @@ def read_levels(path):
         raise MeasureError(f"{path} holds a field that is not a number") from None
     if not all(math.isfinite(value) for value in values):
         raise MeasureError(f"{path} holds a value that is not finite")
-    return dict(zip(["vdd", "vbn", "nd", "n1", "vout"], values))
+    return dict(zip(["vdd", "nd", "n1"], values))
 
 
 def read_settled(path):

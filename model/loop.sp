@@ -16,9 +16,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* working levels of the inner nodes
+* working levels of the mirror and the second stage's gate
 op
-wrdata levels.dat v(vdd) v(xdut.vbn) v(xdut.nd) v(xdut.n1) v(vout)
+wrdata levels.dat v(vdd) v(xdut.nd) v(xdut.n1)
 
 * settled vout against vin, 50 mV either side of the reference
 let low = v(ref) - 0.05

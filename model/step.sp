@@ -1,17 +1,17 @@
 navbuf reference step and park from the settled state
 
-.param vref=0.9 cload=10p
+.param vref=0.9 cload=10p start=0.05
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include tb/fixture.sp
 
 * enable high from the start, low from 250 ns
 vstep step 0 pulse(0 {vdd} 250n 0.2n 0.2n 10u 20u)
 
-* vfb held above vout until 20 ns, so that the loop settles vout 50 mV above
-* vss, and then on vout, which is a step of the reference as the loop sees it
+* vfb held above vout until 20 ns, so that the loop settles vout at start,
+* 50 mV above vss, and then on vout, which is a step of the reference as the loop sees it
 * with the pair at its own common mode, over the whole swing of a wake-up
-vsense vfb vout pwl(0 {vref-0.05} 20n {vref-0.05} 20.2n 0)
-.nodeset v(vout)=0.05 v(xdut.n1)={vdd-0.3}
+vsense vfb vout pwl(0 {vref-start} 20n {vref-start} 20.2n 0)
+.nodeset v(vout)={start} v(xdut.n1)={vdd-0.3}
 
 .control
 set num_threads=1

@@ -656,21 +656,21 @@ def test_settled_line_of_one_level_fails():
 
 # operating point
 
-LEVEL_HEADER = " vdd v(vdd) v(xdut.vbn) v(xdut.nd) v(xdut.n1) v(vout)\n"
+LEVEL_HEADER = " vdd v(vdd) v(xdut.nd) v(xdut.n1)\n"
 
 
 def test_levels_of_the_operating_point(tmp_path):
     path = tmp_path / "levels.dat"
-    path.write_text(LEVEL_HEADER + " 1.2e+00 1.2e+00 4.23e-01 8.41e-01 8.52e-01 9.007e-01\n")
-    assert fit.read_levels(path) == {"vdd": 1.2, "vbn": 0.423, "nd": 0.841, "n1": 0.852, "vout": 0.9007}
+    path.write_text(LEVEL_HEADER + " 1.2e+00 1.2e+00 8.41e-01 8.52e-01\n")
+    assert fit.read_levels(path) == {"vdd": 1.2, "nd": 0.841, "n1": 0.852}
 
 
 @pytest.mark.parametrize("body, message", [
-    (LEVEL_HEADER + " 1.2 1.2 0.423 0.841 garbled 0.9\n", "not a number"),
-    (LEVEL_HEADER + " 1.2 1.2 0.423 0.841 nan 0.9\n", "not finite"),
-    (LEVEL_HEADER + " 1.2 1.2 0.423 0.841 0.852\n", "not one operating point"),
-    (LEVEL_HEADER + " 1.2 1.2 0.423 0.841 0.852 0.9\n 1.2 1.2 0.423 0.841 0.852 0.9\n", "not one operating point"),
-    (" vdd v(vdd) v(xdut.vbn) v(xdut.n1) v(xdut.nd) v(vout)\n 1.2 1.2 0.423 0.852 0.841 0.9\n", "not one operating point"),
+    (LEVEL_HEADER + " 1.2 1.2 0.841 garbled\n", "not a number"),
+    (LEVEL_HEADER + " 1.2 1.2 0.841 nan\n", "not finite"),
+    (LEVEL_HEADER + " 1.2 1.2 0.841\n", "not one operating point"),
+    (LEVEL_HEADER + " 1.2 1.2 0.841 0.852\n 1.2 1.2 0.841 0.852\n", "not one operating point"),
+    (" vdd v(vdd) v(xdut.n1) v(xdut.nd)\n 1.2 1.2 0.852 0.841\n", "not one operating point"),
     ("", "not one operating point"),
 ])
 def test_garbled_levels_fail(tmp_path, body, message):
