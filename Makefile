@@ -1,10 +1,10 @@
 CONFIG := signoff/navbuf.toml
 CORNER := tt
-BENCHES := wake loop offset off supply model
+BENCHES := wake loop offset off supply model level level_loop codestep clip logic gates flow
 VREF := 0.9
 RECORDS := tt slow_cold_bcs fast_hot
 
-.PHONY: check test signoff core pending crossings layout rules layout-png plots burst records $(BENCHES)
+.PHONY: check test signoff core pending crossings layout rules layout-png plots burst records decoder $(BENCHES)
 
 check: test rules core signoff pending
 
@@ -34,6 +34,12 @@ crossings:
 	  echo "== $$bench at $$corner" | tee -a build/crossings.log; \
 	  signoff sim sweeps/crossings.toml $$bench --corner $$corner 2>&1 | tee -a build/crossings.log | grep -E '^row|rror'; \
 	done; done
+
+# the level decoder through the stock OpenROAD flow in build/flow, and its gate
+# netlist written again as spice/navbuf_lvl_dec.sp for the analog benches
+decoder:
+	python3 flow/run.py
+	python3 flow/gates.py --netlist build/flow/results/ihp-sg13g2/navbuf_lvl_dec/base/6_final.v
 
 # drawn cell, written to build/layout/navbuf.gds
 layout:

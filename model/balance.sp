@@ -3,6 +3,7 @@ navbuf start-up with the pair balanced and vout held
 .param vref=0.9 cload=10p
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include tb/fixture.sp
+.include tb/code.sp
 
 * enable rises at 20 ns, falls at 560 ns and rises again at 582 ns, so that
 * the bias line also lands from a partly recharged pin
@@ -22,6 +23,6 @@ tran 0.1n 750n 0 0.5n
 
 set wr_singlescale
 set wr_vecnames
-wrdata balance.dat v(en) v(vdd) v(xdut.vbn) v(ibias) v(xdut.nd) v(xdut.n1) v(vout)
+wrdata balance.dat v(en) v(vdd) v(xdut.xcore.vbn) v(ibias) v(xdut.xcore.nd) v(xdut.xcore.n1) v(vout)
 .endc
 .end

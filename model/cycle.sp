@@ -3,6 +3,7 @@ navbuf wake-up from the parked state and two re-wakes
 .param vref=0.9 cload=10p
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include tb/fixture.sp
+.include tb/code.sp
 .include model/sequence.sp
 
 * unity gain at the load

@@ -14,11 +14,11 @@ from records import crossings, cycles  # noqa: E402
 from wake import wake_time  # noqa: E402
 from wrdata import MeasureError, read_table  # noqa: E402
 
-LEVEL_COLUMNS = ["v(vdd)", "v(xdut.nd)", "v(xdut.n1)"]
-OPEN_COLUMNS = ["time", "v(en)", "v(vdd)", "v(xdut.vbn)", "v(xdut.nd)", "v(xdut.n1)", "i(vhold)"]
-BALANCE_COLUMNS = ["time", "v(en)", "v(vdd)", "v(xdut.vbn)", "v(ibias)", "v(xdut.nd)", "v(xdut.n1)", "v(vout)"]
-BLEED_COLUMNS = ["time", "v(en)", "v(vdd)", "v(xdut.vbn)", "v(xdut.nd)", "v(xdut.n1)"]
-STEP_COLUMNS = ["time", "v(en)", "v(vout)", "v(vdd)", "v(xdut.vbn)", "v(ibias)", "v(xdut.nd)", "v(xdut.n1)"]
+LEVEL_COLUMNS = ["v(vdd)", "v(xdut.xcore.nd)", "v(xdut.xcore.n1)"]
+OPEN_COLUMNS = ["time", "v(en)", "v(vdd)", "v(xdut.xcore.vbn)", "v(xdut.xcore.nd)", "v(xdut.xcore.n1)", "i(vhold)"]
+BALANCE_COLUMNS = ["time", "v(en)", "v(vdd)", "v(xdut.xcore.vbn)", "v(ibias)", "v(xdut.xcore.nd)", "v(xdut.xcore.n1)", "v(vout)"]
+BLEED_COLUMNS = ["time", "v(en)", "v(vdd)", "v(xdut.xcore.vbn)", "v(xdut.xcore.nd)", "v(xdut.xcore.n1)"]
+STEP_COLUMNS = ["time", "v(en)", "v(vout)", "v(vdd)", "v(xdut.xcore.vbn)", "v(ibias)", "v(xdut.xcore.nd)", "v(xdut.xcore.n1)"]
 WAKE_COLUMNS = ["time", "v(en)", "v(vout)", "v(vdd)"]
 LOOP_COLUMNS = ["frequency", "loop", "loop", "mirror", "mirror"]
 
@@ -497,7 +497,7 @@ def read_settled(path):
 def read_bias(path):
     """Working level of the bias line at BIAS_CURRENT and the law of the
     mirrored currents against it, from the bias sweep of model/loop.sp."""
-    data = read_table(path, ["i-sweep", "v(xdut.vbn)"])
+    data = read_table(path, ["i-sweep", "v(xdut.xcore.vbn)"])
     current, bias = data[:, 0], data[:, 1]
     if not current[0] < BIAS_CURRENT < current[-1]:
         raise MeasureError(f"the bias sweep from {current[0] * 1e6:.1f} to {current[-1] * 1e6:.1f} uA does not "

@@ -3,6 +3,7 @@ navbuf reference step and park from the settled state
 .param vref=0.9 cload=10p start=0.05
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include tb/fixture.sp
+.include tb/code.sp
 
 * enable high from the start, low from 250 ns
 vstep step 0 pulse(0 {vdd} 250n 0.2n 0.2n 10u 20u)
@@ -11,7 +12,7 @@ vstep step 0 pulse(0 {vdd} 250n 0.2n 0.2n 10u 20u)
 * 50 mV above vss, and then on vout, which is a step of the reference as the loop sees it
 * with the pair at its own common mode, over the whole swing of a wake-up
 vsense vfb vout pwl(0 {vref-start} 20n {vref-start} 20.2n 0)
-.nodeset v(vout)={start} v(xdut.n1)={vdd-0.3}
+.nodeset v(vout)={start} v(xdut.xcore.n1)={vdd-0.3}
 
 .control
 set num_threads=1
@@ -19,6 +20,6 @@ tran 0.1n 550n 0 0.5n
 
 set wr_singlescale
 set wr_vecnames
-wrdata step.dat v(en) v(vout) v(vdd) v(xdut.vbn) v(ibias) v(xdut.nd) v(xdut.n1)
+wrdata step.dat v(en) v(vout) v(vdd) v(xdut.xcore.vbn) v(ibias) v(xdut.xcore.nd) v(xdut.xcore.n1)
 .endc
 .end

@@ -3,6 +3,7 @@ navbuf burst of enable cycles
 .param vref=0.9 cload=10p
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include tb/fixture.sp
+.include tb/code.sp
 
 * en on for 1 us from 300 ns, then off for 10 ns, 20 ns, 100 ns and 1 us
 * between further 1 us on periods; the inverter input is high while en is low

@@ -1,7 +1,10 @@
 * common bench parts: supplies, reference, enable driver, bias source, buffer and load
-* each deck adds the step source on node step and ties vfb to vout
+* each deck adds the step source on node step, the level code and the sense line from vfb to vout
 
 .include tb/string.sp
+.include spice/navbuf_top.sp
+.include spice/navbuf_lvl.sp
+.include spice/navbuf_lvl_dec.sp
 
 * supplies, with the mirror and the inverter on vdd_tb so that vdd carries the cell alone
 vdd vdd 0 {vdd}
@@ -22,6 +25,6 @@ xmout nib dref vdd_tb vdd_tb sg13_lv_pmos w=4u l=2u
 vib nib ibias 0
 
 * buffer, string and load capacitor
-xdut vdd vss en vin vfb vout ibias navbuf
+xdut vdd vss en lvl0 lvl1 lvl2 vin vfb vout ibias navbuf_top
 xload vout vss navbuf_string
 cl vout vss {cload}

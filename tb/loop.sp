@@ -3,39 +3,43 @@ navbuf loop gain in unity gain
 .param vref=0.9 cload=10p
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include tb/fixture.sp
+.include tb/code.sp
 
 * enable held high
 vstep step 0 0
 
-* vprobe breaks the loop between vout and vfb. vfb drives gates only, so
-* -v(vout)/v(vfb) is the loop gain itself.
+* the loop is broken in the sense line. vfb carries the string, tap 0 and Cf,
+* which a voltage run alone reads about 1 degree high at the crossover, so a
+* current run into vout is combined with it (Middlebrook)
 vprobe vfb vout dc 0 ac 1
+iprobe 0 vout dc 0 ac 0
 
 * start the operating point at the reference, since the extracted netlist can
 * otherwise spend many minutes in gmin stepping. n1 is set beside vout because
 * vout held alone opens the loop while the nodeset is applied, and a mismatch
 * sample's offset then drives n1 to a rail, from where some never converge
-.nodeset v(vout)={vref} v(xdut.n1)={vdd-0.3}
+.nodeset v(vout)={vref} v(xdut.xcore.n1)={vdd-0.3}
 
 * replicas of one pair instance on each side, of m6 and of rz, held by
 * controlled sources at the voltages of the real devices. extraction renumbers
 * the devices of the cell, so their own operating-point values cannot be
-* probed there. sizes follow spice/navbuf_ota.sp
+* probed there. sizes follow spice/navbuf_ota.sp. the core sits one level down in
+* navbuf_top, so its inner nets take their extracted flat names (xota_tail)
 xrep1 rd1 rg1 rs 0 sg13_lv_nmos w=7.5u l=0.7u ng=2
 xrep2 rd2 rg2 rs 0 sg13_lv_nmos w=7.5u l=0.7u ng=2
 xrep6 rd6 rg6 rs6 rb6 sg13_lv_pmos w=4280u l=0.3u ng=400
 xrepz rza rzb 0 rppd w=4u l=8u b=0
-erd1 rd1 0 xdut.nd 0 1
-erg1 rg1 0 vfb 0 1
-erd2 rd2 0 xdut.n1 0 1
+erd1 rd1 0 xdut.xcore.nd 0 1
+erg1 rg1 0 xdut.fb 0 1
+erd2 rd2 0 xdut.xcore.n1 0 1
 erg2 rg2 0 vin 0 1
-ers rs 0 xdut.xota.tail 0 1
+ers rs 0 xdut.xcore.xota_tail 0 1
 erd6 rd6 0 vout 0 1
-erg6 rg6 0 xdut.n1 0 1
-ers6 rs6 0 xdut.xota.hdr 0 1
+erg6 rg6 0 xdut.xcore.n1 0 1
+ers6 rs6 0 xdut.xcore.xota_hdr 0 1
 erb6 rb6 0 vdd 0 1
-erza rza 0 xdut.n1 0 1
-erzb rzc 0 xdut.n1 0 1
+erza rza 0 xdut.xcore.n1 0 1
+erzb rzc 0 xdut.xcore.n1 0 1
 * 1 mV across the resistor replica, its current flowing back through vrz
 vrz rzc rzb dc 1m
 
@@ -54,8 +58,18 @@ let rz = -1m/i(vrz)
 let rz_gm6 = rz*@n.xrep6.nsg13_lv_pmos[gm]
 print rz_gm6
 
+* voltage run
 ac dec 50 10 10g
-let loop = -v(vout)/v(vfb)
+let tv = -v(vout)/v(vfb)
+
+* current run, its share into vfb through vprobe
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 50 10 10g
+let ix = -i(vprobe)
+let ti = (1 - ix)/ix
+
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat loop

@@ -3,6 +3,7 @@ navbuf enabled with the bias source giving nothing
 .param vref=0.9 cload=10p
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include tb/fixture.sp
+.include tb/code.sp
 
 * enable rises at 300 ns
 vstep step 0 pulse({vdd} 0 300n 0.2n 0.2n 20u 40u)
@@ -20,7 +21,7 @@ tran 2n 10.3u 0 5n
 * last microsecond, and the peak of vout after the edge
 let vout_trace = 1000*v(vout)
 let idd_trace = 1e6*(-i(vdd))
-let vbn_trace = 1000*v(xdut.vbn)
+let vbn_trace = 1000*v(xdut.xcore.vbn)
 let ibias_trace = 1000*v(ibias)
 meas tran vout_mv avg vout_trace from=9.3u to=10.3u
 meas tran idd_ua avg idd_trace from=9.3u to=10.3u

@@ -3,6 +3,10 @@ navbuf enabled with the bias pin left open
 .param vref=0.9 cload=10p
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include tb/string.sp
+.include spice/navbuf_top.sp
+.include spice/navbuf_lvl.sp
+.include spice/navbuf_lvl_dec.sp
+.include tb/code.sp
 
 * the parts of tb/fixture.sp without the bias mirror, so that nothing but the
 * cell touches ibias
@@ -12,7 +16,7 @@ vbench vdd_tb 0 {vdd}
 vref ref 0 {vref}
 rsrc ref vin 1k
 xinv en step vdd_tb vss sg13g2_inv_1
-xdut vdd vss en vin vfb vout ibias navbuf
+xdut vdd vss en lvl0 lvl1 lvl2 vin vfb vout ibias navbuf_top
 xload vout vss navbuf_string
 cl vout vss {cload}
 
@@ -29,7 +33,7 @@ tran 2n 10.3u 0 5n
 * last microsecond, and the peak of vout after the edge
 let vout_trace = 1000*v(vout)
 let idd_trace = 1e6*(-i(vdd))
-let vbn_trace = 1000*v(xdut.vbn)
+let vbn_trace = 1000*v(xdut.xcore.vbn)
 let ibias_trace = 1000*v(ibias)
 meas tran vout_mv avg vout_trace from=9.3u to=10.3u
 meas tran idd_ua avg idd_trace from=9.3u to=10.3u

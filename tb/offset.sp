@@ -3,6 +3,7 @@ navbuf input offset in unity gain
 .param vref=0.9 cload=10p
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include tb/fixture.sp
+.include tb/code.sp
 
 * enable held high
 vstep step 0 0
@@ -14,7 +15,7 @@ vsense vfb vout 0
 * otherwise spend many minutes in gmin stepping. n1 is set beside vout because
 * vout held alone opens the loop while the nodeset is applied, and a mismatch
 * sample's offset then drives n1 to a rail, from where some never converge
-.nodeset v(vout)={vref} v(xdut.n1)={vdd-0.3}
+.nodeset v(vout)={vref} v(xdut.xcore.n1)={vdd-0.3}
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@ navbuf power-up with en held high
 .param vref=0.9 cload=10p
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include tb/fixture.sp
+.include tb/code.sp
 
 * inverter input held low, so en follows the bench supply
 vstep step 0 0

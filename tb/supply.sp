@@ -3,6 +3,7 @@ navbuf supply power when enabled and settled
 .param vref=0.9 cload=10p
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include tb/fixture.sp
+.include tb/code.sp
 
 * enable rises at 100 ns
 vstep step 0 pulse({vdd} 0 100n 0.2n 0.2n 10u 20u)

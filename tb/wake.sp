@@ -3,6 +3,7 @@ navbuf wake-up from the parked state
 .param vref=0.9 cload=10p
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include tb/fixture.sp
+.include tb/code.sp
 
 * enable rises at 300 ns
 vstep step 0 pulse({vdd} 0 300n 0.2n 0.2n 10u 20u)
@@ -17,7 +18,7 @@ set num_threads=1
 tran 0.1n 1.8u 0 0.5n
 
 let last = length(time) - 1
-let err_mv = 1000*abs(v(vout)[last] - v(vin)[last])
+let err_mv = 1000*abs(v(vout)[last] - v(level_gain)[last]*v(vin)[last])
 print err_mv
 
 set wr_singlescale

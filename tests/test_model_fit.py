@@ -197,7 +197,7 @@ def test_bias_law_of_a_bad_sweep_fails(bias, current, message):
 def test_bias_sweep_is_read(tmp_path):
     current = np.arange(5e-6, 20.5e-6, 1e-6)
     bias = 0.423 + np.log(current / 10e-6) / 11.0
-    level, (slope, curvature) = fit.read_bias(write_table(tmp_path / "bias.dat", ["i-sweep", "v(xdut.vbn)"],
+    level, (slope, curvature) = fit.read_bias(write_table(tmp_path / "bias.dat", ["i-sweep", "v(xdut.xcore.vbn)"],
                                                          (current, bias)))
     assert level == pytest.approx(0.423, abs=1e-6)
     assert slope == pytest.approx(11.0, rel=1e-4)
@@ -206,7 +206,7 @@ def test_bias_sweep_is_read(tmp_path):
 
 def test_bias_sweep_without_the_bias_current_fails(tmp_path):
     current = np.arange(11e-6, 20.5e-6, 1e-6)
-    path = write_table(tmp_path / "bias.dat", ["i-sweep", "v(xdut.vbn)"], (current, 0.4 + current * 1e3))
+    path = write_table(tmp_path / "bias.dat", ["i-sweep", "v(xdut.xcore.vbn)"], (current, 0.4 + current * 1e3))
     with pytest.raises(MeasureError, match="does not hold 10 uA"):
         fit.read_bias(path)
 
@@ -656,7 +656,7 @@ def test_settled_line_of_one_level_fails():
 
 # operating point
 
-LEVEL_HEADER = " vdd v(vdd) v(xdut.nd) v(xdut.n1)\n"
+LEVEL_HEADER = " vdd v(vdd) v(xdut.xcore.nd) v(xdut.xcore.n1)\n"
 
 
 def test_levels_of_the_operating_point(tmp_path):
@@ -670,7 +670,7 @@ def test_levels_of_the_operating_point(tmp_path):
     (LEVEL_HEADER + " 1.2 1.2 0.841 nan\n", "not finite"),
     (LEVEL_HEADER + " 1.2 1.2 0.841\n", "not one operating point"),
     (LEVEL_HEADER + " 1.2 1.2 0.841 0.852\n 1.2 1.2 0.841 0.852\n", "not one operating point"),
-    (" vdd v(vdd) v(xdut.n1) v(xdut.nd)\n 1.2 1.2 0.852 0.841\n", "not one operating point"),
+    (" vdd v(vdd) v(xdut.xcore.n1) v(xdut.xcore.nd)\n 1.2 1.2 0.852 0.841\n", "not one operating point"),
     ("", "not one operating point"),
 ])
 def test_garbled_levels_fail(tmp_path, body, message):
