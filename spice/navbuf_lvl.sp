@@ -77,25 +77,29 @@ xu56 u55 bottom vss rppd w=2u l=3.4u b=0
 xfoot bottom foot vss vss sg13_lv_nmos w=40u l=0.13u ng=4
 
 * tap switches
-* tap 0 sits inside the loop of every code-0 row. 40 to 80 um give the same phase
-* margin, since its own capacitance on vout trades against its resistance into
-* fb's 0.2 pF. 56 um keeps the bandwidth at slow_hot_rb_cw
-xt0 vfb sel_n0 fb vdd sg13_lv_pmos w=56u l=0.13u ng=8
-* taps 1 to 7 carry no dc current, and cf bypasses them above the tap pole.
-* 4 um keeps their junctions off fb
-xt1 tap1 sel_n1 fb vdd sg13_lv_pmos w=4u l=0.13u
-xt2 tap2 sel_n2 fb vdd sg13_lv_pmos w=4u l=0.13u
-xt3 tap3 sel_n3 fb vdd sg13_lv_pmos w=4u l=0.13u
-xt4 tap4 sel_n4 fb vdd sg13_lv_pmos w=4u l=0.13u
-xt5 tap5 sel_n5 fb vdd sg13_lv_pmos w=4u l=0.13u
-xt6 tap6 sel_n6 fb vdd sg13_lv_pmos w=4u l=0.13u
-xt7 tap7 sel_n7 fb vdd sg13_lv_pmos w=4u l=0.13u
+* tap 0 sits inside the loop of every code-0 row. its gate is fed through 30 kohm,
+* so that above a few mhz the gate follows vfb and the channel's capacitance stops
+* loading vout. that recovers 0.25 deg of the 0.41 deg that the cell cost at code 0,
+* and delays the switch by about 3 ns. fb is on the inner diffusions of every tap
+xrg0 sel_n0 gate0 vss rppd w=0.5u l=58.7u b=0
+xt0 fb gate0 vfb vdd sg13_lv_pmos w=80u l=0.13u ng=12
+* taps 1 to 7 carry no dc current. cf charges through the tap's thevenin resistance
+* and its switch after a code step, so the switches are graded to keep that time
+* constant near 14 ns at slow_hot at every code. tap 1 stays narrow, so that its
+* pole-zero pair sits well below the crossover
+xt1 fb sel_n1 tap1 vdd sg13_lv_pmos w=2u l=0.13u
+xt2 fb sel_n2 tap2 vdd sg13_lv_pmos w=4u l=0.13u
+xt3 fb sel_n3 tap3 vdd sg13_lv_pmos w=6u l=0.13u
+xt4 fb sel_n4 tap4 vdd sg13_lv_pmos w=8u l=0.13u
+xt5 fb sel_n5 tap5 vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xt6 fb sel_n6 tap6 vdd sg13_lv_pmos w=12u l=0.13u ng=2
+xt7 fb sel_n7 tap7 vdd sg13_lv_pmos w=14u l=0.13u ng=2
 
 * feed-forward capacitor
-* about 3.7 pf, 18 times fb's own, so that fb follows vfb at 0.95 above the tap
-* pole. code 7 is overcompensated and code 1 under, and every code crosses within
-* 92 % of code 0's bandwidth. shorted by tap 0 at code 0
-xcf fb vfb cap_cmim w=50u l=50u
+* about 3.0 pf, 10 times fb's own. larger settles the code steps slower, smaller
+* lowers the crossover at codes 1 to 7 (28 against 31 mhz at code 7, slow_hot_rb_cw).
+* bottom plate on vfb, where its parasitic adds to the 10 pf load instead of fb
+xcf fb vfb cap_cmim w=45u l=45u
 
 * fb park
 * a pmos tap alone leaves fb |vtp| above vss while parked
