@@ -85,7 +85,7 @@ SPEC_CORNERS := tt,slow_cold,slow_hot,fast_hot,slow_cold_bcs,fast_cold,fast_cold
 TOLERANCE_CORNERS := slow_cold_bcs,fast_cold_wcs,fast_hot
 RECORD_PAGE := python3 doc/records.py
 
-.PHONY: psrr noise nobias overdrive loop-samples tolerance model-loads
+.PHONY: psrr noise nobias overdrive loop-samples tolerance model-loads level-codes
 
 PSRR_RUN = signoff sim $(RECORD_CONFIG) psrr --corner $(SPEC_CORNERS) --at vref=0.8,0.9 -j 3 --out build/rec/psrr
 psrr:
@@ -127,3 +127,9 @@ MODEL_LOADS_RUN = signoff sim $(CONFIG) model --corner tt,slow_cold_bcs --at vre
 model-loads:
 	-$(MODEL_LOADS_RUN)
 	$(RECORD_PAGE) model_loads --command "$(MODEL_LOADS_RUN)"
+
+# the level's loop at every code, at the corners of the least loop gain and bandwidth
+LEVEL_CODES_RUN = signoff sim $(CONFIG) level_loop --corner tt,slow_hot_rb_cw,ff_low_hot --at code=0,1,2,3,4,5,6,7 --at vref=0.8 --at cload=5p,10p -j 3 --out build/rec/level_codes
+level-codes:
+	$(LEVEL_CODES_RUN)
+	$(RECORD_PAGE) level_codes --command "$(LEVEL_CODES_RUN)"

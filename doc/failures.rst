@@ -208,3 +208,31 @@ Loop bench under mismatch
 -------------------------
 
 A 30-sample mismatch run of the loop bench at ff_low_hot stalled in gmin stepping in two samples. The bench's nodeset held vout alone at vref, which opens the loop while the nodeset is applied, so each sample's offset drove n1 towards a rail and the operating point started far from the solution. The same samples converged in about 8 s with no nodeset and in 142 s with source stepping. The loop and offset benches now set n1 to vdd - 0.3 V beside vout, and all 90 samples of ``make loop-samples`` converge (doc/records.rst).
+
+Compensation of the level codes
+-------------------------------
+
+At codes 1 to 7 the OTA's inverting input fb sits on a tap of the 30 kOhm string, and a feed-forward cap_cmim Cf from vfb to fb carries the loop past the tap's resistance. With Cf at 25 x 25 um (0.93 pF) and 10 um tap switches, code 1 kept only 54.83 degrees at fast_cold_rw_cb with 10 pF, and code 7 crossed at 26.1 MHz at slow_hot_rb_cw with 5 pF against 29.6 MHz at code 0. At high frequency fb followed vfb at Cf/(Cf + C_fb), about 0.77, which cut the gain at the crossover, and Cf with the tap's resistance R_k formed a pole-zero pair that lags wherever that ratio lies below 56/(56 + k). The lag is worst at code 1, whose pair sat near the crossover.
+
+Cf at 50 x 50 um (3.7 pF) with 4 um taps gave at least 58.6 degrees at every code and 28.9 MHz at code 7, but the code steps then settled in 111.6 ns at slow_hot against 100 ns. After a step from code 0, Cf still holds 0 V and must charge to k/56 of vin through R_k while the loop holds fb at vin, so the whole step is one exponential of R_k Cf / beta. With the string's 2.95 kOhm and 2.5 kOhm of a 4 um switch at slow_hot, that was 23 ns.
+
+Cf is now 45 x 45 um (3.0 pF) and the switches of taps 1 to 7 are graded from 2 to 14 um, so that R_k Cf is near 14 ns at slow_hot at every code, and tap 1 stays narrow to keep its pair well below the crossover. The worst code step settles in 73.2 ns, code 1 keeps 59.33 degrees and code 7 crosses at 28.0 MHz at slow_hot_rb_cw (5 pF, vref 0.8). A smaller Cf trades bandwidth for settling (2.4 pF gave 27.5 MHz and 61 ns), and the string's own resistance sets the floor, because the power row leaves about 19 uW at code 7 for a shorter one.
+
+Tap 0 inside the code-0 loop
+----------------------------
+
+Tap 0 connects vfb to fb at code 0, so it lies inside the loop of every locked row. With an 80 um switch and the gate driven straight from the decoder, the exact (double-injection) phase margin at fast_cold_rw_cb, 10 pF, vref 0.9 fell from 56.30 degrees with the core alone to 55.89 degrees. Tap 0 took 0.36 degrees of that: about 0.2 from its resistance into fb's 0.2 pF (ideal resistors of 50, 100 and 150 Ohm gave 56.09, 55.95 and 55.83 degrees) and 0.15 from its channel capacitance on vout. The width cannot help, because resistance and capacitance trade against each other (16 to 112 um gave 55.68 to 55.89 degrees, flat between 56 and 80 um).
+
+Tap 0's gate is now fed through a 30 kOhm rppd, so that above a few MHz the gate follows vfb and its capacitance bypasses the switch instead of loading vout. That gave 56.13 degrees (10 kOhm gave 56.07, an ideal 100 kOhm 56.14) and delays tap 0 by about 3 ns at the edges of en and of the code. The remaining 0.17 degrees, and 0.16 MHz of the bandwidth at slow_hot_rb_cw with 5 pF, come from tap 0 and the junctions of the other taps on fb. They stand in signoff/pending.
+
+Single-injection loop bench
+---------------------------
+
+The loop bench broke the loop with a voltage source between vout and vfb, which is exact only while vfb drives the gates alone. Once vfb carried tap 0, the string and Cf, it read the phase margin at fast_cold_rw_cb 1.1 to 1.4 degrees high against the double injection (a voltage run and a current run combined, Middlebrook), and the bandwidth 0.3 to 0.4 MHz low. Even with the core alone it read 0.43 degrees high. tb/loop.sp and tb/level_loop.sp now use the double injection, which agrees with the single injection on the loop gain.
+
+Decoder leakage
+---------------
+
+The first decoder from the stock flow put a sg13g2_buf_1 on every output, added by timing-driven global placement against the 0.15 pF set on each output in the SDC, and later rebuffering on the paths it made critical. With en low the decoder then leaked 155 to 172 nA at fast_hot against 54 to 71 nA without them, and the disabled current at fast_hot was 1.010 to 1.027 uA at every code, over the 1 uA limit. The flow now runs with GPL_TIMING_DRIVEN = 0, and the SDC loads each output with the gate it drives (0.10 pF on sel_n[0], 0.08 pF on foot, 0.01 pF elsewhere). The decoder is 15 cells of unit drive with no buffer, and the disabled current is about 0.93 uA at fast_hot.
+
+Two more faults of the stock flow on a block this small were mended in flow/. The floorplan step repairs timing before it applies DONT_USE_CELLS, and sized an a21oi_1 up to a21oi_2, so flow/floorplan_pre.tcl applies the list first. The platform's power grid stopped the flow (PDN-0185), because its top-metal stripes need a wider core, so flow/pdn.tcl keeps the ring and the Metal1 rails without them.

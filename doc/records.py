@@ -55,8 +55,19 @@ MODEL_ROWS = {"model_agreement": ("wake_err_pct",),
               "model_rewake": ("rewake20_err_pct", "rewake100_err_pct")}
 MODEL_LABELS = {"wake_err_pct": "from a long park", "rewake20_err_pct": "after 20 ns off",
                 "rewake100_err_pct": "after 100 ns off"}
-RECORDS = ("psrr", "noise", "loop_samples", "tolerance", "overdrive", "nobias", "model_loads")
-TARGETS = {"loop_samples": "loop-samples", "model_loads": "model-loads"}
+# the loop at every level code: corners, loads and the columns of the page
+LEVEL_CORNERS = ("tt", "slow_hot_rb_cw", "ff_low_hot")
+LEVEL_LOADS = ("5p", "10p")
+LEVEL_CODES = range(8)
+LEVEL_NAMES = ["gain_db", "ugb_mhz", "pm_deg"]
+LEVEL_COLUMNS = [("gain_db", "tt", "10p", "Loop gain, tt (dB)"),
+                 ("gain_db", "ff_low_hot", "10p", "Loop gain, ff_low_hot (dB)"),
+                 ("gain_db", "slow_hot_rb_cw", "10p", "Loop gain, slow_hot_rb_cw (dB)"),
+                 ("ugb_mhz", "tt", "5p", "Crossover, tt, 5 pF (MHz)"),
+                 ("ugb_mhz", "slow_hot_rb_cw", "5p", "Crossover, slow_hot_rb_cw, 5 pF (MHz)"),
+                 ("pm_deg", "tt", "10p", "Phase margin, tt, 10 pF (deg)")]
+RECORDS = ("psrr", "noise", "loop_samples", "tolerance", "overdrive", "nobias", "model_loads", "level_codes")
+TARGETS = {"loop_samples": "loop-samples", "model_loads": "model-loads", "level_codes": "level-codes"}
 
 
 class RecordError(Exception):
@@ -299,6 +310,11 @@ def record_model_loads(base, out):
     return {"runs": runs, "limits": limits}
 
 
+def record_level_codes(base, out):
+    grid = [{"cload": load, "code": f"{code}.0", "vref": "0.8"} for code in LEVEL_CODES for load in LEVEL_LOADS]
+    return {"runs": collect(base, "level_loop", LEVEL_CORNERS, grid, LEVEL_NAMES)}
+
+
 MAKERS = {
     "psrr": record_psrr,
     "noise": record_noise,
@@ -307,6 +323,7 @@ MAKERS = {
     "loop_samples": record_loop_samples,
     "tolerance": record_tolerance,
     "model_loads": record_model_loads,
+    "level_codes": record_level_codes,
 }
 
 
@@ -459,6 +476,25 @@ def page_model_loads(result):
     return lines
 
 
+def page_level_codes(result):
+    found = {(run["corner"], run["params"]["cload"], run["params"]["code"]): run["figures"] for run in result["runs"]}
+    lines = ["Loop at every level code", "------------------------", "",
+             "The loop bench of the level (tb/level_loop.sp, double injection in the sense line) was run at every "
+             "code with vin 0.80 V, the string and a load of 5 and 10 pF. The loop gain falls with the code, by the "
+             "feedback factor 56/(56 + k) and by the level string's load on vout. " + source(result), ""]
+    rows = []
+    for code in LEVEL_CODES:
+        cells = [str(code)]
+        for name, corner, load, _ in LEVEL_COLUMNS:
+            try:
+                cells.append(number(found[corner, load, f"{code}.0"][name], 4))
+            except KeyError:
+                raise RecordError(f"no run of {corner} at code {code} and {load}") from None
+        rows.append(cells)
+    lines += table(["Code"] + [title for *_, title in LEVEL_COLUMNS], rows)
+    return lines
+
+
 PAGES = {
     "psrr": page_psrr,
     "noise": page_noise,
@@ -467,6 +503,7 @@ PAGES = {
     "overdrive": page_overdrive,
     "nobias": page_nobias,
     "model_loads": page_model_loads,
+    "level_codes": page_level_codes,
 }
 
 INTRODUCTION = [
@@ -505,7 +542,7 @@ def write_page(results=RESULTS, page=PAGE):
             raise RecordError(f"{results / (name + '.json')} lacks {error}") from None
     decks = {"psrr": "tb/psrr.sp", "noise": "tb/noise.sp", "loop_samples": "tb/loop.sp",
              "tolerance": "tb/wake.sp", "overdrive": "tb/overdrive.sp", "nobias": "tb/nobias.sp, tb/nobias_open.sp",
-             "model_loads": "model/cycle.sp, model/model.sp"}
+             "model_loads": "model/cycle.sp, model/model.sp", "level_codes": "tb/level_loop.sp"}
     lines = list(INTRODUCTION)
     for name in RECORDS:
         lines += [f"   * - {sections[name][0]}", f"     - make {TARGETS.get(name, name)}", f"     - {decks[name]}"]

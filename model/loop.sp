@@ -10,7 +10,7 @@ vstep step 0 0
 
 * loop broken between vout and vfb, which carries no current at code 0
 vprobe vfb vout dc 0 ac 1
-.nodeset v(vout)={vref} v(xdut.xcore.n1)={vdd-0.3}
+.nodeset v(vout)={vref} v(xdut.fb)={vref} v(xdut.xcore.n1)={vdd-0.3}
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ vstep step 0 pulse(0 {vdd} 250n 0.2n 0.2n 10u 20u)
 * 50 mV above vss, and then on vout, which is a step of the reference as the loop sees it
 * with the pair at its own common mode, over the whole swing of a wake-up
 vsense vfb vout pwl(0 {vref-start} 20n {vref-start} 20.2n 0)
-.nodeset v(vout)={start} v(xdut.xcore.n1)={vdd-0.3}
+.nodeset v(vout)={start} v(xdut.fb)={start} v(xdut.xcore.n1)={vdd-0.3}
 
 .control
 set num_threads=1

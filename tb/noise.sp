@@ -13,7 +13,7 @@ vsense vfb vout 0
 
 * start the operating point at the reference, since the extracted netlist can
 * otherwise spend many minutes in gmin stepping
-.nodeset v(vout)={vref}
+.nodeset v(vout)={vref} v(xdut.fb)={vref}
 
 * lone rppd segment of the string with one end on a source, whose open end
 * shows the resistor's own thermal noise

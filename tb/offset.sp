@@ -14,8 +14,10 @@ vsense vfb vout 0
 * start the operating point at the reference, since the extracted netlist can
 * otherwise spend many minutes in gmin stepping. n1 is set beside vout because
 * vout held alone opens the loop while the nodeset is applied, and a mismatch
-* sample's offset then drives n1 to a rail, from where some never converge
-.nodeset v(vout)={vref} v(xdut.xcore.n1)={vdd-0.3}
+* sample's offset then drives n1 to a rail, from where some never converge. fb,
+* the OTA's input behind tap 0, is set too: without it the op at slow_cold took
+* minutes of source stepping
+.nodeset v(vout)={vref} v(xdut.fb)={vref} v(xdut.xcore.n1)={vdd-0.3}
 
 .control
 set num_threads=1

@@ -237,7 +237,7 @@ def test_page_from_results(tmp_path):
     saved = json.loads((results / "psrr.json").read_text())
     assert saved["command"] == "make psrr"
     assert saved["commit"]
-    for name in ("noise", "tolerance", "overdrive", "nobias", "model_loads"):
+    for name in ("noise", "tolerance", "overdrive", "nobias", "model_loads", "level_codes"):
         (results / f"{name}.json").write_text("{}")
     with pytest.raises(records.RecordError, match="lacks"):
         records.write_page(results, tmp_path / "records.rst")
@@ -248,3 +248,30 @@ def test_garbled_results_file_fails(tmp_path):
         (tmp_path / f"{name}.json").write_text("{")
     with pytest.raises(records.RecordError, match="cannot be read"):
         records.write_page(tmp_path, tmp_path / "records.rst")
+
+
+# loop at every level code
+
+def level_runs(base, skip=None):
+    for corner in records.LEVEL_CORNERS:
+        for code in records.LEVEL_CODES:
+            for load in records.LEVEL_LOADS:
+                if (corner, code, load) == skip:
+                    continue
+                run_folder(base, "level_loop", f"{corner}_cload_{load}_code_{code}.0_vref_0.8",
+                           {"gain_db": 60 - code, "ugb_mhz": 30 - code / 10, "pm_deg": 60 + code})
+    return base
+
+
+def test_level_codes_table(tmp_path):
+    summary = records.record_level_codes(level_runs(tmp_path / "runs"), tmp_path)
+    summary.update({"record": "level_codes", "command": "make level-codes", "commit": "abc1234"})
+    lines = records.page_level_codes(summary)
+    assert "   * - 7" in lines
+    seventh = lines[lines.index("   * - 7") + 1:lines.index("   * - 7") + 7]
+    assert seventh == ["     - 53", "     - 53", "     - 53", "     - 29.3", "     - 29.3", "     - 67"]
+
+
+def test_level_codes_missing_run_fails(tmp_path):
+    with pytest.raises(records.RecordError, match="holds no run of ff_low_hot"):
+        records.record_level_codes(level_runs(tmp_path / "runs", skip=("ff_low_hot", 3, "5p")), tmp_path)

@@ -79,7 +79,7 @@ The mirror line vbn carries 75 units of gate (the tail, the sink's lower devices
 
 When en is low, nd and n1 are pulled to vdd, vbn and vout to vss, the header, the cascode and MB's source switch are open, and the bench's bias source parks the bias pin and the preset at vdd. At the rising edge the preset's charge lands vbn within 5% of its working level by 30 ns at every corner, M2 pulls n1 down until M6 turns on, and vout slews and settles. While M1 is off during the slew, the bleeder on nd keeps about 10 uA in the mirror, so that M4 catches n1 sooner as vout reaches vin.
 
-navbuf contains no synthesised logic. Its enable path is two transistor-level inverters simulated with the rest, so there is no logic bench, reset test or digital flow to run.
+The enable path inside the core is two transistor-level inverters simulated with the rest. The only synthesised logic is the level decoder, described under the programmable output level below.
 
 ## Model
 
@@ -118,7 +118,7 @@ make wake     # the main job: wake-up from enable at the typical corner
 make check    # the tests, the layout and its rule check, both signoff runs, then the pending list
 ```
 
-`make loop`, `make offset`, `make off`, `make supply` and `make model` run the other benches at one corner (`CORNER=slow_cold`, for example). `make crossings` runs the loop, wake and off benches once at the crossings that CI does not hold (fs at 1.08 V and -40 C, ff at 1.32 V and 105 C with res and cap at wcs, and fs at 1.08 V and 105 C with res and cap at bcs). Its log is written to `build/crossings.log`.
+`make loop`, `make offset`, `make off`, `make supply`, `make model`, `make level`, `make level_loop`, `make codestep`, `make clip`, `make gates`, `make logic` and `make flow` run the other benches at one corner (`CORNER=slow_cold`, for example). `make decoder` runs the decoder through the stock OpenROAD flow in `build/flow` and writes its gate netlist again as `spice/navbuf_lvl_dec.sp`. `make crossings` runs the loop, wake and off benches once at the crossings that CI does not hold (fs at 1.08 V and -40 C, ff at 1.32 V and 105 C with res and cap at wcs, and fs at 1.08 V and 105 C with res and cap at bcs). Its log is written to `build/crossings.log`.
 
 `make core` runs `signoff run signoff/navbuf_core.toml`, which holds the drawn cell alone to zero DRC errors, an LVS match and its settled error at tt on the extracted netlist, and plants the plate-swap fault. `signoff/navbuf.toml` names the same GDS, so every row there runs on the netlist that signoff extracts from it.
 
@@ -140,8 +140,10 @@ CI (`.ci/run`) installs the packages, checks that ngspice, Magic, OpenVAF, signo
 
 | folder | contents |
 |---|---|
-| spice | navbuf.sp (top cell) and one hand-written file per block |
-| tb | the bench decks and the rppd string load |
+| spice | navbuf.sp (the drawn core), navbuf_top.sp (core, level cell and decoder), one hand-written file per block, and the decoder's generated gate netlist |
+| rtl | the level decoder in SystemVerilog |
+| flow | the script that runs the stock OpenROAD flow on the decoder, its configuration and SDC, and the gate-netlist writer |
+| tb | the bench decks, the rppd string load, the level code, and the decoder's Icarus testbenches in tb/logic |
 | meas | Python measurement scripts run after the wake, loop and record benches |
 | model | the Verilog-A model, its block decks, the model bench and its fit, and the burst record |
 | signoff | the locked limits, navbuf.toml, navbuf_core.toml and the pending list |
@@ -157,8 +159,9 @@ CI (`.ci/run`) installs the packages, checks that ngspice, Magic, OpenVAF, signo
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | 0 V, substrate |
 | en | input | CMOS, high enables |
+| lvl[2:0] | input | CMOS, the level code k, vout = (1 + k/56) vin; static or changed while enabled |
 | vin | input | 0.80 to 0.90 V, gates only |
-| vfb | input | inverting input, tied to vout at the load |
+| vfb | input | sense input, tied to vout at the load, at most 20 Ohm of line; carries the level string's current at codes 1 to 7 |
 | vout | output | follows vin into 10 kOhm and 2 to 10 pF |
 | ibias | input | 10 uA sunk from a source on vdd, about 0.45 V; no current when disabled |
 
