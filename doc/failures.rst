@@ -223,7 +223,7 @@ Tap 0 inside the code-0 loop
 
 Tap 0 connects vfb to fb at code 0, so it lies inside the loop of every locked row. With an 80 um switch and the gate driven straight from the decoder, the exact (double-injection) phase margin at fast_cold_rw_cb, 10 pF, vref 0.9 fell from 56.30 degrees with the core alone to 55.89 degrees. Tap 0 took 0.36 degrees of that: about 0.2 from its resistance into fb's 0.2 pF (ideal resistors of 50, 100 and 150 Ohm gave 56.09, 55.95 and 55.83 degrees) and 0.15 from its channel capacitance on vout. The width cannot help, because resistance and capacitance trade against each other (16 to 112 um gave 55.68 to 55.89 degrees, flat between 56 and 80 um).
 
-Tap 0's gate is now fed through a 30 kOhm rppd, so that above a few MHz the gate follows vfb and its capacitance bypasses the switch instead of loading vout. That gave 56.13 degrees (10 kOhm gave 56.07, an ideal 100 kOhm 56.14) and delays tap 0 by about 3 ns at the edges of en and of the code. The remaining 0.17 degrees, and 0.16 MHz of the bandwidth at slow_hot_rb_cw with 5 pF, come from tap 0 and the junctions of the other taps on fb. They stand in signoff/pending.
+A resistor in tap 0's gate lets the gate follow vfb above a few MHz, so that its capacitance bypasses the switch instead of loading vout. With 30 kOhm the margin was 56.13 degrees (an ideal 100 kOhm gave 56.14), but tap 0 then closed about 3 ns after en rose, and M1's gate stayed on fb's parked level meanwhile. The block runs of the model read that as a slow mirror (t_mirror 22 ns against 9 ns at tt), and the model missed the re-wake after 20 ns off by up to 29.6% at fast_cold_wcs, against 15% (model_rewake, 13 of 24 runs outside, ``.ci/run`` on commit 3a0273f). The resistor is now 10 kOhm, which closes tap 0 within about 1 ns and gives 56.04 degrees. The remaining 0.27 degrees, and 0.14 MHz of the bandwidth at slow_hot_rb_cw with 5 pF, come from tap 0 and the junctions of the other taps on fb. They stand in signoff/pending.
 
 Single-injection loop bench
 ---------------------------
@@ -236,3 +236,14 @@ Decoder leakage
 The first decoder from the stock flow put a sg13g2_buf_1 on every output, added by timing-driven global placement against the 0.15 pF set on each output in the SDC, and later rebuffering on the paths it made critical. With en low the decoder then leaked 155 to 172 nA at fast_hot against 54 to 71 nA without them, and the disabled current at fast_hot was 1.010 to 1.027 uA at every code, over the 1 uA limit. The flow now runs with GPL_TIMING_DRIVEN = 0, and the SDC loads each output with the gate it drives (0.10 pF on sel_n[0], 0.08 pF on foot, 0.01 pF elsewhere). The decoder is 15 cells of unit drive with no buffer, and the disabled current is about 0.93 uA at fast_hot.
 
 Two more faults of the stock flow on a block this small were mended in flow/. The floorplan step repairs timing before it applies DONT_USE_CELLS, and sized an a21oi_1 up to a21oi_2, so flow/floorplan_pre.tcl applies the list first. The platform's power grid stopped the flow (PDN-0185), because its top-metal stripes need a wider core, so flow/pdn.tcl keeps the ring and the Metal1 rails without them.
+
+Re-wake after 20 ns off with the level cell
+-------------------------------------------
+
+While en is low fb is parked at vss by its own switch, and tap 0 is open, so at a re-wake M1's gate starts from vss whatever vout has kept, until tap 0 closes. The transistors' re-wake after 20 ns off at slow_hot is about 68 ns, 6 ns longer than their wake-up from a long park, and the model, whose input follows vout, wakes about 11 ns early there. It missed by 13.9% before the level cell (signoff run on e37957a) and misses the project's row model_rewake (15%) with it. Three attempts, each at tt, fast_cold_wcs and slow_hot with vref 0.8 (``signoff sim signoff/navbuf.toml model``):
+
+1. Tap 0's gate resistor at 30 kOhm: 22.9%, 29.6% and 21.5% after 20 ns off.
+2. No gate resistor: 8.7%, 9.3% and 15.8%, with the wake-up from a long park at 14.0% at fast_cold_wcs.
+3. 10 kOhm: 10.6%, 0.5% and 16.5%, with the wake-up at 8.7% at fast_cold_wcs. This is the resistor now drawn.
+
+Forcing the core's input fb onto vin in the balance deck, past tap 0, so that the mirror's fit sees no delay of tap 0, made the wake-up from a long park miss at fast_cold_wcs (26.4% with 30 kOhm, 17.5% with no resistor) and was not kept. The model has no state for fb, and the row stands in signoff/pending with the figure of the last signoff run.

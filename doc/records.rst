@@ -30,6 +30,9 @@ These records hold navbuf beyond the rows of the specification. Each runs outsid
    * - Model agreement at 2 and 10 pF
      - make model-loads
      - model/cycle.sp, model/model.sp
+   * - Loop at every level code
+     - make level-codes
+     - tb/level_loop.sp
 
 Supply rejection
 ----------------
@@ -309,3 +312,75 @@ The model bench was run with vref 0.9 V and a load of 2 and 10 pF at tt and slow
      - 6.8
      - 3.2
      - 4.4
+
+Loop at every level code
+------------------------
+
+The loop bench of the level (tb/level_loop.sp, double injection in the sense line) was run at every code with vin 0.80 V, the string and a load of 5 and 10 pF. The loop gain falls with the code, by the feedback factor 56/(56 + k) and by the level string's load on vout. From ``signoff sim signoff/navbuf.toml level_loop --corner tt,slow_hot_rb_cw,ff_low_hot --at code=0,1,2,3,4,5,6,7 --at vref=0.8 --at cload=5p,10p -j 3 --out build/rec/level_codes`` on commit b5e11af.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Loop gain, tt (dB)
+     - Loop gain, ff_low_hot (dB)
+     - Loop gain, slow_hot_rb_cw (dB)
+     - Crossover, tt, 5 pF (MHz)
+     - Crossover, slow_hot_rb_cw, 5 pF (MHz)
+     - Phase margin, tt, 10 pF (deg)
+   * - 0
+     - 58.79
+     - 54.35
+     - 55.6
+     - 45.21
+     - 31.14
+     - 60.94
+   * - 1
+     - 57.76
+     - 53.11
+     - 54.12
+     - 42.58
+     - 29.47
+     - 63.26
+   * - 2
+     - 57.7
+     - 52.81
+     - 53.74
+     - 42.42
+     - 29.34
+     - 63.51
+   * - 3
+     - 57.58
+     - 52.44
+     - 53.31
+     - 42.11
+     - 29.06
+     - 64.1
+   * - 4
+     - 57.42
+     - 51.96
+     - 52.8
+     - 41.84
+     - 28.77
+     - 64.67
+   * - 5
+     - 57.22
+     - 51.37
+     - 52.21
+     - 41.64
+     - 28.52
+     - 65.18
+   * - 6
+     - 56.98
+     - 50.64
+     - 51.49
+     - 41.49
+     - 28.27
+     - 65.61
+   * - 7
+     - 56.72
+     - 49.74
+     - 50.61
+     - 41.37
+     - 28.01
+     - 65.98

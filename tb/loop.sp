@@ -42,26 +42,28 @@ ers6 rs6 0 xdut.xcore.xota_hdr 0 1
 erb6 rb6 0 vdd 0 1
 erza rza 0 xdut.xcore.n1 0 1
 erzb rzc 0 xdut.xcore.n1 0 1
-* 1 mV across the resistor replica, its current flowing back through vrz
-vrz rzc rzb dc 1m
+* 1 mV across the resistor replica, dc and ac, its current flowing back through
+* vrz. n1 drives both ends of the replica, so only vrz's own ac reaches it
+vrz rzc rzb dc 1m ac 1m
 
 .control
 set num_threads=1
-op
 
+* voltage run
+ac dec 50 10 10g
+
+* operating point of the replicas, which the ac run leaves in the devices
 * least vds - vdss of the input pair
 let margin1 = @n.xrep1.nsg13_lv_nmos[vds] - @n.xrep1.nsg13_lv_nmos[vdss]
 let margin2 = @n.xrep2.nsg13_lv_nmos[vds] - @n.xrep2.nsg13_lv_nmos[vdss]
 let pair_margin_mv = 1000*min(margin1, margin2)
 print pair_margin_mv
 
-* nulling resistor against 1/gm6
-let rz = -1m/i(vrz)
+* nulling resistor against 1/gm6, from vrz's ac current at 10 hz
+let rz = 1m/abs(i(vrz)[0])
 let rz_gm6 = rz*@n.xrep6.nsg13_lv_pmos[gm]
 print rz_gm6
 
-* voltage run
-ac dec 50 10 10g
 let tv = -v(vout)/v(vfb)
 
 * current run, its share into vfb through vprobe
