@@ -1,7 +1,7 @@
 navbuf datasheet
 ================
 
-navbuf is a power-gated unity-gain reference buffer on IHP SG13G2 for the burst-mode receiver of an optical link. It copies a 0.80 to 0.90 V reference onto a 10 kOhm rppd resistor-string DAC loaded with 2 to 10 pF, and wakes from a rising enable to within 1 mV of its final value in 44 to 71 ns. The amplifier is a two-stage Miller OTA with an NMOS input pair, a PMOS mirror load, a PMOS common-source second stage under a power-gating header and an NMOS current-sink load, compensated by a cap_cmim capacitor in series with an rppd nulling resistor. A bias and power-down network parks every internal node while en is low, and presets the bias line by charge sharing at the rising edge. The sink is cascoded, so that the output's swing stays off the bias line. The cell uses sg13_lv devices only and takes a 10 uA bias current from outside.
+navbuf is a power-gated unity-gain reference buffer on IHP SG13G2 for the burst-mode receiver of an optical link. It copies a 0.80 to 0.90 V reference onto a 10 kOhm rppd resistor-string DAC loaded with 2 to 10 pF, and wakes from a rising enable to within 1 mV of its final value in 44 to 72 ns. A three-bit code lvl sets the output to (1 + k/56) times the reference, from 0.80 to 0.90 V with vin at 0.80 V. The amplifier is a two-stage Miller OTA with an NMOS input pair, a PMOS mirror load, a PMOS common-source second stage under a power-gating header and an NMOS current-sink load, compensated by a cap_cmim capacitor in series with an rppd nulling resistor. A bias and power-down network parks every internal node while en is low, and presets the bias line by charge sharing at the rising edge. The sink is cascoded, so that the output's swing stays off the bias line. The cell uses sg13_lv devices only and takes a 10 uA bias current from outside.
 
 Block diagram
 -------------
@@ -42,12 +42,15 @@ Ports
    * - en
      - input
      - CMOS, high enables
+   * - lvl[2:0]
+     - input
+     - CMOS, the level code k, vout = (1 + k/56) vin, static or changed while en is high
    * - vin
      - input
      - 0.80 to 0.90 V, gates only
    * - vfb
      - input
-     - inverting input, tied to vout at the load
+     - sense input, tied to vout at the load through at most 20 Ohm, carries the level string's current at codes 1 to 7
    * - vout
      - output
      - follows vin into 10 kOhm and 2 to 10 pF
@@ -82,16 +85,16 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every row below is held at each of twelve corners and at vref 0.8 and 0.9 V, except power and function_tt, which the specification states at tt, and offset_sigma, a 30-sample fixed-seed mismatch run at tt. The corners are tt, slow_cold, slow_hot and fast_hot of the specification, and slow_cold_bcs, fast_cold, fast_cold_wcs, fast_cold_rw_cb, slow_hot_rb_cw, typical_low_hot, fs_low_hot and ff_low_hot, the crossings of the specified ranges that bound the loop (doc/crossings.rst). The rows are held by ``signoff``, the sign-off command of this machine, on the netlist that it extracts from the drawn cell (capacitance only), with the testbench's enable inverter, a kit cell, extracted from the kit's own layout. Rows marked model come from the Verilog-A model, whose parameters are taken at each corner from block runs of the same extracted netlist. pair_saturation, phase_margin_cold, wake_tail, model_rewake and model_ugb are rows of the project's own, and wake_stretch is a stretch row that gates nothing. The typical figure is the worst at tt over the row's references and loads.
+Every row below is held at each of twelve corners and at vref 0.8 and 0.9 V, except power and function_tt, which the specification states at tt, and offset_sigma, a 30-sample fixed-seed mismatch run at tt. The corners are tt, slow_cold, slow_hot and fast_hot of the specification, and slow_cold_bcs, fast_cold, fast_cold_wcs, fast_cold_rw_cb, slow_hot_rb_cw, typical_low_hot, fs_low_hot and ff_low_hot, the crossings of the specified ranges that bound the loop (doc/crossings.rst). The rows are held by ``signoff``, the sign-off command of this machine, on the top level at code 0 unless a row names a code: the netlist that signoff extracts from the drawn core (capacitance only), the level cell navbuf_lvl from its netlist, since it is not drawn yet, and the decoder's gate netlist, whose kit cells, like the testbench's enable inverter, are extracted from the kit's own layouts. Rows marked model come from the Verilog-A model, whose parameters are taken at each corner from block runs of the same netlists. pair_saturation, phase_margin_cold, wake_tail, model_rewake, model_ugb and the rows of the level, the decoder and its flow are rows of the project's own, and wake_stretch is a stretch row that gates nothing. The loop bench combines a voltage and a current injection in the sense line (Middlebrook), since vfb now carries tap 0 and the string. The typical figure is the worst at tt over the row's references and loads.
 
 .. include:: results.rst
 
-The loop rows keep the least margin at their worst corner: phase margin 1.7 degrees, bandwidth 0.9 MHz and loop gain 0.74 dB. Under mismatch, with 30 fixed-seed samples at each row's worst corner (``make loop-samples``, doc/records.rst), every sample still meets its limit, and the worst are 56.69 degrees, 30.14 MHz and 50.65 dB. model_agreement misses its limit by 0.6 points at fast_cold_wcs and stands in signoff/pending, and model_rewake keeps 0.6 points at slow_cold. The design failures behind these margins are recorded in doc/failures.rst.
+The loop rows keep the least margin at their worst corner: phase margin 1.01 degrees, bandwidth 0.89 MHz and loop gain 0.74 dB. The level cell costs 0.27 degrees and 0.14 MHz of these against the core alone. Under mismatch, with 30 fixed-seed samples at each row's worst corner (``make loop-samples``, doc/records.rst, run before the level cell with the single-injection bench), every sample met its limit, and the worst were 56.69 degrees, 30.14 MHz and 50.65 dB. model_agreement keeps 2.9 points at fast_cold_wcs. model_rewake misses its limit after 20 ns off at slow_hot and slow_hot_rb_cw (up to 19.2%) and stands in signoff/pending. The design failures behind these margins are recorded in doc/failures.rst.
 
 Wake-up
 -------
 
-At the rising edge of en the park switches open, MB's source switch closes and the charge held on the preset capacitor lands the bias line vbn within 5% of its working level by 30 ns and within 1% by 60 ns at every corner. M2 then carries the whole tail current and pulls n1 down from vdd until M6 turns on, 12 to 35 ns after the edge. vout slews up and overshoots by 20 to 69 mV, because the mirror load, parked with nd at vdd, carries only the bleeder's 10 uA until M1 has discharged nd. It then settles within 1 mV. The sink's cascode keeps vout's swing off the bias line, so vout settles on no tail of the bias line: the last exit from 0.5 mV follows the last exit from 1 mV by at most 10 ns (the project's row wake_tail, 20 ns), and the wake-up time moves by at most 0.7% between reltol 1e-4 and 1e-5 (``make tolerance``, doc/records.rst). The wake-up time, the tail and the overshoot at every corner are in the second table above.
+At the rising edge of en the park switches open, MB's source switch closes and the charge held on the preset capacitor lands the bias line vbn within 5% of its working level by 30 ns and within 1% by 60 ns at every corner. M2 then carries the whole tail current and pulls n1 down from vdd until M6 turns on, 12 to 35 ns after the edge. vout slews up and overshoots by 22 to 75 mV, because the mirror load, parked with nd at vdd, carries only the bleeder's 10 uA until M1 has discharged nd. It then settles within 1 mV. The sink's cascode keeps vout's swing off the bias line, so vout settles on no tail of the bias line: the last exit from 0.5 mV follows the last exit from 1 mV by at most 10 ns (the project's row wake_tail, 20 ns), and the wake-up time moves by at most 0.7% between reltol 1e-4 and 1e-5 (``make tolerance``, doc/records.rst). The wake-up time, the tail and the overshoot at every corner are in the second table above.
 
 .. image:: wake.png
    :alt: wake-up of the extracted core and of the model at tt, slow_cold_bcs and fast_hot
@@ -298,6 +301,73 @@ The supply rejection is taken for a small signal on vdd with en high, the string
      - 11.0 nV/rtHz
      - 13.0 nV/rtHz (fast_hot)
 
+Programmable output level
+-------------------------
+
+lvl[2:0] sets vout = (1 + k/56) vin for the code k, from 0.80 to 0.90 V in steps of 14.3 mV with vin at 0.80 V. The OTA's inverting input fb sits on tap k of a 29.9 kOhm rppd string from vfb to a foot switch, so the level holds by ratio. At code 0 the foot is open and tap 0 joins vfb to fb, which is the unity-gain buffer of every row above. A code whose level would exceed 0.90 V lies outside the operating range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 12 14 16
+
+   * - Code
+     - lvl[2:0]
+     - Gain
+     - vout at vin 0.80 V (mV)
+     - Highest vin (mV)
+   * - 0
+     - 000
+     - 1.0000
+     - 800.0
+     - 900
+   * - 1
+     - 001
+     - 1.0179
+     - 814.3
+     - 884
+   * - 2
+     - 010
+     - 1.0357
+     - 828.6
+     - 869
+   * - 3
+     - 011
+     - 1.0536
+     - 842.9
+     - 854
+   * - 4
+     - 100
+     - 1.0714
+     - 857.1
+     - 840
+   * - 5
+     - 101
+     - 1.0893
+     - 871.4
+     - 826
+   * - 6
+     - 110
+     - 1.1071
+     - 885.7
+     - 813
+   * - 7
+     - 111
+     - 1.1250
+     - 900.0
+     - 800
+
+At codes 1 to 7 the string draws vout / 29.9 kOhm from the load through the sense line, 30 uA at 0.90 V, so each 33 Ohm of sense line raises the level by 1 mV at code 7. The level rows are held with 20 Ohm, and the sense line must stay within that. The string adds 25 uW of supply power at code 7 with vin at 0.80 V (1.070 mW at tt, against 1.045 mW at code 0 with vref 0.9 V) and nothing at code 0.
+
+The settled level is within 1.84 mV of (1 + k/56) vin at every code and corner with 10 pF and 20 Ohm of sense line (fast_hot, the project's row level_error, 5 mV). Most of it is the core's own settled error, which is 1.46 mV at code 0 at fast_hot, and the sense line adds 0.5 to 0.7 mV. The string's ratios are exact within 90 ppm over the corners. The offset's sigma of 0.95 mV is not included and adds 3.2 mV at three sigma at code 7. The phase margin at codes 1 to 7 is at least 59.2 degrees at the four cold corners from 2 to 10 pF (code 1, fast_cold_rw_cb, 10 pF, the project's row level_phase_margin), where a 3.0 pF cap_cmim from vfb to fb carries the loop past the tap's resistance. The wake-up at code 7 takes at most 105.6 ns (slow_cold, vin 0.80 V, level_wake, 250 ns), against 71.6 ns at code 0, because the feed-forward capacitor charges to its share of the level through the tap.
+
+The loop gain falls with the code by the feedback factor and the string's load, from 54.35 dB at code 0 to 49.74 dB at code 7 at ff_low_hot, and the crossover at slow_hot_rb_cw with 5 pF from 31.14 to 28.01 MHz (``make level-codes``, doc/records.rst, which gives every code). The specification's loop rows are held at code 0, and the level row holds the settled accuracy at every code.
+
+lvl may change while en is high. A change of several bits can decode any code for the few hundred picoseconds between its edges, and the level then settles to within 1 mV of its new value in at most 72.9 ns at slow_hot, with a largest excursion of 17 mV at fast_cold_rw_cb (the project's row level_settle, 100 ns), with steps of 3 to 4, 4 to 0, 0 to 7 and 7 to 0 and the bits 200 ps apart. Code 7 with vin at 0.90 V asks 1.0125 V, above the operating range. At 1.08 V vout still follows to within 0.5 mV, and comes back within 1 mV in at most 35.3 ns after the code returns to 0 or vin to 0.80 V, with nothing latched (the project's rows level_clip_recovery and level_clip_return).
+
+While en is low the decoder deselects every tap, opens the foot and clamps fb to vss, whatever lvl holds, and the disabled current, decoder included, is 0.914 to 0.931 uA at fast_hot over the eight codes and both references (level_disabled_current, 1 uA).
+
+The figures of this section come from ``.ci/run`` on a clean clone of commit 10dc8a2, except the loop gain and crossover per code (``make level-codes`` on commit b5e11af).
+
 Outside the operating conditions
 --------------------------------
 
@@ -380,7 +450,7 @@ Every parameter comes from a block run of the extracted cell at the same corner,
 
 The bench then runs the transistors on model/cycle.sp, a wake-up from a long park held settled for 1 us, then en low for 20 ns, high for 500 ns, low for 100 ns and high for 500 ns, and the model on the same sequence (model/model.sp). It prints wake_err_pct, 100 abs(t_model - t_transistor) / t_transistor for the wake-up, which the specification's row model_agreement holds to 15%, and the same for the two re-wakes, whose worse is the project's row model_rewake. From that run only the transistors' wake-up times and overshoot are read. The short bench model_loop runs the loop deck alone and prints the unity-gain bandwidth at 5 pF that the model takes from it, which the project's row model_ugb holds to 30 MHz and the half-tail fault must fail.
 
-On the extracted cell (``signoff run signoff/navbuf.toml`` on commit e37957a) the model predicts the wake-up within 9.9% at 22 of the 24 runs and the re-wakes after 20 and 100 ns off within 14.4% at all 24. The agreement of each corner for the wake-up and both re-wakes is in the second results table. At fast_cold_wcs (ff, 1.32 V, -40 C, passives at wcs) it misses model_agreement, waking in 37.2 ns against 44.0 ns with vref 0.9 (15.6%) and 15.1% off with 0.8. There the transistors slow down towards the end of the slew and overshoot by 26 mV, while the model overshoots by 49 mV and settles sooner. The row stands in signoff/pending with the attempts recorded in doc/failures.rst.
+With the level cell at code 0 (``.ci/run`` on a clean clone of commit 10dc8a2) the model predicts the wake-up within 12.1% at all 24 runs and the re-wake after 100 ns off within 11.0%. The agreement of each corner for the wake-up and both re-wakes is in the second results table. After 20 ns off it wakes 11 to 13 ns early at slow_hot and slow_hot_rb_cw (16.5 to 19.2%), and model_rewake stands in signoff/pending. While en is low the level cell parks fb, the OTA's input, at vss, and tap 0 opens, so at a re-wake M1's gate starts from vss, whatever vout has kept, until tap 0 closes about 1 ns after the edge. The transistors there wake 6 ns later after 20 ns off than from a long park, and the model, whose input follows vout, has no state for fb. Before the level cell (signoff run on commit e37957a) the model missed the wake-up at fast_cold_wcs by 15.6% and kept the re-wakes within 14.4%. The attempts are recorded in doc/failures.rst.
 
 The model's record at 2 and 10 pF and on the burst bench's own sequence is given under power-up and burst operation above (``make model-loads`` and ``make burst``). It holds to 15% at both loads from a long park and after 100 ns off, and at 10 pF after every off time from 10 ns to 1 us, except 10 ns at slow_cold_bcs (24.8%). At 2 pF after 20 ns off it holds at tt (12.9%) but not at slow_cold_bcs (29.9%). For shorter off times and lighter loads at the slow cold corners the transistor figures of that section apply.
 
@@ -402,7 +472,7 @@ Verification
    * - Check
      - Result
    * - Specification rows
-     - see the tables above, from ``signoff run signoff/navbuf.toml``, SIGNOFF PASS
+     - see the tables above, from ``signoff run signoff/navbuf.toml``, SIGNOFF OPEN with model_rewake in signoff/pending
    * - DRC, LVS, extraction
      - ``signoff run signoff/navbuf_core.toml``: no violation, LVS match, SIGNOFF PASS
    * - Own rule check (LU.b, wide-metal spacing)
@@ -417,7 +487,13 @@ Verification
      - ``make crossings``, doc/crossings.rst
    * - Loop rows under mismatch, solver tolerance, supply rejection, noise, operation outside the conditions
      - ``make loop-samples``, ``make tolerance``, ``make psrr``, ``make noise``, ``make overdrive``, ``make nobias``, doc/records.rst
-   * - Logic checks
-     - not applicable, navbuf contains no synthesised logic; its enable path is two transistor-level inverters simulated with the rest
+   * - Level decoder, logic
+     - ``tb/logic/run.py`` (bench logic): the code table over every code and enable state, and the reset test with lvl unknown
+   * - Level decoder, gates
+     - ``tb/logic/gates.sp`` (bench gates): the gate netlist as transistors at every corner
+   * - Level decoder, flow
+     - ``flow/run.py`` (bench flow): routed with no violation, slack at the slow and fast Liberty corners, unit-drive cells, no decaps, the committed gate netlist equal to the routed one
+   * - Codes 3 and 4 swapped in the decoder
+     - fails logic_failures
 
-Not followed: the nulling resistor's placement near 1/gm6, which the specification describes (Rz is 5.3 to 10.4 times 1/gm6, doc/failures.rst). Not reached: the aim of a wake-up of about 40 ns with about 20 mV of overshoot (signoff/pending).
+Not followed: the nulling resistor's placement near 1/gm6, which the specification describes (Rz is 5.3 to 10.4 times 1/gm6, doc/failures.rst). Not reached: the aim of a wake-up of about 40 ns with about 20 mV of overshoot, the code-0 loop's margin without the level cell, and the model's re-wake after 20 ns off at slow_hot (signoff/pending). Not built: the layout of navbuf_lvl, which every row runs from its netlist, and the model's level.

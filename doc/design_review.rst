@@ -155,30 +155,30 @@ The plan of navbuf was reviewed before design work against the specification and
    * - L1
      - The tap pole breaks the phase margin at codes 1 to 7. A 20 kOhm string's tap resistance of 2 kOhm plus the switch, with fb's 0.3 pF, puts a pole near 230 MHz, about 13 degrees at the 60 MHz crossover of fast_cold_rw_cb, against 2.4 to 3.5 degrees given back by the lower feedback factor. The plan's "under 0.5 degrees" for the tap-0 switch also left out the switches' own capacitance.
      - serious
-     - A feed-forward cap_cmim of 3.0 pF from vfb to fb, shorted by tap 0 at code 0, with the switches of taps 1 to 7 graded from 2 to 14 um so that code 1's pole-zero pair sits well below the crossover and every code step settles alike. Tap 0 is 80 um with its gate fed through 30 kOhm, sized against fb's whole capacitance and its own on vout (doc/failures.rst). Nothing switches load onto vbn.
-     - level_phase_margin at codes 1 to 7 and 2 to 10 pF at the four cold corners, phase_margin and phase_margin_cold at code 0, in RUN
+     - A feed-forward cap_cmim of 3.0 pF from vfb to fb, shorted by tap 0 at code 0, with the switches of taps 1 to 7 graded from 2 to 14 um so that code 1's pole-zero pair sits well below the crossover and every code step settles alike. Tap 0 is 80 um with its gate fed through 10 kOhm, sized against fb's whole capacitance and its own on vout (doc/failures.rst). Nothing switches load onto vbn.
+     - level_phase_margin at codes 1 to 7 and 2 to 10 pF at the four cold corners, phase_margin and phase_margin_cold at code 0, in ``.ci/run`` on a clean clone of commit 10dc8a2
    * - L2
      - The decoder from the stock flow breaks the disabled current. The flow buffers every port with sg13g2_buf_1 and fills with decap cells, which leak 0.2 uA or more at fast_hot against the 0.12 uA left under 1 uA, and neither the fast Liberty nor the final netlist shows it.
      - serious
      - The flow runs with DONT_BUFFER_PORTS = 1, fill cells without decaps, unit-drive cells only and no timing-driven placement, which had added a buffer on every output. The gate netlist is simulated as transistors in every analog bench.
-     - level_disabled_current at every code and disabled_current at code 0, flow_drive and flow_decaps, in RUN
+     - level_disabled_current at every code and disabled_current at code 0, flow_drive and flow_decaps, in ``.ci/run`` on a clean clone of commit 10dc8a2
    * - L3
      - fb had no defined parked level. A PMOS tap with its gate at vss follows vfb down only to about |Vtp| and then floats on leakage, so M1's gate starts each wake-up from a level that depends on the park's length.
      - serious
      - Every tap is deselected while en is low and an NMOS on the decoder's park output clamps fb to vss.
-     - wake and level_wake at code 7, logic_unknowns, in RUN
+     - wake and level_wake at code 7, logic_unknowns, in ``.ci/run`` on a clean clone of commit 10dc8a2
    * - L4
      - A multi-bit code change can decode any code for a few hundred picoseconds, and the tap-0 switch injects 30 to 65 fC into fb.
      - minor
      - The code-step bench steps the code 3 to 4, 4 to 0, 0 to 7 and 7 to 0 with the lvl bits 200 ps apart, so that 3 to 4 passes through code 0.
-     - level_settle at five corners, in RUN
+     - level_settle at five corners, in ``.ci/run`` on a clean clone of commit 10dc8a2
    * - L5
      - The loop gain at codes 1 to 7 is 0.15 to 1.5 dB lower than at code 0.
      - minor
      - The locked rows stay at code 0, the level row holds the accuracy at every code, and the README and the datasheet give the loop gain and bandwidth at each code.
-     - level_error at every code and corner in RUN, and the per-code table of ``make level-codes``
+     - level_error at every code and corner in ``.ci/run`` on a clean clone of commit 10dc8a2, and the per-code table of ``make level-codes`` on commit b5e11af
    * - L6
      - The string's current flows in the Kelvin sense line, 1 mV of level error for each 22 Ohm at code 7.
      - minor
-     - The level bench has 20 Ohm in the sense line, and the datasheet bounds the sense line to that value (with the 30 kOhm string each 33 Ohm adds 1 mV at code 7).
-     - level_error, in RUN
+     - The level bench has 20 Ohm in the sense line, and the datasheet bounds the sense line to that value (with the 29.9 kOhm string each 33 Ohm adds 1 mV at code 7).
+     - level_error, in ``.ci/run`` on a clean clone of commit 10dc8a2

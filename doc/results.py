@@ -18,6 +18,8 @@ CONFIGS = [ROOT / "signoff" / "navbuf.limits.toml", ROOT / "signoff" / "navbuf.t
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 # rows of the model benches come from the model fitted to the extracted cell
 MODEL_BENCHES = ("model", "model_loop")
+# benches that run no analog netlist of the cell
+SOURCES = {"logic": "RTL in Icarus", "flow": "stock OpenROAD flow", "gates": "gate netlist, kit cells extracted"}
 
 
 class ResultsError(Exception):
@@ -107,9 +109,11 @@ def source(row):
     bench = row["figure"].split(".")[0]
     if bench in MODEL_BENCHES:
         return "model, from block runs of the extracted layout"
+    if bench in SOURCES:
+        return SOURCES[bench]
     if row.get("samples"):
-        return "extracted layout, mismatch"
-    return "extracted layout"
+        return "extracted core, level cell from its netlist, mismatch"
+    return "extracted core, level cell from its netlist"
 
 
 def table(header, lines, widths):

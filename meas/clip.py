@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from codestep import check_steps, code_steps, gain, response, settled_before, supply_of, windows
-from wrdata import MeasureError, data_path, read_table
+from wrdata import MeasureError, data_path, read_table, report
 
 COLUMNS = ["time", "v(lvl0)", "v(lvl1)", "v(lvl2)", "v(vin)", "v(vout)", "v(vdd)"]
 STEPS = [(0, 7), (7, 0), (0, 7)]
@@ -70,14 +70,7 @@ def clip_figures(data):
 
 
 def main(argv):
-    try:
-        figures = clip_figures(read_table(data_path(argv, "clip.dat"), COLUMNS))
-    except MeasureError as error:
-        print(f"clip.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("clip.py", lambda: clip_figures(read_table(data_path(argv, "clip.dat"), COLUMNS)))
 
 
 if __name__ == "__main__":

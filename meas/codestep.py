@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from wake import settled_exit
-from wrdata import MeasureError, data_path, read_table
+from wrdata import MeasureError, data_path, read_table, report
 
 COLUMNS = ["time", "v(lvl0)", "v(lvl1)", "v(lvl2)", "v(vin)", "v(vout)", "v(vdd)"]
 BAND = 1e-3
@@ -132,14 +132,7 @@ def codestep_figures(data, expected=STEPS):
 
 
 def main(argv):
-    try:
-        figures = codestep_figures(read_table(data_path(argv, "codestep.dat"), COLUMNS))
-    except MeasureError as error:
-        print(f"codestep.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("codestep.py", lambda: codestep_figures(read_table(data_path(argv, "codestep.dat"), COLUMNS)))
 
 
 if __name__ == "__main__":

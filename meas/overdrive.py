@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from wake import settled_exit
-from wrdata import MeasureError, read_table
+from wrdata import MeasureError, read_table, report
 
 TRANSFER_COLUMNS = ["v-sweep", "v(vin)", "v(vout)"]
 STEP_COLUMNS = ["time", "v(vin)", "v(vout)", "v(vdd)"]
@@ -80,14 +80,8 @@ def main(argv):
     else:
         print("overdrive.py: give transfer.dat and steps.dat, or run under signoff with SIGNOFF_DIR set", file=sys.stderr)
         return 2
-    try:
-        figures = overdrive_figures(read_table(transfer_path, TRANSFER_COLUMNS), read_table(steps_path, STEP_COLUMNS))
-    except MeasureError as error:
-        print(f"overdrive.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("overdrive.py", lambda: overdrive_figures(read_table(transfer_path, TRANSFER_COLUMNS),
+                                                         read_table(steps_path, STEP_COLUMNS)))
 
 
 if __name__ == "__main__":

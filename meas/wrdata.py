@@ -2,6 +2,7 @@
 
 import os
 import re
+import sys
 
 import numpy as np
 
@@ -67,3 +68,16 @@ def printed_in(path, text, name):
     if not np.isfinite(value):
         raise MeasureError(f"{path}: {name} = {found[0]} is not finite")
     return value
+
+
+def report(script, measure):
+    """Print the figures of MEASURE() as name = value lines, or its error
+    under SCRIPT's name on stderr. Returns the exit status."""
+    try:
+        figures = measure()
+    except MeasureError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

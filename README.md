@@ -21,36 +21,89 @@ navbuf is a power-gated unity-gain reference buffer on IHP SG13G2 for the burst-
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its limit, typical and worst figure, corner, margin and source, the wake-up at each corner beside its settling tail and overshoot, the power-up and burst behaviour, the supply rejection and noise, and the model. The table below is from the same run, `signoff run signoff/navbuf.toml` on commit e37957a, which ended SIGNOFF OPEN in 15.5 minutes on the 8 cores of this machine, with every row met but model_agreement, which stands in `signoff/pending` at 15.6% at one corner. Every row of navbuf runs on the netlist that signoff extracts from the drawn cell (capacitance only), and the testbench's enable inverter runs from the kit's own layout, extracted. Each row was held at vref 0.8 and 0.9 V at 12 corners: tt, slow_cold, slow_hot and fast_hot of the specification, and slow_cold_bcs, fast_cold, fast_cold_wcs, fast_cold_rw_cb, slow_hot_rb_cw, typical_low_hot, fs_low_hot and ff_low_hot, which the crossings showed to be the worst for the loop (doc/crossings.rst). Power and function_tt are held at tt only, and the offset at tt with 30 fixed-seed mismatch samples. The model rows come from the Verilog-A model, whose parameters are taken at each corner from block runs of the extracted cell.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its limit, typical and worst figure, corner, margin and source, the wake-up at each corner beside its settling tail and overshoot, the programmable level, the power-up and burst behaviour, the supply rejection and noise, and the model. The table below is from the same run, the `signoff run signoff/navbuf.toml` of `.ci/run` on a clean clone of commit 10dc8a2, which ended SIGNOFF OPEN with every row met but the project's row model_rewake, which stands in `signoff/pending`. Every bench runs the top level `spice/navbuf_top.sp` at code 0 unless its row names a code: the drawn core as signoff extracts it (capacitance only), the level cell navbuf_lvl from its netlist, since it is not drawn yet, and the decoder's gate netlist with the kit cells, like the testbench's enable inverter, extracted from the kit's own layouts. Each row was held at vref 0.8 and 0.9 V at 12 corners: tt, slow_cold, slow_hot and fast_hot of the specification, and slow_cold_bcs, fast_cold, fast_cold_wcs, fast_cold_rw_cb, slow_hot_rb_cw, typical_low_hot, fs_low_hot and ff_low_hot, which the crossings showed to be the worst for the loop (doc/crossings.rst). Power and function_tt are held at tt only, and the offset at tt with 30 fixed-seed mismatch samples. The model rows come from the Verilog-A model, whose parameters are taken at each corner from block runs of the same netlists.
 
-| row | limit | worst | where | margin |
-|---|---|---|---|---|
-| function_tt, settled error at tt | at most 5 mV | 0.70 mV | tt, vref 0.9 | 4.30 mV |
-| function, settled error | at most 5 mV | 1.46 mV | fast_hot, vref 0.8 | 3.54 mV |
-| wake, 10 pF | at most 1000 ns | 71.2 ns | slow_cold_bcs, vref 0.9 | 929 ns |
-| wake_stretch, 10 pF | at most 250 ns | 71.2 ns | slow_cold_bcs, vref 0.9 | 179 ns |
-| phase_margin, 2 to 10 pF | at least 55 deg | 56.7 deg | fast_cold_rw_cb, 10 pF, vref 0.9 | 1.7 deg |
-| ugb, 5 pF | at least 30 MHz | 30.9 MHz | slow_hot_rb_cw, vref 0.9 | 0.9 MHz |
-| loop_gain, 10 pF | at least 50 dB | 50.74 dB | ff_low_hot, vref 0.9 | 0.74 dB |
-| offset_sigma | at most 3 mV | 0.95 mV | tt, vref 0.8 | 2.05 mV |
-| disabled_current | at most 1 uA | 0.85 uA | fast_hot, vref 0.9 | 0.15 uA |
-| power | at most 1.1 mW | 1.045 mW | tt, vref 0.9 | 0.055 mW |
-| model_agreement | at most 15 % | 15.6 % | fast_cold_wcs, vref 0.9 | -0.6 % (missed, pending) |
-| pair_saturation (own row) | at least 0 mV | 61.1 mV | fs_low_hot, vref 0.9 | 61.1 mV |
-| phase_margin_cold (own row) | at least 55 deg | 56.7 deg | fast_cold_rw_cb, 10 pF, vref 0.9 | 1.7 deg |
-| wake_tail (own row) | at most 20 ns | 10.0 ns | fs_low_hot, vref 0.8 | 10.0 ns |
-| model_rewake (own row) | at most 15 % | 14.4 % | slow_cold, vref 0.9 | 0.6 % |
-| model_ugb (own row) | at least 30 MHz | 30.9 MHz | slow_hot_rb_cw, vref 0.9 | 0.9 MHz |
+The column "before" gives each locked row from the signoff run on commit e37957a, before the level cell stood between vfb and the OTA. The loop bench then broke the loop with a voltage source alone, which read the phase margin 0.4 degrees high even without the level cell. It now combines a voltage and a current run (doc/failures.rst, single-injection loop bench).
+
+| row | limit | before | worst | where | margin |
+|---|---|---|---|---|---|
+| function_tt, settled error at tt | at most 5 mV | 0.70 mV | 0.70 mV | tt, vref 0.9 | 4.30 mV |
+| function, settled error | at most 5 mV | 1.46 mV | 1.46 mV | fast_hot, vref 0.8 | 3.54 mV |
+| wake, 10 pF | at most 1000 ns | 71.2 ns | 71.6 ns | slow_cold_bcs, vref 0.9 | 928 ns |
+| wake_stretch, 10 pF | at most 250 ns | 71.2 ns | 71.6 ns | slow_cold_bcs, vref 0.9 | 178 ns |
+| phase_margin, 2 to 10 pF | at least 55 deg | 56.7 deg | 56.01 deg | ff_low_hot, 10 pF, vref 0.8 | 1.01 deg |
+| ugb, 5 pF | at least 30 MHz | 30.9 MHz | 30.89 MHz | slow_hot_rb_cw, vref 0.9 | 0.89 MHz |
+| loop_gain, 10 pF | at least 50 dB | 50.74 dB | 50.74 dB | ff_low_hot, vref 0.9 | 0.74 dB |
+| offset_sigma | at most 3 mV | 0.95 mV | 0.95 mV | tt, vref 0.8 | 2.05 mV |
+| disabled_current | at most 1 uA | 0.85 uA | 0.914 uA | fast_hot, vref 0.9 | 0.086 uA |
+| power | at most 1.1 mW | 1.045 mW | 1.045 mW | tt, vref 0.9 | 0.055 mW |
+| model_agreement | at most 15 % | 15.6 % | 12.1 % | fast_cold_wcs, vref 0.9 | 2.9 % |
+| pair_saturation (own row) | at least 0 mV | 61.1 mV | 61.1 mV | fs_low_hot, vref 0.9 | 61.1 mV |
+| phase_margin_cold (own row) | at least 55 deg | 56.7 deg | 56.03 deg | fast_cold_rw_cb, 10 pF, vref 0.9 | 1.03 deg |
+| wake_tail (own row) | at most 20 ns | 10.0 ns | 10.1 ns | fs_low_hot, vref 0.8 | 9.9 ns |
+| model_rewake (own row) | at most 15 % | 14.4 % | 19.2 % | slow_hot_rb_cw, vref 0.8 | -4.2 % (missed, pending) |
+| model_ugb (own row) | at least 30 MHz | 30.9 MHz | 30.58 MHz | slow_hot_rb_cw, vref 0.9 | 0.58 MHz |
 
 `signoff run signoff/navbuf_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, 2.64 pF of extracted wiring capacitance, and a settled error at tt of 0.70 mV on the extracted netlist. The cell is 67.1 x 218 um (14,628 um2).
 
-The loop rows keep the least margin at their worst corner: the phase margin 1.7 degrees (3%), the bandwidth 0.9 MHz (3%) and the loop gain 0.74 dB. The drawn cell adds about 0.8 pF on n1, and Cc and Rz can only trade the first two against each other (doc/failures.rst, compensation after extraction). Under mismatch (`make loop-samples`, 30 fixed-seed samples at each row's worst corner, doc/records.rst) the worst samples are 50.65 dB, 56.69 degrees and 30.14 MHz, so every sample still meets its limit, and the bandwidth keeps only 0.14 MHz there. Its spread comes mostly from the single bias diode MB against the 34 tail units. Power keeps 5% and the disabled current 15% of its limit.
+The loop rows keep the least margin at their worst corner: the phase margin 1.01 degrees (2%), the bandwidth 0.89 MHz (3%) and the loop gain 0.74 dB. With the core alone and the same double injection, the phase margin at fast_cold_rw_cb with 10 pF and vref 0.9 was 56.30 degrees and the bandwidth at slow_hot_rb_cw with 5 pF 31.03 MHz (a run of the level loop deck with vfb tied straight to the core's input, made while the level cell was sized and not kept as a bench). The level cell costs 0.27 degrees and 0.14 MHz of that, from tap 0 and the other taps on fb, which stands in `signoff/pending`. The drawn cell adds about 0.8 pF on n1, and Cc and Rz can only trade the first two against each other (doc/failures.rst, compensation after extraction). Under mismatch (`make loop-samples`, 30 fixed-seed samples at each row's worst corner, doc/records.rst, run before the level cell with the single-injection bench) the worst samples were 50.65 dB, 56.69 degrees and 30.14 MHz, every sample within its limit, and the bandwidth kept only 0.14 MHz. Its spread comes mostly from the single bias diode MB against the 34 tail units. Power keeps 5% of its limit. The disabled current keeps 9%, down from 15%, because the decoder stays powered while en is low and leaks about 60 nA at fast_hot.
 
-The wake-up settles on no tail: the last exit from 0.5 mV follows the last exit from 1 mV by at most 10.0 ns at any CI corner (1.4 ns at tt), against up to 39 ns before the bias line was mended, and the wake-up time moves by at most 0.7% between reltol 1e-4 and 1e-5 (`make tolerance`, doc/records.rst). Outside CI, at the crossing ff, 1.32 V, 105 C with passives at wcs, the tail is 19.9 ns, the least margin of that row (doc/crossings.rst). The wake-up is 43.8 ns at its shortest (fast_cold_wcs, vref 0.8) and 71.2 ns at its longest (slow_cold_bcs, vref 0.9), and it overshoots by 20.0 mV (slow_hot, vref 0.9) to 69.0 mV (slow_cold_bcs, vref 0.8). That is short of the aim of about 40 ns and 20 mV, because n1 and nd are parked at vdd, and the aim stands in `signoff/pending`.
+The wake-up settles on no tail: the last exit from 0.5 mV follows the last exit from 1 mV by at most 10.1 ns at any CI corner (1.4 ns at tt), against up to 39 ns before the bias line was mended, and the wake-up time moved by at most 0.7% between reltol 1e-4 and 1e-5 (`make tolerance`, doc/records.rst, before the level cell). Outside CI, at the crossing ff, 1.32 V, 105 C with passives at wcs, the tail was 19.9 ns, the least margin of that row (doc/crossings.rst). The wake-up is 43.9 ns at its shortest (fast_cold_wcs, vref 0.8) and 71.6 ns at its longest (slow_cold_bcs, vref 0.9), and it overshoots by 22.2 mV (slow_hot, vref 0.9) to 75.3 mV (slow_cold_bcs, vref 0.8). That is short of the aim of about 40 ns and 20 mV, because n1 and nd are parked at vdd, and the aim stands in `signoff/pending`.
 
-The model predicts the transistors' wake-up within 9.9% at 22 of the 24 runs and their re-wakes after 20 and 100 ns off within 14.4% at all 24, with no parameter taken from the compared run. It misses model_agreement at fast_cold_wcs, where it wakes in 37.2 ns against 44.0 ns with vref 0.9 (15.6%) and 15.1% with 0.8: there the transistors slow down towards the end of the slew and overshoot by 26 mV, against 49 mV in the model. Three attempts at that corner are recorded in doc/failures.rst, and the row stands in `signoff/pending`. model_rewake keeps 0.6 points at slow_cold with vref 0.9, where the model is early after 20 ns off.
+The model predicts the transistors' wake-up within 12.1% at all 24 runs, so model_agreement is met, and the re-wake after 100 ns off within 11.0%, with no parameter taken from the compared run. After 20 ns off it wakes 11 to 13 ns early at slow_hot and slow_hot_rb_cw (up to 19.2%), where the transistors wake 6 ns later than from a long park because fb restarts from vss, for which the model has no state. The project's row model_rewake stands in `signoff/pending`, with three attempts in doc/failures.rst.
 
-At tt with vref 0.9 the loop gain is 58.1 dB, the phase margin at 10 pF 61.7 degrees, the bandwidth at 5 pF 46.2 MHz and the least pair margin 221 mV. rz_gm6, Rz times gm6 at the operating point, is 7.4 at tt and 5.3 to 10.4 over the corners. The planted faults are caught: the Miller capacitor returned to vss, in the netlist and the drawn cell alike, fails phase_margin, the tail drawn with 17 units in place of 34 fails model_ugb, and the plates of Cc swapped in the layout fail lvs in navbuf_core.toml. The open items in `signoff/pending` are model_agreement at fast_cold_wcs, the nulling resistor, which sits at 5 to 10 times 1/gm6 rather than near it, the wake-up aims, and the programmable output level, which the specification names as later work.
+At tt with vref 0.9 the loop gain is 58.1 dB, the phase margin at 10 pF 60.9 degrees, the bandwidth at 5 pF 46.1 MHz and the least pair margin 221 mV. rz_gm6, Rz times gm6 at the operating point, is 7.4 at tt and 5.3 to 10.4 over the corners. The planted faults are caught: the Miller capacitor returned to vss, in the netlist and the drawn cell alike, fails phase_margin, the tail drawn with 17 units in place of 34 fails model_ugb, codes 3 and 4 swapped in a copy of the decoder fail logic_failures, and the plates of Cc swapped in the layout fail lvs in navbuf_core.toml. The open items in `signoff/pending` are model_rewake, the nulling resistor, which sits at 5 to 10 times 1/gm6 rather than near it, the wake-up aims, the code-0 margin that the level cell costs, the layout of navbuf_lvl and the model's level.
+
+## Programmable output level
+
+| code k | lvl[2:0] | G(k) = 1 + k/56 | vout at vin 0.80 V (mV) | highest vin for vout 0.90 V (mV) | tap switch |
+|---|---|---|---|---|---|
+| 0 | 000 | 1.0000 | 800.0 | 900 | tap 0, 80 um, vfb to fb, foot open |
+| 1 | 001 | 1.0179 | 814.3 | 884 | 2 um |
+| 2 | 010 | 1.0357 | 828.6 | 869 | 4 um |
+| 3 | 011 | 1.0536 | 842.9 | 854 | 6 um |
+| 4 | 100 | 1.0714 | 857.1 | 840 | 8 um |
+| 5 | 101 | 1.0893 | 871.4 | 826 | 10 um |
+| 6 | 110 | 1.1071 | 885.7 | 813 | 12 um |
+| 7 | 111 | 1.1250 | 900.0 | 800 | 14 um |
+
+The rows of the level are the project's own, each held on the shortest bench that shows it, at the corners that bound it, from the same run as the results above (`.ci/run` on a clean clone of commit 10dc8a2):
+
+| row | limit | worst | where | margin |
+|---|---|---|---|---|
+| level_error, vin 0.80 V, 10 pF, 20 Ohm sense line, every code and corner | at most 5 mV | 1.84 mV | fast_hot, code 5 | 3.16 mV |
+| level_phase_margin, codes 1 to 7, 2 and 10 pF, cold corners | at least 55 deg | 59.2 deg | fast_cold_rw_cb, code 1, 10 pF | 4.2 deg |
+| level_disabled_current, every code, fast_hot | at most 1 uA | 0.931 uA | code 7, vref 0.9 | 0.069 uA |
+| level_power, code 7, tt | at most 1.1 mW | 1.070 mW | vin 0.80 V | 0.030 mW |
+| level_wake, code 7, slow corners | at most 250 ns | 105.6 ns | slow_cold | 144 ns |
+| level_settle, code steps 3 to 4, 4 to 0, 0 to 7, 7 to 0, bits 200 ps apart | at most 100 ns | 72.9 ns | slow_hot | 27.1 ns |
+| level_clip_recovery, code 7 at vin 0.90 V and 1.08 V | at most 100 ns | 35.3 ns | slow_hot | 64.7 ns |
+| level_clip_return, settled error after the recovery | within 5 mV | 1.19 mV | fs_low_hot | 3.81 mV |
+| logic_failures and logic_unknowns, Icarus | 0 | 0 of 80 checks | | |
+| gate_failures, gate netlist as transistors, every corner | 0 | 0 of 160 checks | | |
+| flow_setup_slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.61 ns | slow | 0.61 ns |
+| flow_hold_slack, slow and fast Liberty | at least 0 ns | 0.073 ns | fast | 0.073 ns |
+| flow_drc, flow_drive, flow_decaps, flow_netlist | 0 | 0 | | |
+
+The level error is held at the corners without mismatch. The offset's sigma of 0.95 mV, times the gain of 1.125 at code 7, takes 3.2 mV at three sigma, so the level row keeps little beyond that at fast_hot. Code 7 with vin at 0.90 V asks 1.0125 V, and at 1.08 V vout still follows to within 0.5 mV instead of clipping, since the output stage reaches about 1.05 V (`make overdrive`). The clip bench holds the recovery from it all the same.
+
+The level is set by ratio. The feedback string of 63 rppd units (29.9 kOhm) runs from the sense pin vfb to the foot switch, and tap k lies at 56/(56 + k) of it from the foot, so vout = G(k) vin with the OTA's inverting input fb on that tap. At code 0 the foot is open, the string draws nothing, and tap 0 joins vfb straight to fb: the cell is the unity-gain buffer of the specification, and every locked row is held there. At codes 1 to 7 the string draws vout / 29.9 kOhm, 30 uA at 0.90 V, through the sense line, so each 33 Ohm of that line adds 1 mV to the level at code 7. The level rows are held with 20 Ohm in the sense line, and the sense line must stay within that.
+
+The loop gain and bandwidth fall with the code, by the feedback factor 56/(56 + k) and by the string's load on vout (`make level-codes`, doc/records.rst, on commit b5e11af, vin 0.80 V):
+
+| code | loop gain at tt (dB) | loop gain at ff_low_hot (dB) | crossover at tt, 5 pF (MHz) | crossover at slow_hot_rb_cw, 5 pF (MHz) | phase margin at tt, 10 pF (deg) |
+|---|---|---|---|---|---|
+| 0 | 58.79 | 54.35 | 45.21 | 31.14 | 60.94 |
+| 1 | 57.76 | 53.11 | 42.58 | 29.47 | 63.26 |
+| 3 | 57.58 | 52.44 | 42.11 | 29.06 | 64.10 |
+| 5 | 57.22 | 51.37 | 41.64 | 28.52 | 65.18 |
+| 7 | 56.72 | 49.74 | 41.37 | 28.01 | 65.98 |
+
+At codes 1 to 7 the crossover at slow_hot_rb_cw lies below the 30 MHz that the specification holds at code 0, and at code 7 the loop gain at ff_low_hot is 49.74 dB against the 50 dB held at code 0. The level row holds the settled accuracy at every code instead, and the code-step and wake-up rows hold the settling.
+
+The decoder (rtl/navbuf_lvl_dec.sv) takes en and lvl and drives the eight active-low tap selects, the foot switch and the park of fb. With en low every tap is deselected, the foot is open and an NMOS clamps fb to vss, whatever lvl holds. `tb/logic/run.py` runs two Icarus testbenches: one compares the decoder with its code table over every code and enable state, and the reset test holds en low with every mix of 0, 1, x and z on lvl and counts any unknown or wrong output. `flow/run.py` takes the decoder through the kit's stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2) with DONT_BUFFER_PORTS = 1, fill cells without decaps, unit-drive cells only and no timing-driven placement, which would buffer every output, and times the routed block at the slow and fast Liberty corners with a 5% derate against a 4 ns virtual clock with 1 ns of input and output delay. `flow/gates.py` writes the routed netlist as `spice/navbuf_lvl_dec.sp` over the kit's standard-cell subcircuits, and every analog bench runs it as transistors, with the kit cells extracted from their own layouts. The planted fault `tests/faults/lvl_dec_swap.patch` swaps codes 3 and 4 in a copy of the RTL, and the logic bench must catch it.
+
+At code 0 the level cell sits inside the loop of every locked row. The string hangs from vfb with its foot open, so it draws nothing, the feed-forward capacitor is shorted by tap 0, and tap 0's gate is fed through 10 kOhm so that its channel follows vfb above a few MHz. The before and after of each locked row are in the results table above. The phase margin and bandwidth lose 0.27 degrees and 0.14 MHz against the core alone (`signoff/pending`), the disabled current 64 nA to the decoder's leakage, and the wake-up 0.4 ns, and the worst overshoot at wake-up rose from 69.0 to 75.3 mV (slow_cold_bcs, vref 0.8), while the loop gain, offset, power and settled error are unchanged.
 
 ## Circuit
 
@@ -70,6 +123,17 @@ Each block is a hand-written SPICE subcircuit in `spice/`, with the reason for e
 | Rz | rppd 4 x 8 um, about 0.5 kOhm | nulling resistor, 7.5 times 1/gm6 |
 | MB | 2/1 um over a 2/0.13 um source switch | bias diode, one mirror unit |
 | preset | cap_cmim 16 x 16 um on the bias pin | charge shared with vbn at wake-up |
+
+The level cell navbuf_lvl (`spice/navbuf_lvl.sp`) sits between the sense pin vfb and the OTA's inverting input fb. `spice/navbuf_top.sp` joins it to the drawn core and the decoder, and every bench instantiates that top level.
+
+| device | size | role |
+|---|---|---|
+| string | 63 rppd units of 2 x 3.4 um (474 Ohm), the seven upper segments cut to 0.90 to 1.11 units | 29.9 kOhm from vfb to the foot, tap k at 56/(56 + k) |
+| foot | 40/0.13 um NMOS | closed at codes 1 to 7, about 15 Ohm |
+| tap 0 | 80/0.13 um PMOS, its gate through 10 kOhm of rppd | joins vfb to fb at code 0 |
+| taps 1 to 7 | 2, 4, 6, 8, 10, 12 and 14/0.13 um PMOS | fb onto tap k, graded so that Cf charges alike at every code |
+| Cf | cap_cmim 45 x 45 um, 3.0 pF, top plate on fb | feed-forward across the tap at codes 1 to 7, shorted by tap 0 at code 0 |
+| park | 1/0.13 um NMOS | clamps fb to vss while en is low |
 
 Rz lies well above 1/gm6, so its zero moves into the left half-plane and sits near the output pole at 10 pF (the nulling resistor is treated in section 4.3 of "Single-ended two-stage op-amp design (5T-OTA plus common-source stage)"). The loop bench prints rz_gm6, Rz times gm6 at the operating point, which is 7.5 at tt with vref 0.9. Its value balances the bandwidth at slow_hot with rppd at bcs against the phase margin at ff and -40 C, where the pole of Rz with the 3.5 to 4 pF of M6 on n1 approaches the crossover. Nearer 1/gm6 the phase margin falls below the limit (doc/failures.rst), so the difference stays open.
 
@@ -111,7 +175,7 @@ Substrate ties run across the cell at most every two or three rows, and an N-wel
 
 ## Running
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Magic, OpenVAF, Python 3 with numpy, matplotlib, pytest and klayout (`pip install -r requirements.txt`), and `signoff`, the sign-off command of this machine, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Magic, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, matplotlib, pytest and klayout (`pip install -r requirements.txt`), and `signoff`, the sign-off command of this machine, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ```
 make wake     # the main job: wake-up from enable at the typical corner
@@ -124,7 +188,7 @@ make check    # the tests, the layout and its rule check, both signoff runs, the
 
 Three targets make records that CI does not hold, for the datasheet. `make plots` runs the loop, offset and model benches at the corners that bound each curve and draws the PNG plots in `doc/` with `doc/plots.py`. `make burst` runs the model bench at `CORNER` and then the model through 1000 enable cycles with `model/burst.py` (on times of 1 to 10 us and off times of 10 ns to 5 us from a fixed seed), reporting the worst wake-up to 1 mV. `make records` runs the power-up and burst benches of `sweeps/records.toml` on the transistors at tt, slow_cold_bcs and fast_hot, the burst bench with en low for 10 ns, 20 ns, 100 ns and 1 us between 1 us on periods, printing the dip of vout and the wake-up after each. `python3 doc/results.py "RUN"` writes the datasheet's results tables (`doc/results.rst`) from the last `signoff run signoff/navbuf.toml`.
 
-Seven more targets make the records of `doc/records.rst`, each run in its own folder under `build/rec`, six from benches in `sweeps/records.toml` and one from the model bench. After the runs, `doc/records.py` writes the record's results file in `doc/records/`, with the commit and the command of the run, and its plot, and then rewrites the page from every results file. A missing run folder, an unread figure or a failed run fails the target.
+Eight more targets make the records of `doc/records.rst`, each run in its own folder under `build/rec`, six from benches in `sweeps/records.toml` and two from `signoff/navbuf.toml`. After the runs, `doc/records.py` writes the record's results file in `doc/records/`, with the commit and the command of the run, and its plot, and then rewrites the page from every results file. A missing run folder, an unread figure or a failed run fails the target.
 
 - `make psrr` runs `tb/psrr.sp` at every corner with vref 0.8 and 0.9 V and reports the supply rejection at tt and at the corner with the least rejection over 1 Hz to 100 MHz.
 - `make noise` runs `tb/noise.sp` at every corner, vref 0.8 and 0.9 V and loads of 2 and 10 pF, and reports the output noise from 1 kHz to 1 GHz and the density at 1 MHz at tt and at the noisiest corner.
@@ -133,8 +197,9 @@ Seven more targets make the records of `doc/records.rst`, each run in its own fo
 - `make overdrive` runs `tb/overdrive.sp` at tt and slow_hot with vdd at 1.08 V, and reports where vout stops following vin above 0.90 V, the settled error at 0.95 and 1.00 V and the recovery after vin returns.
 - `make model-loads` runs the model bench at tt and slow_cold_bcs with vref 0.9 V at 2 and 10 pF, and reports the model's agreement with the transistors on the wake-up and on the re-wakes after 20 and 100 ns off at each load.
 - `make nobias` runs `tb/nobias_open.sp` and `tb/nobias.sp` at tt and fast_hot, and reports vout, the supply current and vbn when en is high and no bias current flows.
+- `make level-codes` runs the level's loop deck at every code at tt, slow_hot_rb_cw and ff_low_hot with 5 and 10 pF, and reports the loop gain, crossover and phase margin at each code.
 
-CI (`.ci/run`) installs the packages, checks that ngspice, Magic, OpenVAF, signoff and the kit are present, and runs `make check`. On a clean clone of commit 7d56af6 with an empty HOME it passed in 14.5 minutes on the 8 cores of this machine, with 390 tests passed, `signoff run signoff/navbuf_core.toml` ending SIGNOFF PASS and `signoff run signoff/navbuf.toml` ending SIGNOFF OPEN with only model_agreement open (15.6% at fast_cold_wcs, in `signoff/pending`) and both faults caught. Only SIGNOFF PASS is signed off. `signoff run signoff/navbuf.toml` takes most of that: 120 loop runs for the phase margin and their rerun under the Miller fault, 24 wake-ups, and the model bench's five block decks and compared run at each of the 24 corner and reference pairs.
+CI (`.ci/run`) installs the packages, checks that ngspice, Magic, OpenVAF, Icarus, Yosys, OpenROAD, signoff, the kit and the stock flow are present, and runs `make check`. On a clean clone of commit 10dc8a2 with an empty HOME it passed in 27.4 minutes on the 8 cores of this machine, with 451 tests passed, `signoff run signoff/navbuf_core.toml` ending SIGNOFF PASS and `signoff run signoff/navbuf.toml` ending SIGNOFF OPEN with only model_rewake open (in `signoff/pending`) and its three faults caught. Only SIGNOFF PASS is signed off. `signoff run signoff/navbuf.toml` takes most of that, 19 minutes for the rows and 7 for the faults: 120 loop runs for the phase margin, each a voltage and a current run, and their rerun under the Miller fault, 28 wake-ups, the model bench's five block decks and compared run at each of the 24 corner and reference pairs, 96 level runs and 56 loop runs of the level, and the decoder's flow.
 
 ## Files
 
