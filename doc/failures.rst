@@ -247,3 +247,8 @@ While en is low fb is parked at vss by its own switch, and tap 0 is open, so at 
 3. 10 kOhm: 10.6%, 0.5% and 16.5%, with the wake-up at 8.7% at fast_cold_wcs. This is the resistor now drawn.
 
 Forcing the core's input fb onto vin in the balance deck, past tap 0, so that the mirror's fit sees no delay of tap 0, made the wake-up from a long park miss at fast_cold_wcs (26.4% with 30 kOhm, 17.5% with no resistor) and was not kept. The model has no state for fb, and the row stands in signoff/pending with the figure of the last signoff run.
+
+Operating point behind tap 0
+----------------------------
+
+With the level cell in place, the model's loop deck at slow_cold with vref 0.8 V failed dynamic and true gmin stepping and source stepping, and its transient operating point ran for 11 minutes, which set the length of a whole CI run. The decks set vout and n1 but not fb, which tap 0 now separates from vfb, so the first Newton steps started with M1's gate at vss. A test of the operating point alone took 283 s without fb in the nodeset and 5 s with it. Every deck that takes an operating point now sets fb to vref beside vout and n1.

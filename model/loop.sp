@@ -35,26 +35,26 @@ wrdata bias.dat v(xdut.xcore.vbn)
 * nd against the gate of m1, for the mirror's pole, at the load and at 5 pf
 ac dec 50 10 10g
 let loop = -v(vout)/v(vfb)
-let mirror = v(xdut.xcore.nd)/v(vfb)
+let mirror = v(xdut.xcore.nd)/v(xdut.fb)
 wrdata loop.dat loop mirror
 
 * the same at 20% less and more bias current, for the pair's gm against its current
 alter iref 8u
 ac dec 50 10 10g
 let loop = -v(vout)/v(vfb)
-let mirror = v(xdut.xcore.nd)/v(vfb)
+let mirror = v(xdut.xcore.nd)/v(xdut.fb)
 wrdata loop_low.dat loop mirror
 alter iref 12u
 ac dec 50 10 10g
 let loop = -v(vout)/v(vfb)
-let mirror = v(xdut.xcore.nd)/v(vfb)
+let mirror = v(xdut.xcore.nd)/v(xdut.fb)
 wrdata loop_high.dat loop mirror
 alter iref 10u
 
 alter cl 5p
 ac dec 50 10 10g
 let loop = -v(vout)/v(vfb)
-let mirror = v(xdut.xcore.nd)/v(vfb)
+let mirror = v(xdut.xcore.nd)/v(xdut.fb)
 wrdata loop5.dat loop mirror
 .endc
 .end

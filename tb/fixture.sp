@@ -3,8 +3,11 @@
 
 .include tb/string.sp
 .include spice/navbuf_top.sp
-.include spice/navbuf_lvl.sp
 .include spice/navbuf_lvl_dec.sp
+
+* signoff drops this copy from the decks and gives its own, but the model bench's
+* decks take only the core from signoff and need it
+.include spice/navbuf_lvl.sp
 
 * supplies, with the mirror and the inverter on vdd_tb so that vdd carries the cell alone
 vdd vdd 0 {vdd}

@@ -179,26 +179,6 @@ def test_codestep_still_output_fails(tmp_path, assert_fails):
     assert_fails(run(CODESTEP, path), "no response")
 
 
-def test_codestep_missing_file_fails(tmp_path, assert_fails):
-    assert_fails(run(CODESTEP, tmp_path / "codestep.dat"), "cannot read")
-
-
-def test_codestep_no_signoff_dir_fails(assert_fails):
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    assert_fails(run(CODESTEP, env=env), "SIGNOFF_DIR")
-
-
-@pytest.mark.parametrize("name, message", [
-    ("steps_garbled.dat", "not a number"),
-    ("steps_short_row.dat", "fields"),
-    ("steps_header_only.dat", "too few"),
-    ("wake_columns.dat", "expected time v(lvl0) v(lvl1) v(lvl2) v(vin) v(vout) v(vdd)"),
-    ("empty.dat", "empty"),
-])
-def test_codestep_garbled_input_fails(name, message, assert_fails):
-    assert_fails(run(CODESTEP, CASES / name), message)
-
-
 # clip.py
 
 def clip_bits(vdd=1.08):
@@ -263,15 +243,23 @@ def test_clip_wrong_steps_fail(tmp_path, assert_fails):
     assert_fails(run(CLIP, path), "expected 0 to 7, 7 to 0, 0 to 7")
 
 
-def test_clip_missing_file_fails(tmp_path, assert_fails):
-    assert_fails(run(CLIP, tmp_path / "clip.dat"), "cannot read")
+# inputs that neither script can measure
+
+SCRIPTS = pytest.mark.parametrize("script", [CODESTEP, CLIP], ids=["codestep", "clip"])
 
 
-def test_clip_no_signoff_dir_fails(assert_fails):
+@SCRIPTS
+def test_missing_file_fails(script, tmp_path, assert_fails):
+    assert_fails(run(script, tmp_path / "missing.dat"), "cannot read")
+
+
+@SCRIPTS
+def test_no_signoff_dir_fails(script, assert_fails):
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    assert_fails(run(CLIP, env=env), "SIGNOFF_DIR")
+    assert_fails(run(script, env=env), "SIGNOFF_DIR")
 
 
+@SCRIPTS
 @pytest.mark.parametrize("name, message", [
     ("steps_garbled.dat", "not a number"),
     ("steps_short_row.dat", "fields"),
@@ -279,5 +267,5 @@ def test_clip_no_signoff_dir_fails(assert_fails):
     ("wake_columns.dat", "expected time v(lvl0) v(lvl1) v(lvl2) v(vin) v(vout) v(vdd)"),
     ("empty.dat", "empty"),
 ])
-def test_clip_garbled_input_fails(name, message, assert_fails):
-    assert_fails(run(CLIP, CASES / name), message)
+def test_garbled_input_fails(script, name, message, assert_fails):
+    assert_fails(run(script, CASES / name), message)
