@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = "navbuf_lvl_dec"
-PORTS = ["vdd", "vss", "en", "lvl0", "lvl1", "lvl2", "sel_n0", "sel_n1", "sel_n2", "sel_n3",
+PORTS = ["vdd", "vss", "en", "lvl0", "lvl1", "lvl2", "sel_n1", "sel_n2", "sel_n3",
          "sel_n4", "sel_n5", "sel_n6", "sel_n7", "foot", "park"]
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 PHYSICAL_ONLY = re.compile(r"^sg13g2_fill_\d+$")

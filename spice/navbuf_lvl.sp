@@ -103,6 +103,8 @@ xt7 fb sel_n7 tap7 vdd sg13_lv_pmos w=14u l=0.13u ng=2
 xcf fb vfb cap_cmim w=45u l=45u
 
 * fb park
-* a pmos tap alone leaves fb |vtp| above vss while parked
-xpark fb park vss vss sg13_lv_nmos w=1u l=0.13u
+* tap 0 is closed while parked and follows vfb down to about |vtp|. this nmos on the
+* parked enable passes the rest, so fb stays on vfb at any off time and never pulls
+* away from vout. 1 um keeps its junction on fb small against tap 0's 80 um
+xpark fb park vfb vss sg13_lv_nmos w=1u l=0.13u
 .ends navbuf_lvl

@@ -14,10 +14,10 @@ vlvl1 lvl1 0 pulse(0 {vdd} {2*step} {edge} {edge} {2*step-edge} {4*step})
 vlvl2 lvl2 0 pulse(0 {vdd} {4*step} {edge} {edge} {4*step-edge} {8*step})
 ven en 0 pwl(0 0 {8*step} 0 {8*step+edge} {vdd})
 
-xdec vdd vss en lvl0 lvl1 lvl2 sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 foot park navbuf_lvl_dec
+xdec vdd vss en lvl0 lvl1 lvl2 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 foot park navbuf_lvl_dec
 
-* about the gate of the widest tap switch on every output
-c0 sel_n0 0 150f
+* about the gate of the widest tap switch on every output, and tap 0 with the
+* foot switch on foot
 c1 sel_n1 0 150f
 c2 sel_n2 0 150f
 c3 sel_n3 0 150f
@@ -25,7 +25,7 @@ c4 sel_n4 0 150f
 c5 sel_n5 0 150f
 c6 sel_n6 0 150f
 c7 sel_n7 0 150f
-cf foot 0 150f
+cf foot 0 300f
 cp park 0 150f
 
 .control
@@ -44,7 +44,7 @@ while step < 16
   let sample = ((step + 1) * 20n - 1n) / 0.05n
   let enabled = step >= 8
   let code = step - 8 * enabled
-  let k = 0
+  let k = 1
   while k < 8
     let level = v(sel_n$&k)[sample]
     let expected = rail * (1 - enabled * (code eq k))

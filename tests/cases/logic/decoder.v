@@ -7,7 +7,7 @@ module navbuf_lvl_dec (en,
  output foot;
  output park;
  input [2:0] lvl;
- output [7:0] sel_n;
+ output [7:1] sel_n;
 
  wire _00_;
 
