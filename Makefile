@@ -4,9 +4,9 @@ BENCHES := wake loop offset off supply model level level_loop codestep clip logi
 VREF := 0.9
 RECORDS := tt slow_cold_bcs fast_hot
 
-.PHONY: check test signoff core pending crossings layout rules layout-png plots burst records decoder $(BENCHES)
+.PHONY: check test signoff core lvl pending crossings layout rules layout-png plots burst records decoder $(BENCHES)
 
-check: test rules core signoff pending
+check: test rules core lvl signoff pending
 
 test:
 	python3 -m pytest tests -q
@@ -14,9 +14,12 @@ test:
 signoff: layout
 	signoff run $(CONFIG)
 
-# drc, lvs and extraction of the drawn cell, with its one row
+# drc, lvs and extraction of each drawn cell, with its one row
 core: layout
 	signoff run signoff/navbuf_core.toml
+
+lvl: layout
+	signoff run signoff/navbuf_lvl.toml
 
 pending:
 	@echo "signoff/pending:"
@@ -41,20 +44,25 @@ decoder:
 	python3 flow/run.py
 	python3 flow/gates.py --netlist build/flow/results/ihp-sg13g2/navbuf_lvl_dec/base/6_final.v
 
-# drawn cell, written to build/layout/navbuf.gds
+# drawn cells, written to build/layout/navbuf.gds and build/layout/navbuf_lvl.gds
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/navbuf.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/navbuf.tcl </dev/null >build/layout/magic.log
+	rm -f build/layout/navbuf.gds build/layout/navbuf_lvl.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/navbuf.tcl </dev/null >build/layout/magic.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/navbuf_lvl.tcl </dev/null >build/layout/magic_lvl.log
 	$${PYTHON_EXE:-python3} layout/extblock.py build/layout/navbuf.gds
+	$${PYTHON_EXE:-python3} layout/extblock.py build/layout/navbuf_lvl.gds
 
-# own check of LU.b and the wide-metal spacing rules on the drawn cell
+# own check of LU.b and the wide-metal spacing rules on the drawn cells
 rules: layout
 	python3 layout/rules.py build/layout/navbuf.gds navbuf
+	python3 layout/rules.py build/layout/navbuf_lvl.gds navbuf_lvl
 
-# picture of the drawn cell for the datasheet
+# pictures of the drawn cells for the datasheet
 layout-png: layout
 	python3 layout/picture.py build/layout/navbuf.gds doc/layout.png
+	python3 layout/picture.py build/layout/navbuf_lvl.gds doc/layout_lvl.png
 
 # datasheet plots from the benches at the corners that bound each curve. the load sweep also
 # judges the ugb row, set at 5 pF, at 8 and 10 pF, where slow_hot_rb_cw is below 30 MHz, so

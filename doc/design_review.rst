@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of navbuf was reviewed before design work against the specification and the locked limits, by hand calculation from the kit's process figures and model cards. A second review of the plan later added three cases (R11 to R13), a review of the built design, which had moved away from the plan, added R14 to R17, a review of commit 4c59c73 before the layout added F1 to F4, a review of commit c37abae added F5 to F9, and a review of commit 43ee969 added F10 and F11. A review of the plan of the programmable output level added L1 to L6. Each line gives the failing case, its severity, the fix taken into the design and the row or run that covers it. No limit was eased for any of them.
+The plan of navbuf was reviewed before design work against the specification and the locked limits, by hand calculation from the kit's process figures and model cards. A second review of the plan later added three cases (R11 to R13), a review of the built design, which had moved away from the plan, added R14 to R17, a review of commit 4c59c73 before the layout added F1 to F4, a review of commit c37abae added F5 to F9, and a review of commit 43ee969 added F10 and F11. A review of the plan of the programmable output level added L1 to L6. A review of commit d0a62e1 added F13 to F15. Each line gives the failing case, its severity, the fix taken into the design and the row or run that covers it. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +165,7 @@ The plan of navbuf was reviewed before design work against the specification and
    * - L3
      - fb had no defined parked level. A PMOS tap with its gate at vss follows vfb down only to about |Vtp| and then floats on leakage, so M1's gate starts each wake-up from a level that depends on the park's length.
      - serious
-     - Every tap is deselected while en is low and an NMOS on the decoder's park output clamps fb to vss.
+     - Every tap is deselected while en is low and an NMOS on the decoder's park output clamps fb to vss. The clamp was later replaced by a park on vfb (F13).
      - wake and level_wake at code 7, logic_unknowns, in ``.ci/run`` on a clean clone of commit 10dc8a2
    * - L4
      - A multi-bit code change can decode any code for a few hundred picoseconds, and the tap-0 switch injects 30 to 65 fC into fb.
@@ -182,3 +182,18 @@ The plan of navbuf was reviewed before design work against the specification and
      - minor
      - The level bench has 20 Ohm in the sense line, and the datasheet bounds the sense line to that value (with the 29.9 kOhm string each 33 Ohm adds 1 mV at code 7).
      - level_error, in ``.ci/run`` on a clean clone of commit 10dc8a2
+   * - F13
+     - The fb clamp breaks the disabling edge and the re-wake. While en was low an NMOS clamped fb, the OTA's inverting input, to vss while the output stage was still on for a few ns, so vout first jumped up by 0 to 81 mV at every disabling edge (the model's cycle deck, 24 runs). At a re-wake fb restarted from vss whatever vout had kept: after 20 ns off at code 7 vout overshot by 138 to 238 mV, at code 0 by 50 to 75 mV, and model_rewake missed (19.4%).
+     - serious
+     - fb follows vfb while parked. Tap 0 is closed exactly while the foot is open, at code 0 and while en is low, so the decoder's foot output drives its gate, and the park device, a 1 um NMOS on park, joins fb to vfb below tap 0's reach. Nothing pulls fb away from vout at any off time.
+     - {F13_COVER}
+   * - F14
+     - The rows were not held after extraction. navbuf_lvl sits inside the loop of every row but was simulated from its netlist, so signoff labelled every row of navbuf.toml as met on the schematic.
+     - serious
+     - navbuf_lvl is drawn (layout/navbuf_lvl.tcl), navbuf.toml gives it its layout key, and signoff/navbuf_lvl.toml holds its DRC, LVS and the tap ratios on the extracted cell alone. The wires between the cells are estimated in spice/navbuf_top.sp until a top level is drawn.
+     - {F14_COVER}
+   * - F15
+     - CI took 1905 s on a clean clone against the 30-minute aim: the spec check 1318 s, of which the model bench was 45% of the CPU time, and the faults 492 s, mostly the Miller fault's rerun of 120 loop runs.
+     - minor
+     - {F15_FIX}
+     - {F15_COVER}

@@ -252,3 +252,45 @@ Operating point behind tap 0
 ----------------------------
 
 With the level cell in place, the model's loop deck at slow_cold with vref 0.8 V failed dynamic and true gmin stepping and source stepping, and its transient operating point ran for 11 minutes, which set the length of a whole CI run. The decks set vout and n1 but not fb, which tap 0 now separates from vfb, so the first Newton steps started with M1's gate at vss. A test of the operating point alone took 283 s without fb in the nodeset and 5 s with it. Every deck that takes an operating point now sets fb to vref beside vout and n1.
+
+Tap 0's select beside the foot
+------------------------------
+
+With fb parked on vfb, tap 0 must be closed while en is low, so its select became en and (lvl not 0), the function of the foot. Yosys merged the two outputs into one net and the flow drove the second port through a sg13g2_buf_1, which put the setup slack at the slow Liberty corner at -0.046 ns (``make decoder`` on commit d0a62e1 with that RTL). The decoder now has no tap-0 output, and the foot drives tap 0's gate in spice/navbuf_top.sp. With the two gates lumped on foot (0.18 pF) the slack was -0.149 ns. Tap 0's gate lies behind its 10 kOhm resistor, whose 1.3 ns time constant is far longer than the edge, so the SDC now loads foot with the foot switch, the resistor and the wire (0.12 pF), and the slack is 0.42 ns with no buffer.
+
+fb clamped at the disabling edge
+--------------------------------
+
+While en was low an NMOS clamped fb, the OTA's inverting input, to vss, and tap 0 was open. At every disabling edge the output stage was still on for a few ns while the clamp pulled fb down, so the loop drove vout up, by 0 to 81 mV over the 24 runs of the model's cycle deck (81 mV at slow_cold_bcs, vref 0.8). At a re-wake fb restarted from vss whatever vout had kept, so after 20 ns off at code 7 vout overshot by 138 to 238 mV, and model_rewake missed. Tap 0 is now closed while parked, driven by the foot, which is open exactly then, and the park device joins fb to vfb, so fb follows vout through the sense line at any off time. model_rewake at slow_hot_rb_cw went from 19.4% to 8.7% (``signoff sim signoff/navbuf.toml model`` at all 24 corner and reference pairs, on the working tree of commit a9d9bfc), and the step at the disabling edge came down to 2 to 5 mV at code 0 and 1.3 mV at code 7. What is left of it comes from the header, below.
+
+Step of vout at the disabling edge
+----------------------------------
+
+With fb on vfb, vout still rises by up to 5.03 mV in the 2 ns after en falls (fast_cold_wcs, vref 0.9), over the 5 mV of the project's row edge_step, and by 4.96 to 5.03 mV at the other fast cold corners. n1 and nd hardly move. The rising en_b couples through the header's gate-drain capacitance into its drain, which lifts M6's source, and M6 pushes charge into vout until en_b reaches the vout clamp's threshold. Three attempts, on schematic runs of the wake deck with re-wakes at fast_cold_wcs, vref 0.9, where the schematic as it is gives 5.39 mV:
+
+1. The first inverter's PMOS xi1p at 12 um in place of 6 um: 13.5 mV. A faster edge couples more.
+2. The vout clamp xpo at 4 um in place of 2 um: 5.15 mV.
+3. xi1p at 3 um (2.68 mV) or 2 um (1.76 mV). With 3 um drawn, the extracted cell gave 2.44 mV at the three fast cold corners, but the model's block runs then landed the bias line faster at the enabling edge (tau_bias 0.547 against 0.571 ns at fast_cold_wcs, since the narrower PMOS fights xi1n less), the model woke 1.9 ns earlier while the transistors' wake-up did not move (44.15 ns), and the locked row model_agreement went from 14.4% to 18.6% at fast_cold_wcs (``signoff sim signoff/navbuf.toml model --corner fast_cold_wcs,fast_cold,fast_cold_rw_cb``). Not kept.
+
+xi1p stays at 6 um. A clamp of vout from its own small inverter on en, which acts before the header's gate rises and leaves the enabling edge as it is, is the next lever. The row stands in signoff/pending with its figure.
+
+Overshoot of a re-wake at code 7
+--------------------------------
+
+At slow_cold_bcs, code 7, vin 0.80 V, vout overshoots by 8.2, 27.4 and 34.6 mV after 10, 20 and 100 ns off, against the 20 mV of the project's row level_rewake_overshoot, and the first wake-up from a long park overshoots as far (34.6 mV). The other level_wake corners stay within 4.7 mV. The schematic of the core gives only 17.8 mV there, so extraction takes half the row. Three attempts, each at slow_cold_bcs and slow_cold on the drawn cells (``signoff sim signoff/navbuf.toml wake --at code=7 --at vref=0.8 --at rewake=1`` on copies of the working tree of commit a9d9bfc):
+
+1. Both mirror bleeders at two bias units instead of one, drawn as a four-finger row: 4.3, 18.8 and 5.7 mV, and the code-0 wake-up overshoot at slow_cold_bcs 51.5 mV instead of 74.3 mV. The row is met by 1.25 mV, but the power at code 7 rises to 1.092 mW against 1.1 (level_power), the loop gain at ff_low_hot falls from 50.73 to 50.35 dB, half of that locked row's margin, and the pair margin at fs_low_hot from 61.1 to 58.2 mV. Three units removed the overshoot on the schematic but put the power at code 7 at 1.117 mW. Not kept.
+2. Cf at 2.0 pF (37 um square) in place of 3.0 pF: 18.5, 43.4 and 53.5 mV, and slow_cold fails too (20.2 mV). During the slew fb sits 20 to 30 mV above its share of the level while Cf charges, so vout approaches the level from below, and a smaller Cf loses that lead. A larger Cf is bounded by level_settle (111.6 ns at 3.7 pF). Not kept.
+3. Ideal holds, as analysis: a 10 Ohm switch holding nd at its working level (0.637 V) for 5 ns after each rising edge removed the overshoot at every off time (0 mV, first wake-up 89.9 ns), and 13.9 mV remained at code 0. Holding n1 alone instead doubled it (54.2 mV after 100 ns off).
+
+The overshoot is the mirror's park, nd at vdd, as at code 0, and a preset of nd near its working level is the lever that fits within the disabled current. That is a new device in the core, with the fast wake-up's other levers. The row stands in signoff/pending with its figure.
+
+Level cell layout
+-----------------
+
+The resistor generator centres each bar and rounds half its length to Magic's 10 nm grid, so five of the seven cut segments came out 5 nm long (3.79 um in place of 3.785 um, for example). LVS passed within its 1%, but tap 7's ratio moved by about -108 ppm and the level error at fast_hot, code 7 rose from 1.81 to 1.91 mV. The segments are now painted in place on a 5 nm grid, and their extracted lengths are exact. Painted segments had no EXTBlock, so LVS saw no resistor there and DRC reported EXTB.c, and layout/extblock.py now marks every pSD body over PolyRes as well as the generator's cells. The vss trunk ended exactly at its last via1 (M2.c1) and now runs 0.4 um further.
+
+Model bench time
+----------------
+
+The compared run was cut from 2.39 us to 735 ns, with each on period 150 ns long and the first wake-up starting from the parked operating point, and every deck starts its operating point from the awake and parked node voltages that model/points.sp writes. With nodesets on vout, fb and n1 alone every operating point went to gmin stepping, and nd, vbn and the bias mirror did not help until the decoder's inner nets were set as well. Moving the balance deck's second landing straight after the first put tau_bias at fast_cold_wcs at 0.521 ns in place of 0.571 ns, and model_agreement there went from 14.4% to 16.6%, so the deck keeps its order (first landing, vout ramped up and back, 95 ns of recovery, 22 ns off, second landing), only compressed. A maximum step of 1 ns in the compared run moved the wake-up by 0.7 ns at tt, so it stays at 0.5 ns.

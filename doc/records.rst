@@ -118,7 +118,7 @@ The output noise at vout is integrated from 1 kHz to 1 GHz. The string and the l
 Loop rows under mismatch
 ------------------------
 
-Each loop row was run with 30 fixed-seed mismatch samples at the corner where it is worst without mismatch. The margin is the worst sample's figure less the limit, so a negative margin is a miss. From ``signoff sim sweeps/records.toml loop_samples --samples 30 -j 3 --corner CORNER --at vref=VREF --at cload=CLOAD --out build/rec/loop_samples/ROW`` on commit b36f31e.
+Each loop row was run with 30 fixed-seed mismatch samples at the corner where it is worst without mismatch. The margin is the worst sample's figure less the limit, so a negative margin is a miss. From ``signoff sim sweeps/records.toml loop_samples --samples 30 -j 3 --corner CORNER --at vref=VREF --at cload=CLOAD --out build/rec/loop_samples/ROW`` on commit a9d9bfc with uncommitted changes.
 
 .. list-table::
    :header-rows: 1
@@ -135,25 +135,25 @@ Each loop row was run with 30 fixed-seed mismatch samples at the corner where it
      - ff_low_hot, vref 0.9, 10 pF
      - at least 50
      - 50.75
-     - 50.65
+     - 50.63
      - 22
-     - 0.65
+     - 0.63
      - 0 of 30
    * - phase_margin
      - fast_cold_rw_cb, vref 0.8, 10 pF
      - at least 55
-     - 57.14
-     - 56.69
+     - 56.34
+     - 55.9
      - 17
-     - 1.7
+     - 0.9
      - 0 of 30
    * - ugb
      - slow_hot_rb_cw, vref 0.9, 5 pF
      - at least 30
-     - 30.92
-     - 30.14
+     - 30.85
+     - 30.08
      - 20
-     - 0.14
+     - 0.078
      - 0 of 30
 
 The loop bench took its operating point with a nodeset on vout alone, and two samples at ff_low_hot then stalled in gmin stepping. Holding vout at vref opens the loop while the nodeset is applied, and each sample's own offset drives n1 towards a rail, from where the Newton steps and the gmin steps that follow start far from the solution. Which samples stall depends on where n1 lands, not on the size of the offset. The loop bench (tb/loop.sp) now sets n1 beside vout, so the first stage's error lands in the nodeset and no node is driven to a rail, and every sample converges.

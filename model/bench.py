@@ -19,9 +19,17 @@ from wrdata import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 # decks of the block runs that the parameters come from, and of the compared run
-BLOCKS = {name: ROOT / "model" / f"{name}.sp" for name in ("loop", "open", "bleed", "balance", "step")}
+BLOCKS = {name: ROOT / "model" / f"{name}.sp" for name in ("loop", "start", "balance", "step")}
 COMPARED = ROOT / "model" / "cycle.sp"
 MODEL_DECK = ROOT / "model" / "model.sp"
+POINTS = ROOT / "model" / "points.sp"
+# re-wakes that the row model_rewake judges, by their off time in ns
+JUDGED = (20, 100)
+# operating point that each deck starts from. Newton from the kit's defaults
+# fails on every deck and gmin stepping takes about 2 s an operating point,
+# so the points deck solves the two states once and the others start there.
+# the step deck starts from its own offset, which neither point is near
+NODESETS = {"loop": "awake", "start": "parked", "balance": "parked", "cycle": "parked"}
 
 
 class BenchError(Exception):
@@ -60,6 +68,20 @@ def run(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     simulate(folder, deck)
+
+
+def nodesets(folder):
+    """Nodeset files in FOLDER from the node voltages that the points deck wrote."""
+    for state in set(NODESETS.values()):
+        written = folder / f"{state}.ic"
+        try:
+            lines = written.read_text().splitlines()
+        except OSError as error:
+            raise BenchError(f"cannot read {written}: {error.strerror}") from None
+        found = [".nodeset " + line[4:] for line in lines if line.startswith(".ic v(")]
+        if not found:
+            raise BenchError(f"{written} holds no node voltages")
+        (folder / f"{state}.ns").write_text("\n".join(found) + "\n")
 
 
 def model_card(parameters):
@@ -146,14 +168,24 @@ def compare(folder, header):
         "overshoot_mv": overshoot * 1e3,
         "model_overshoot_mv": model_overshoot * 1e3,
     }
-    errors = []
+    judged = []
     for (off, transistor), (_, model) in zip(rewakes, model_rewakes):
         name = f"rewake{off * 1e9:.0f}"
-        errors.append(fit.agreement_pct(model, transistor))
-        out[f"{name}_err_pct"] = errors[-1]
+        out[f"{name}_err_pct"] = fit.agreement_pct(model, transistor)
         out[f"{name}_transistor_ns"] = transistor * 1e9
         out[f"{name}_model_ns"] = model * 1e9
-    out["rewake_err_pct"] = max(errors)
+        if round(off * 1e9) in JUDGED:
+            judged.append(out[f"{name}_err_pct"])
+    if len(judged) != len(JUDGED):
+        raise BenchError(f"the compared run holds {len(judged)} of the re-wakes after {JUDGED} ns off")
+    out["rewake_err_pct"] = max(judged)
+
+    off_figures, edge_step = fit.read_rewakes(folder / "cycle.dat")
+    for off, dip, overshoot in off_figures:
+        name = f"rewake{off * 1e9:.0f}"
+        out[f"{name}_dip_mv"] = dip * 1e3
+        out[f"{name}_overshoot_mv"] = overshoot * 1e3
+    out["edge_step_mv"] = edge_step * 1e3
     out.update(figures)
     for name, (figure, scale) in PARAMETERS.items():
         out[figure] = parameters[name] * scale
@@ -169,8 +201,11 @@ def main(argv):
         # the 1 mV band is about 0.1% of vout, so the block runs take a reltol ten times finer than the benches
         transistor = [f".include {header}", f".include {netlist}", ".option reltol=1e-4"]
         decks = {"loop": BLOCKS["loop"]} if argv[1:] == ["loop"] else {**BLOCKS, "cycle": COMPARED}
+        run(folder, "points", compose(POINTS, transistor))
+        nodesets(folder)
         for name, deck in decks.items():
-            run(folder, name, compose(deck, transistor))
+            start = [f".include {folder / NODESETS[name]}.ns"] if name in NODESETS else []
+            run(folder, name, compose(deck, transistor + start))
         if argv[1:] == ["loop"]:
             figures = loop_figures(folder)
         else:

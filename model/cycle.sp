@@ -1,4 +1,4 @@
-navbuf wake-up from the parked state and two re-wakes
+navbuf wake-up from the parked state and three re-wakes
 
 .param vref=0.9 cload=10p
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -8,11 +8,12 @@ navbuf wake-up from the parked state and two re-wakes
 
 * unity gain at the load
 vsense vfb vout 0
+.save v(en) v(vout) v(vdd)
 
 .control
 set num_threads=1
 * steps of at most 0.5 ns, as in tb/wake.sp
-tran 0.1n 2.39u 0 0.5n
+tran 0.1n 735n 0 0.5n
 
 set wr_singlescale
 set wr_vecnames

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "meas"))
 
 from loop import loop_figures  # noqa: E402
-from records import crossings, cycles  # noqa: E402
+from records import GUARD, crossings, cycles, window  # noqa: E402
 from wake import wake_time  # noqa: E402
 from wrdata import MeasureError, read_table  # noqa: E402
 
@@ -58,17 +58,24 @@ KICK_SWINGS = np.array([0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.5, 0.8])
 LINE_STEP = 0.2e-9
 FINE_SPAN = 8e-9
 FINE_STEPS = 10
+# grid steps between the checks of the candidates' errors against their bound
+PRUNE_EVERY = 10
 LANDING_SPAN = 150e-9
 KICK_FOUND = 0.01
 KICK_LEAD = 20e-9
-KICK_SPAN = 150e-9
+KICK_SPAN = 100e-9
 # span and grid of the mirror's pole fit
 MIRROR_SPAN = (1e6, 300e6)
 MIRROR_TAUS = 1 / (2 * math.pi * np.geomspace(20e6, 2e9, 400))
 # the parked exponentials are fitted between these shares of their step
 PARK_SPAN = (0.6, 0.05)
-# hold of the settled stretch after a re-wake, as in the burst record
-REWAKE_HOLD = 0.2e-6
+# settled stretch that every on period of the compared runs must end with
+HOLD = 30e-9
+# off times before the re-wakes of model/sequence.sp, in order
+OFF_TIMES = (20e-9, 100e-9, 10e-9)
+OFF_TOLERANCE = 1e-9
+# span after a falling edge of en in which a rise of vout counts as its step
+EDGE_SPAN = 50e-9
 
 
 def edges(time, en, vdd):
@@ -184,7 +191,7 @@ def awake_share(after, delay):
     return 0.5 * (1 + np.tanh((gate - 0.5) / 0.02))
 
 
-def line_run(grid, edge, delay, start, vout, constants, shape, target=None):
+def line_run(grid, edge, delay, start, vout, constants, shape, target=None, bound=np.inf):
     """The bias pin and line over GRID, from START (pin and line voltage),
     with en rising at EDGE and the switches following after DELAY, as in the
     model, and vout given on the grid. CONSTANTS are the line's working
@@ -196,14 +203,21 @@ def line_run(grid, edge, delay, start, vout, constants, shape, target=None):
     source's current less the diode's, exp((pin - level) / slope) times the
     source's at the level. Returns the squared error against TARGET (pin,
     line) at each grid point for each candidate, or without TARGET the pin
-    and line of the first."""
+    and line of the first. A candidate whose error passes BOUND, a number or
+    one for each candidate, is dropped on the way and its error reads inf."""
     level, supply, recharge, knee = constants
-    share, tau, slope, kick, swing = np.broadcast_arrays(*[np.atleast_1d(np.asarray(x, float)) for x in shape])
+    share, tau, slope, kick, swing, bound = np.broadcast_arrays(
+        *[np.atleast_1d(np.asarray(x, float)) for x in (*shape, bound)])
+    index = np.arange(share.size)
     at_level = math.tanh((supply - level) / knee)
     conductance = share * (1 - share) / tau
     pin = np.full(share.shape, start[0])
     awake = float(awake_share(grid[0] - edge, delay))
-    loads = (1 - share) * (1 - awake * kick * np.tanh(vout[0] / swing))
+    # without a kick, as in the landing fits, the line's capacitance stays
+    # put, and its tanh for every candidate at every step is skipped
+    kicked = bool(np.any(kick != 0))
+    unloaded = 1 - share
+    loads = unloaded * (1 - awake * kick * np.tanh(vout[0] / swing)) if kicked else unloaded
     charge = loads * start[1]
     error = np.zeros(share.shape)
     trace = []
@@ -211,6 +225,13 @@ def line_run(grid, edge, delay, start, vout, constants, shape, target=None):
         line = charge / loads
         if target is not None:
             error += (pin - target[0][i]) ** 2 + (line - target[1][i]) ** 2
+            # the error only grows, so a candidate past its bound can no
+            # longer win and is dropped, which spares most of a search
+            if i % PRUNE_EVERY == 0 and np.any(error > bound):
+                keep = error <= bound
+                index, error, bound, share, slope, kick, swing, conductance, unloaded, loads, charge, pin = (
+                    values[keep] for values in
+                    (index, error, bound, share, slope, kick, swing, conductance, unloaded, loads, charge, pin))
         else:
             trace.append((float(pin.flat[0]), float(line.flat[0])))
         if i + 1 == len(grid):
@@ -223,8 +244,8 @@ def line_run(grid, edge, delay, start, vout, constants, shape, target=None):
         for part in range(1, count + 1):
             now = grid[i] + part * step
             awake = float(awake_share(now - edge, delay))
-            swung = np.tanh(np.interp(now, grid, vout) / swing)
-            loads = (1 - share) * (1 - awake * kick * swung)
+            if kicked:
+                loads = unloaded * (1 - awake * kick * np.tanh(np.interp(now, grid, vout) / swing))
             line = charge / loads
             headroom = np.tanh((supply - pin) / knee)
             diode = awake * recharge * at_level * np.exp(np.minimum((pin - level) / slope, 30))
@@ -237,7 +258,11 @@ def line_run(grid, edge, delay, start, vout, constants, shape, target=None):
             pin_next = (share * source + held * pin + shared * line) / (held + shared)
             charge = loads * (line + ratio * pin_next) / (1 + ratio)
             pin = pin_next
-    return error if target is not None else np.array(trace)
+    if target is None:
+        return np.array(trace)
+    full = np.full(len(tau), np.inf)
+    full[index] = error
+    return full
 
 
 def bias_fit(time, vbn, pin, edges_up, constants):
@@ -259,9 +284,12 @@ def bias_fit(time, vbn, pin, edges_up, constants):
         share, tau, slope = [axis.ravel() for axis in np.meshgrid(shares, taus, slopes, indexing="ij")]
         best = None
         for delay in delays:
-            error = sum(line_run(grid, edge, delay, start, np.zeros_like(grid), constants,
-                                 (share, tau, slope, 0.0, 1.0), target)
-                        for grid, edge, start, target in windows)
+            # the margin keeps rounding in the bound from dropping a candidate that ties the best
+            limit = np.inf if best is None else best[0] * (1 + 1e-9)
+            error = 0
+            for grid, edge, start, target in windows:
+                error = error + line_run(grid, edge, delay, start, np.zeros_like(grid), constants,
+                                         (share, tau, slope, 0.0, 1.0), target, limit - error)
             i = int(np.argmin(error))
             if best is None or error[i] < best[0]:
                 best = (float(error[i]), float(delay), float(share[i]), float(tau[i]), float(slope[i]))
@@ -532,7 +560,7 @@ def mirror_turn_on(time, en, vdd, vbn, nd, n1, level, law, levels):
 
 
 def read_open(path, level, law, levels):
-    """From the open start-up of model/open.sp: t_n1, the tail time from the edge until M6
+    """From the open start-up of model/start.sp: t_n1, the tail time from the edge until M6
     overtakes the pull of Cc on vout, where the current of the source that
     holds vout turns from drawn to given once n1 is on its way down; n1 at
     that moment, where the model turns M6 on; and nd's fall."""
@@ -552,7 +580,7 @@ def read_open(path, level, law, levels):
 
 
 def read_bleed(path, level, law, levels):
-    """From the start-up with the pair off of model/bleed.sp: nd's fall, and the share of it
+    """From the start-up with the pair off of model/start.sp: nd's fall, and the share of it
     at which the mirror conducts."""
     time, en, vdd, vbn, nd, n1 = read_table(path, BLEED_COLUMNS).T
     return mirror_turn_on(time, en, vdd, vbn, nd, n1, level, law, levels), conduction_share(time, nd, levels)
@@ -601,22 +629,55 @@ def read_step(path, level, law, levels, pole):
 
 def read_wakes(path):
     """From the compared run of model/cycle.sp, or the model's of model/model.sp:
-    wake-up time and overshoot after the first rising edge of en, held to
-    the wake bench's settled stretch, and the wake-up time after each later
-    rising edge with the off time before it."""
+    wake-up time and overshoot after the first rising edge of en, and the
+    wake-up time after each later rising edge with the off time before it."""
     time, en, vout, vdd = read_table(path, WAKE_COLUMNS).T
     _, falls = edges(time, en, vdd)
     if len(falls) == 0:
         raise MeasureError(f"{path}: en never falls, so the record holds no re-wake")
     first = time <= falls[0]
-    t_wake, overshoot = wake_time(time[first], en[first], vout[first], vdd[first])
-    supply = float(np.median(vdd))
-    found = cycles(time, en, vout, supply / 2, hold=REWAKE_HOLD)
-    if len(found) < 2:
-        raise MeasureError(f"{path}: en rises {len(found)} times, so the record holds no re-wake")
-    later = []
-    for number, cycle in enumerate(found[1:], start=2):
-        if cycle.wake is None:
-            raise MeasureError(f"{path}: vout does not settle in on period {number}")
-        later.append((cycle.off, cycle.wake))
+    t_wake, overshoot = wake_time(time[first], en[first], vout[first], vdd[first], hold=HOLD)
+    later = [(cycle.off, cycle.wake) for cycle in settled_cycles(time, en, vout, vdd, path)[1:]]
     return t_wake, overshoot, later
+
+
+def settled_cycles(time, en, vout, vdd, where):
+    """Every on period of a compared run, each settled by its end. WHERE
+    names the record in messages."""
+    found = cycles(time, en, vout, float(np.median(vdd)) / 2, hold=HOLD)
+    if len(found) < 2:
+        raise MeasureError(f"{where}: en rises {len(found)} times, so the record holds no re-wake")
+    for number, cycle in enumerate(found, start=1):
+        if cycle.wake is None:
+            raise MeasureError(f"{where}: vout does not settle in on period {number}")
+    return found
+
+
+def off_figures(time, en, vout, vdd, where="the record"):
+    """The off time of each re-wake of the compared sequence, the dip of vout
+    below its level from the falling edge until it is back in the band and
+    the overshoot above that level after the rising edge, and the largest
+    rise of vout above the level within EDGE_SPAN of any falling edge. The
+    level is vout's just before en falls."""
+    found = settled_cycles(time, en, vout, vdd, where)
+    offs = [cycle.off for cycle in found[1:]]
+    wrong = [abs(off - expected) > OFF_TOLERANCE for off, expected in zip(offs, OFF_TIMES)]
+    if len(offs) != len(OFF_TIMES) or any(wrong):
+        listed = ", ".join(f"{off * 1e9:.1f}" for off in offs)
+        expected = ", ".join(f"{off * 1e9:.0f}" for off in OFF_TIMES)
+        raise MeasureError(f"{where}: en is low for {listed} ns before the re-wakes, expected {expected} ns")
+
+    rewakes, steps = [], []
+    for cycle in found[1:]:
+        fall = cycle.edge - cycle.off
+        level = float(np.interp(fall - GUARD, time, vout))
+        _, after = window(time, vout, cycle.edge, cycle.end - GUARD)
+        _, early = window(time, vout, fall, min(fall + EDGE_SPAN, cycle.edge))
+        rewakes.append((cycle.off, cycle.dip, float(np.max(after)) - level))
+        steps.append(float(np.max(early)) - level)
+    return rewakes, max(steps)
+
+
+def read_rewakes(path):
+    """off_figures() of the transistors' compared run of model/cycle.sp."""
+    return off_figures(*read_table(path, WAKE_COLUMNS).T, where=path)

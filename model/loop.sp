@@ -11,6 +11,7 @@ vstep step 0 0
 * loop broken between vout and vfb, which carries no current at code 0
 vprobe vfb vout dc 0 ac 1
 .nodeset v(vout)={vref} v(xdut.fb)={vref} v(xdut.xcore.n1)={vdd-0.3}
+.save v(vdd) v(ref) v(vin) v(vout) v(vfb) v(xdut.fb) v(xdut.xcore.nd) v(xdut.xcore.n1) v(xdut.xcore.vbn)
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-navbuf model wake-up from the parked state and two re-wakes
+navbuf model wake-up from the parked state and three re-wakes
 
 .param vref=0.9 cload=10p
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -25,7 +25,7 @@ pre_osdi navbuf.osdi
 * the 1 mV band is about 0.1% of vout, finer than the default reltol
 option reltol=1e-5
 set num_threads=1
-tran 0.1n 2.39u 0 0.5n
+tran 0.1n 735n 0 0.5n
 
 set wr_singlescale
 set wr_vecnames

@@ -1,6 +1,7 @@
-* enable sequence of the compared runs, on node step of the kit inverter
-* en high from 20 ns for 1.25 us, long enough for the 1 us settled stretch of
-* the wake-up measure, then low for 20 ns, high for 500 ns, low for 100 ns
-* and high for 500 ns. the inverter input is high while en is low
-vstep step 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 1270n 0 1270.2n {vdd}
-+ 1290n {vdd} 1290.2n 0 1790n 0 1790.2n {vdd} 1890n {vdd} 1890.2n 0)
+* enable sequence of the compared runs, on node step of the kit inverter, which is high while en is low.
+* en is high from 5 ns, then low for 20, 100 and 10 ns with 150 ns high after each. a wake-up settles
+* within 75 ns and a re-wake within 120 ns, which leaves the 30 ns of settled level that model/fit.py
+* asks for at the end of each on period
+vstep step 0 pwl(0 {vdd} 5n {vdd} 5.2n 0 155n 0 155.2n {vdd}
++ 175n {vdd} 175.2n 0 325n 0 325.2n {vdd} 425n {vdd} 425.2n 0
++ 575n 0 575.2n {vdd} 585n {vdd} 585.2n 0)

@@ -14,7 +14,9 @@ rsense vfb vout 20
 * start the operating point at the code's level, since the extracted netlist
 * can otherwise spend many minutes in gmin stepping. n1 is set beside vout for
 * the reason given in tb/offset.sp
-.nodeset v(vout)={vref*(1 + code/56)} v(xdut.fb)={vref} v(xdut.xcore.n1)={vdd-0.3}
+.nodeset v(vout)={vref*(1 + code/56)} v(xdut.fb)={vref} v(xdut.xcore.n1)={vdd-0.4}
+
+.include tb/nodeset.sp
 
 .control
 set num_threads=1

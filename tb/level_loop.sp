@@ -15,7 +15,9 @@ vprobe vfb vout dc 0 ac 1
 iprobe 0 vout dc 0 ac 0
 
 * start the operating point at the code's level, as in tb/level.sp
-.nodeset v(vout)={vref*(1 + code/56)} v(xdut.fb)={vref} v(xdut.xcore.n1)={vdd-0.3}
+.nodeset v(vout)={vref*(1 + code/56)} v(xdut.fb)={vref} v(xdut.xcore.n1)={vdd-0.4}
+
+.include tb/nodeset.sp
 
 .control
 set num_threads=1

@@ -20,7 +20,9 @@ iprobe 0 vout dc 0 ac 0
 * sample's offset then drives n1 to a rail, from where some never converge. fb,
 * the OTA's input behind tap 0, is set too: without it the op at slow_cold took
 * minutes of source stepping
-.nodeset v(vout)={vref} v(xdut.fb)={vref} v(xdut.xcore.n1)={vdd-0.3}
+.nodeset v(vout)={vref} v(xdut.fb)={vref} v(xdut.xcore.n1)={vdd-0.4}
+
+.include tb/nodeset.sp
 
 * replicas of one pair instance on each side, of m6 and of rz, held by
 * controlled sources at the voltages of the real devices. extraction renumbers

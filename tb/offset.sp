@@ -17,7 +17,9 @@ vsense vfb vout 0
 * sample's offset then drives n1 to a rail, from where some never converge. fb,
 * the OTA's input behind tap 0, is set too: without it the op at slow_cold took
 * minutes of source stepping
-.nodeset v(vout)={vref} v(xdut.fb)={vref} v(xdut.xcore.n1)={vdd-0.3}
+.nodeset v(vout)={vref} v(xdut.fb)={vref} v(xdut.xcore.n1)={vdd-0.4}
+
+.include tb/nodeset.sp
 
 .control
 set num_threads=1

@@ -270,13 +270,26 @@ def test_line_run_error_is_zero_at_its_own_trace():
     assert error[1] > 1e-3 and error[2] == error[0]
 
 
+def test_bound_drops_only_the_candidates_past_it():
+    grid = np.arange(0, 60e-9, 0.2e-9)
+    trace = fit.line_run(grid, 0.0, 2e-9, (VDD, 0.0), np.zeros_like(grid), LINE, (0.42, 0.9e-9, 0.18, 0.0, 1.0))
+    shape = (np.array([0.3, 0.42, 0.5, 0.43]), 0.9e-9, 0.18, 0.0, 1.0)
+    full = fit.line_run(grid, 0.0, 2e-9, (VDD, 0.0), np.zeros_like(grid), LINE, shape, trace.T)
+    bound = np.sort(full)[1]
+    pruned = fit.line_run(grid, 0.0, 2e-9, (VDD, 0.0), np.zeros_like(grid), LINE, shape, trace.T, bound)
+    kept = full <= bound
+    assert list(kept) == [False, True, False, True]
+    assert np.array_equal(pruned[kept], full[kept])
+    assert np.all(np.isinf(pruned[~kept]))
+
+
 LANDED = {"delay_on": 2.9e-9, "share": 0.42, "tau_bias": 0.87e-9, "diode_slope": 0.18}
 
 
-def landing_record(landed, edges=(20e-9, 582e-9), pins=(VDD, 0.8)):
+def landing_record(landed, edges=(20e-9, 452e-9), pins=(VDD, 0.8)):
     """Pin and line after each rising edge from line_run, with vout at vss
     and the line parked, as in the balance run."""
-    time = np.arange(0, 750e-9, 0.1e-9)
+    time = np.arange(0, 605e-9, 0.1e-9)
     pin = np.full_like(time, VDD)
     vbn = np.zeros_like(time)
     for edge, start in zip(edges, pins):
@@ -300,30 +313,37 @@ def small_grids(monkeypatch):
 
 def test_bias_line_is_fitted_back(small_grids):
     time, vbn, pin = landing_record(LANDED)
-    fitted = fit.bias_fit(time, vbn, pin, [20e-9, 582e-9], LINE)
+    fitted = fit.bias_fit(time, vbn, pin, [20e-9, 452e-9], LINE)
     assert fitted["delay_on"] == pytest.approx(LANDED["delay_on"], abs=0.06e-9)
     for name in ("share", "tau_bias", "diode_slope"):
         assert fitted[name] == pytest.approx(LANDED[name], rel=0.04), name
 
 
+def test_bias_line_fit_is_the_same_without_dropping_candidates(small_grids, monkeypatch):
+    time, vbn, pin = landing_record({**LANDED, "share": 0.37, "tau_bias": 1.1e-9})
+    dropped = fit.bias_fit(time, vbn, pin, [20e-9, 452e-9], LINE)
+    monkeypatch.setattr(fit, "PRUNE_EVERY", 10 ** 9)
+    assert fit.bias_fit(time, vbn, pin, [20e-9, 452e-9], LINE) == dropped
+
+
 def test_bias_line_that_never_lands_fails(small_grids):
     time, vbn, pin = landing_record(LANDED)
     with pytest.raises(MeasureError, match="never reaches half"):
-        fit.bias_fit(time, 0.3 * vbn, pin, [20e-9, 582e-9], LINE)
+        fit.bias_fit(time, 0.3 * vbn, pin, [20e-9, 452e-9], LINE)
 
 
 def test_landing_past_the_record_fails(small_grids):
     time, vbn, pin = landing_record(LANDED)
     with pytest.raises(MeasureError, match="runs past the record"):
-        fit.bias_fit(time, vbn, pin, [20e-9, 660e-9], LINE)
+        fit.bias_fit(time, vbn, pin, [20e-9, 500e-9], LINE)
 
 
 def kick_record(kick, swing):
-    """The settled line kicked by vout's ramp from vss to FINAL at 300 ns,
+    """The settled line kicked by vout's ramp from vss to FINAL at 180 ns,
     as in the balance run."""
-    time = np.arange(0, 750e-9, 0.1e-9)
-    vout = np.interp(time, [0, 300e-9, 315e-9, 450e-9, 465e-9, 750e-9], [0, 0, FINAL, FINAL, 0, 0])
-    grid = np.arange(270e-9, 470e-9, 0.1e-9)
+    time = np.arange(0, 605e-9, 0.1e-9)
+    vout = np.interp(time, [0, 180e-9, 195e-9, 320e-9, 335e-9, 605e-9], [0, 0, FINAL, FINAL, 0, 0])
+    grid = np.arange(150e-9, 300e-9, 0.1e-9)
     trace = fit.line_run(grid, grid[0] - 1e-6, LANDED["delay_on"], (LINE[0], LINE[0]), np.interp(grid, time, vout),
                          LINE, (LANDED["share"], LANDED["tau_bias"], LANDED["diode_slope"], kick, swing))
     return time, np.interp(time, grid, trace[:, 1]), np.interp(time, grid, trace[:, 0]), vout
@@ -687,11 +707,14 @@ def test_missing_levels_fail(tmp_path):
 
 # wake-ups of the compared run
 
-def cycle_record(settles, offs=(20e-9, 100e-9), first_on=1.25e-6, on=500e-9, lead=20e-9):
+ON = 150e-9
+
+
+def cycle_record(settles, offs=fit.OFF_TIMES, on=ON, lead=20e-9):
     """en and vout of the compared sequence: vout settling exponentially to
     FINAL after each rising edge, leaving the 1 mV band SETTLES after each,
     and parked at vss from 5 ns after each falling edge."""
-    periods = [(first_on, offs[0]), (on, offs[1]), (on, 0.0)]
+    periods = [(on, off) for off in offs] + [(on, 0.0)]
     time = np.arange(0, lead + sum(high + low for high, low in periods), 0.2e-9)
     en = enable(time, periods, lead)
     vout = np.zeros_like(time)
@@ -708,25 +731,26 @@ def write_cycle(path, *args, **kwargs):
     return write_table(path, fit.WAKE_COLUMNS, cycle_record(*args, **kwargs))
 
 
-@pytest.mark.parametrize("later", [(30e-9, 45e-9), (45e-9, 30e-9)])
+@pytest.mark.parametrize("later", [(30e-9, 45e-9, 60e-9), (60e-9, 45e-9, 30e-9)])
 def test_wakes_with_their_off_times(tmp_path, later):
     t_wake, overshoot, rewakes = fit.read_wakes(write_cycle(tmp_path / "cycle.dat", (55e-9, *later)))
     assert t_wake == pytest.approx(55e-9, abs=0.2e-9)
     assert overshoot == pytest.approx(0.0, abs=1e-6)
-    assert [off for off, _ in rewakes] == pytest.approx([20e-9, 100e-9], abs=0.01e-9)
+    assert [off for off, _ in rewakes] == pytest.approx([20e-9, 100e-9, 10e-9], abs=0.01e-9)
     assert [wake for _, wake in rewakes] == pytest.approx(list(later), abs=0.2e-9)
 
 
-def test_first_wake_is_held_for_1_us(tmp_path):
-    # settled 1.01 us before en falls, then 0.95 us
-    assert fit.read_wakes(write_cycle(tmp_path / "held.dat", (240e-9, 30e-9, 30e-9)))[0] == pytest.approx(240e-9, abs=0.2e-9)
+def test_first_wake_is_held_to_the_end_of_its_period(tmp_path):
+    # settled 60 ns before en falls, then 25 ns, less than the hold
+    assert fit.read_wakes(write_cycle(tmp_path / "held.dat", (90e-9, 30e-9, 30e-9, 30e-9)))[0] == pytest.approx(
+        90e-9, abs=0.3e-9)
     with pytest.raises(MeasureError, match="vout is not settled"):
-        fit.read_wakes(write_cycle(tmp_path / "short.dat", (300e-9, 30e-9, 30e-9)))
+        fit.read_wakes(write_cycle(tmp_path / "short.dat", (125e-9, 30e-9, 30e-9, 30e-9)))
 
 
 def test_rewake_that_does_not_settle_fails(tmp_path):
     with pytest.raises(MeasureError, match="does not settle in on period 3"):
-        fit.read_wakes(write_cycle(tmp_path / "cycle.dat", (55e-9, 30e-9, 400e-9)))
+        fit.read_wakes(write_cycle(tmp_path / "cycle.dat", (55e-9, 30e-9, 150e-9, 30e-9)))
 
 
 def test_record_without_a_fall_fails(tmp_path):
@@ -739,19 +763,102 @@ def test_record_without_a_fall_fails(tmp_path):
 
 
 def test_record_without_a_rewake_fails(tmp_path):
-    time, en, vout, vdd = cycle_record((55e-9, 30e-9, 30e-9))
-    cut = time < 1.28e-6
+    time, en, vout, vdd = cycle_record((55e-9, 30e-9, 30e-9, 30e-9))
+    cut = time < 180e-9
     path = write_table(tmp_path / "cycle.dat", fit.WAKE_COLUMNS, (time[cut], en[cut], vout[cut], vdd[cut]))
     with pytest.raises(MeasureError, match="re-wake"):
         fit.read_wakes(path)
+
+
+# dips, overshoots and edge steps of the compared run
+
+def off_record(dips, overshoots, steps, offs=fit.OFF_TIMES, on=ON, lead=20e-9):
+    """en and vout of the compared sequence drawn as straight segments: each
+    on period peaks OVERSHOOT above FINAL 25 ns after its edge and is back on
+    FINAL 60 ns after it, each falling edge is followed by a bump of STEP
+    5 ns after it, and vout then falls to DIP below FINAL at the next rising
+    edge and on to its lowest 2 ns later, 0.1 mV further down."""
+    periods = [(on, off) for off in offs] + [(on, 0.0)]
+    time = np.arange(0, lead + sum(high + low for high, low in periods), 0.1e-9)
+    en = enable(time, periods, lead)
+    knots, values = [0.0, lead + 0.1e-9], [0.0, 0.0]
+    start = lead
+    for number, (high, low) in enumerate(periods):
+        edge = start + 0.1e-9
+        if number:
+            knots += [edge, edge + 2e-9]
+            values += [FINAL - dips[number - 1], FINAL - dips[number - 1] - 1e-4]
+        knots += [edge + 25e-9, edge + 60e-9]
+        values += [FINAL + (overshoots[number - 1] if number else 0.0), FINAL]
+        if low:
+            fall = start + high + 0.1e-9
+            knots += [fall + 2e-9, fall + 5e-9, fall + 8e-9]
+            values += [FINAL, FINAL + steps[number], FINAL]
+        start += high + low
+    knots.append(time[-1])
+    values.append(FINAL)
+    return time, en, np.interp(time, knots, values), np.full_like(time, VDD)
+
+
+DIPS = (0.4, 0.8, 0.1)
+OVERSHOOTS = (0.06, 0.045, 0.03)
+STEPS = (2e-3, 0.5e-3, 3e-3)
+
+
+def test_off_figures_of_a_known_record(tmp_path):
+    path = write_table(tmp_path / "cycle.dat", fit.WAKE_COLUMNS, off_record(DIPS, OVERSHOOTS, STEPS))
+    rewakes, step = fit.read_rewakes(path)
+    assert [off for off, _, _ in rewakes] == pytest.approx(list(fit.OFF_TIMES), abs=0.01e-9)
+    assert [dip for _, dip, _ in rewakes] == pytest.approx([dip + 1e-4 for dip in DIPS], abs=1e-6)
+    assert [overshoot for _, _, overshoot in rewakes] == pytest.approx(list(OVERSHOOTS), abs=1e-6)
+    assert step == pytest.approx(max(STEPS), abs=1e-6)
+    # the time back in the band is the re-wake time of the comparison
+    later = fit.read_wakes(path)[2]
+    expected = [25e-9 + 35e-9 * (overshoot - 1e-3) / overshoot for overshoot in OVERSHOOTS]
+    assert [wake for _, wake in later] == pytest.approx(expected, abs=0.1e-9)
+
+
+def test_edge_step_is_read_after_the_falling_edge_only(tmp_path):
+    # a rise of vout 70 ns after the edge of the 100 ns gap is no edge step
+    time, en, vout, vdd = off_record(DIPS, OVERSHOOTS, (0.0, 0.0, 0.0))
+    late = (time > 0.41e-6) & (time < 0.42e-6)
+    vout = np.where(late, vout + 0.02, vout)
+    step = fit.read_rewakes(write_table(tmp_path / "cycle.dat", fit.WAKE_COLUMNS, (time, en, vout, vdd)))[1]
+    assert step == pytest.approx(0.0, abs=1e-6)
+
+
+def test_edge_step_of_a_falling_vout_is_zero():
+    time, en, vout, vdd = off_record(DIPS, OVERSHOOTS, (-5e-3, -5e-3, -5e-3))
+    assert 0.0 <= fit.off_figures(time, en, vout, vdd)[1] < 1e-6
+
+
+def test_off_figures_without_a_falling_edge_fail(tmp_path):
+    time, en, vout, vdd = off_record(DIPS, OVERSHOOTS, STEPS)
+    en = np.where(time > 20e-9, VDD, en)
+    with pytest.raises(MeasureError, match="no re-wake"):
+        fit.off_figures(time, en, vout, vdd)
+
+
+@pytest.mark.parametrize("offs", [(20e-9, 100e-9), (20e-9, 100e-9, 30e-9), (20e-9, 100e-9, 10e-9, 10e-9)])
+def test_off_figures_with_other_re_wakes_fail(offs):
+    record = off_record(DIPS + (0.1,), OVERSHOOTS + (0.03,), STEPS + (0.0,), offs=offs)
+    with pytest.raises(MeasureError, match="expected 20, 100, 10 ns"):
+        fit.off_figures(*record)
+
+
+def test_off_figures_of_a_re_wake_that_does_not_settle_fail():
+    time, en, vout, vdd = off_record(DIPS, OVERSHOOTS, STEPS)
+    late = time > 0.7e-6
+    with pytest.raises(MeasureError, match="does not settle in on period 4"):
+        fit.off_figures(time, en, np.where(late, vout + 0.01 * np.sin(time * 1e9), vout), vdd)
 
 
 # agreement of the wake-up times
 
 @pytest.mark.parametrize("share", [0.84, 1.16])
 def test_model_off_by_16_percent_fails_the_row(tmp_path, share):
-    transistor = fit.read_wakes(write_cycle(tmp_path / "cycle.dat", (80e-9, 30e-9, 30e-9)))[0]
-    model = fit.read_wakes(write_cycle(tmp_path / "model.dat", (80e-9 * share, 30e-9, 30e-9)))[0]
+    transistor = fit.read_wakes(write_cycle(tmp_path / "cycle.dat", (80e-9, 30e-9, 30e-9, 30e-9)))[0]
+    model = fit.read_wakes(write_cycle(tmp_path / "model.dat", (80e-9 * share, 30e-9, 30e-9, 30e-9)))[0]
     error = fit.agreement_pct(model, transistor)
     assert error == pytest.approx(16, abs=0.5)
     assert error > agreement_limit()
@@ -843,9 +950,13 @@ def test_model_card_holds_every_parameter():
     assert words[3:] == [f"{name}={index + 1.0:.6e}" for index, name in enumerate(PARAMETERS)]
 
 
-def fake_compare(monkeypatch, transistor, model):
+OFF_FIGURES = ([(20e-9, 0.58, 0.063), (100e-9, 0.83, 0.047), (10e-9, 0.21, 0.036)], 3.6e-3)
+
+
+def fake_compare(monkeypatch, transistor, model, off_figures=OFF_FIGURES):
     """bench.compare with the block runs, the compile and the model's run
-    replaced, and the wake-ups TRANSISTOR and MODEL."""
+    replaced, the wake-ups TRANSISTOR and MODEL, and the OFF_FIGURES of the
+    transistors' run."""
     parameters = {name: 1.0 for name in PARAMETERS}
     figures = {"ugb_mhz": 46.0}
     monkeypatch.setattr(bench, "parameters_from_blocks", lambda folder: (parameters, figures))
@@ -853,28 +964,76 @@ def fake_compare(monkeypatch, transistor, model):
     monkeypatch.setattr(bench, "run_model", lambda folder, header, given: folder / "model.dat")
     wakes = {"cycle.dat": transistor, "model.dat": model}
     monkeypatch.setattr(fit, "read_wakes", lambda path: wakes[Path(path).name])
+    monkeypatch.setattr(fit, "read_rewakes", lambda path: off_figures)
     return bench.compare(Path("/nonexistent"), Path("/nonexistent/header.spice"))
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_compare_reports_the_worst_rewake(monkeypatch, order):
-    transistor = [(20e-9, 48e-9), (100e-9, 55e-9)]
-    model = [(20e-9, 54e-9), (100e-9, 51e-9)]
+    transistor = [(20e-9, 48e-9), (100e-9, 55e-9), (10e-9, 40e-9)]
+    model = [(20e-9, 54e-9), (100e-9, 51e-9), (10e-9, 50e-9)]
     out = fake_compare(monkeypatch, (55e-9, 0.04, transistor[::order]), (51e-9, 0.042, model[::order]))
     assert out["wake_err_pct"] == pytest.approx(100 * 4 / 55)
     assert out["overshoot_mv"] == pytest.approx(40) and out["model_overshoot_mv"] == pytest.approx(42)
     assert out["rewake20_err_pct"] == pytest.approx(12.5)
     assert out["rewake100_err_pct"] == pytest.approx(100 * 4 / 55)
     assert out["rewake20_transistor_ns"] == pytest.approx(48) and out["rewake20_model_ns"] == pytest.approx(54)
+    # the re-wake after 10 ns off is printed, and the row judges the two others
+    assert out["rewake10_err_pct"] == pytest.approx(25)
     assert out["rewake_err_pct"] == pytest.approx(12.5)
     assert out["ugb_mhz"] == 46.0
     for figure, scale in PARAMETERS.values():
         assert out[figure] == pytest.approx(scale)
 
 
+def test_compare_prints_the_off_figures(monkeypatch):
+    rewakes = [(20e-9, 48e-9), (100e-9, 55e-9), (10e-9, 40e-9)]
+    out = fake_compare(monkeypatch, (55e-9, 0.04, rewakes), (51e-9, 0.042, rewakes))
+    assert out["rewake20_dip_mv"] == pytest.approx(580) and out["rewake20_overshoot_mv"] == pytest.approx(63)
+    assert out["rewake100_dip_mv"] == pytest.approx(830) and out["rewake100_overshoot_mv"] == pytest.approx(47)
+    assert out["rewake10_dip_mv"] == pytest.approx(210) and out["rewake10_overshoot_mv"] == pytest.approx(36)
+    assert out["edge_step_mv"] == pytest.approx(3.6)
+
+
 def test_compare_with_other_rewakes_fails(monkeypatch):
     with pytest.raises(bench.BenchError, match="1 re-wakes, the transistors' 2"):
         fake_compare(monkeypatch, (55e-9, 0.04, [(20e-9, 48e-9), (100e-9, 55e-9)]), (51e-9, 0.04, [(20e-9, 54e-9)]))
+
+
+def test_compare_without_a_judged_rewake_fails(monkeypatch):
+    rewakes = [(20e-9, 48e-9), (10e-9, 40e-9)]
+    with pytest.raises(bench.BenchError, match="1 of the re-wakes after"):
+        fake_compare(monkeypatch, (55e-9, 0.04, rewakes), (51e-9, 0.04, rewakes))
+
+
+# nodesets from the points deck
+
+def test_nodesets_are_taken_from_the_node_voltages(tmp_path):
+    for state in ("awake", "parked"):
+        (tmp_path / f"{state}.ic").write_text(f"* Intermediate Transient Solution\n* Circuit: {state}\n"
+                                              ".ic v(vdd) = 1.2\n.ic v(xdut.xcore.n1) = 0.853519\n")
+    bench.nodesets(tmp_path)
+    for state in ("awake", "parked"):
+        assert (tmp_path / f"{state}.ns").read_text().splitlines() == [
+            ".nodeset v(vdd) = 1.2", ".nodeset v(xdut.xcore.n1) = 0.853519"]
+
+
+def test_nodesets_without_node_voltages_fail(tmp_path):
+    (tmp_path / "awake.ic").write_text(".ic v(vdd) = 1.2\n")
+    (tmp_path / "parked.ic").write_text("* Circuit: parked\n")
+    with pytest.raises(bench.BenchError, match="holds no node voltages"):
+        bench.nodesets(tmp_path)
+
+
+def test_missing_nodesets_fail(tmp_path):
+    (tmp_path / "awake.ic").write_text(".ic v(vdd) = 1.2\n")
+    with pytest.raises(bench.BenchError, match="cannot read .*parked.ic"):
+        bench.nodesets(tmp_path)
+
+
+def test_every_deck_starts_from_a_point_or_its_own_nodeset():
+    for name, deck in {**bench.BLOCKS, "cycle": bench.COMPARED}.items():
+        assert name in bench.NODESETS or ".nodeset" in deck.read_text(), name
 
 
 def test_bench_with_other_arguments_prints_usage(capsys):
@@ -899,5 +1058,5 @@ def test_bench_with_a_failing_simulation_fails(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], cwd=ROOT,
                             capture_output=True, text=True, env=env, timeout=120)
     assert result.returncode != 0
-    assert "loop run failed" in result.stderr
+    assert "points run failed" in result.stderr
     assert result.stdout == ""

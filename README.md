@@ -101,7 +101,7 @@ The loop gain and bandwidth fall with the code, by the feedback factor 56/(56 + 
 
 At codes 1 to 7 the crossover at slow_hot_rb_cw lies below the 30 MHz that the specification holds at code 0, and at code 7 the loop gain at ff_low_hot is 49.74 dB against the 50 dB held at code 0. The level row holds the settled accuracy at every code instead, and the code-step and wake-up rows hold the settling.
 
-The decoder (rtl/navbuf_lvl_dec.sv) takes en and lvl and drives the eight active-low tap selects, the foot switch and the park of fb. With en low every tap is deselected, the foot is open and an NMOS clamps fb to vss, whatever lvl holds. `tb/logic/run.py` runs two Icarus testbenches: one compares the decoder with its code table over every code and enable state, and the reset test holds en low with every mix of 0, 1, x and z on lvl and counts any unknown or wrong output. `flow/run.py` takes the decoder through the kit's stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2) with DONT_BUFFER_PORTS = 1, fill cells without decaps, unit-drive cells only and no timing-driven placement, which would buffer every output, and times the routed block at the slow and fast Liberty corners with a 5% derate against a 4 ns virtual clock with 1 ns of input and output delay. `flow/gates.py` writes the routed netlist as `spice/navbuf_lvl_dec.sp` over the kit's standard-cell subcircuits, and every analog bench runs it as transistors, with the kit cells extracted from their own layouts. The planted fault `tests/faults/lvl_dec_swap.patch` swaps codes 3 and 4 in a copy of the RTL, and the logic bench must catch it.
+The decoder (rtl/navbuf_lvl_dec.sv) takes en and lvl and drives the active-low selects of taps 1 to 7, the foot switch and the park of fb. Tap 0 is closed exactly while the foot is open, at code 0 and while parked, so the foot drives tap 0's gate as well. With en low taps 1 to 7 are deselected, the foot is open, tap 0 is closed and a 1 um NMOS on park joins fb to vfb, whatever lvl holds, so fb follows vfb, and vout through the sense line, at any off time. `tb/logic/run.py` runs two Icarus testbenches: one compares the decoder with its code table over every code and enable state, and the reset test holds en low with every mix of 0, 1, x and z on lvl and counts any unknown or wrong output. `flow/run.py` takes the decoder through the kit's stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2) with DONT_BUFFER_PORTS = 1, fill cells without decaps, unit-drive cells only and no timing-driven placement, which would buffer every output, and times the routed block at the slow and fast Liberty corners with a 5% derate against a 4 ns virtual clock with 1 ns of input and output delay. `flow/gates.py` writes the routed netlist as `spice/navbuf_lvl_dec.sp` over the kit's standard-cell subcircuits, and every analog bench runs it as transistors, with the kit cells extracted from their own layouts. The planted fault `tests/faults/lvl_dec_swap.patch` swaps codes 3 and 4 in a copy of the RTL, and the logic bench must catch it.
 
 At code 0 the level cell sits inside the loop of every locked row. The string hangs from vfb with its foot open, so it draws nothing, the feed-forward capacitor is shorted by tap 0, and tap 0's gate is fed through 10 kOhm so that its channel follows vfb above a few MHz. The before and after of each locked row are in the results table above. The phase margin and bandwidth lose 0.27 degrees and 0.14 MHz against the core alone (`signoff/pending`), the disabled current 64 nA to the decoder's leakage, and the wake-up 0.4 ns, and the worst overshoot at wake-up rose from 69.0 to 75.3 mV (slow_cold_bcs, vref 0.8), while the loop gain, offset, power and settled error are unchanged.
 
@@ -133,7 +133,7 @@ The level cell navbuf_lvl (`spice/navbuf_lvl.sp`) sits between the sense pin vfb
 | tap 0 | 80/0.13 um PMOS, its gate through 10 kOhm of rppd | joins vfb to fb at code 0 |
 | taps 1 to 7 | 2, 4, 6, 8, 10, 12 and 14/0.13 um PMOS | fb onto tap k, graded so that Cf charges alike at every code |
 | Cf | cap_cmim 45 x 45 um, 3.0 pF, top plate on fb | feed-forward across the tap at codes 1 to 7, shorted by tap 0 at code 0 |
-| park | 1/0.13 um NMOS | clamps fb to vss while en is low |
+| park | 1/0.13 um NMOS | joins fb to vfb while en is low, below tap 0's reach of about \|Vtp\| |
 
 Rz lies well above 1/gm6, so its zero moves into the left half-plane and sits near the output pole at 10 pF (the nulling resistor is treated in section 4.3 of "Single-ended two-stage op-amp design (5T-OTA plus common-source stage)"). The loop bench prints rz_gm6, Rz times gm6 at the operating point, which is 7.5 at tt with vref 0.9. Its value balances the bandwidth at slow_hot with rppd at bcs against the phase margin at ff and -40 C, where the pole of Rz with the 3.5 to 4 pF of M6 on n1 approaches the crossover. Nearer 1/gm6 the phase margin falls below the limit (doc/failures.rst), so the difference stays open.
 
@@ -172,6 +172,23 @@ From the bottom, the cell holds the preset capacitor and the enable and park dev
 | Rz | one rppd bar with bar 0, in the margin beside the sink |
 
 Substrate ties run across the cell at most every two or three rows, and an N-well tie follows each row of MH and M6. `make rules` runs `layout/rules.py`, the project's own check of two kit rules on the GDS: LU.b (every part of N+ active in the P-well within 20 um of a pSD tie) and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines. It prints each violation with its place and exits non-zero on any. `make layout-png` writes `doc/layout.png` with `layout/picture.py`.
+
+The level cell navbuf_lvl is drawn as its own cell of 87.8 x 77.5 um (6,804 um2) by `layout/navbuf_lvl.tcl`, which `make layout` runs after the core's script and writes to `build/layout/navbuf_lvl.gds`. The top level that joins it to the core and the decoder is not drawn yet, so `spice/navbuf_top.sp` adds an estimate of the wires between the cells.
+
+![navbuf_lvl layout](doc/layout_lvl.png)
+
+| block | arrangement |
+|---|---|
+| string, foot units | eight rows of seven identical 2 x 3.4 um rppd bars, a dummy bar at each row end with both heads on vss |
+| string, cut segments | one row of the seven segments above the foot units, drawn on a 5 nm grid so that each length is exact, with end dummies |
+| taps 1 to 7 | one row in an N-well above the string, each switch over its tap's junction, fb on the inner diffusions |
+| tap 0, park | at the left end of the tap row, nearest the fb and vfb pins, the park NMOS beside tap 0 |
+| tap 0's gate resistor | one rppd bar standing under tap 0, its head on the gate |
+| Cf | one 45 x 45 um cap_cmim block at the left, its top plate reaching fb through a short TopMetal1 tab |
+| foot switch | at the bottom right, beside the string's foot |
+| fb | one 0.4 um Metal3 line from Cf's via stack past the park device, tap 0 and taps 1 to 7 |
+
+The extracted fb node carries about 8 fF to vss, 1.8 fF to vdd and 30 fF to vfb, the last in parallel with Cf. `make rules` checks both cells, and `make layout-png` also writes `doc/layout_lvl.png`. `make lvl` runs `signoff run signoff/navbuf_lvl.toml`, which holds the level cell alone to zero DRC errors, an LVS match and its tap ratios: with vfb at 0.9 V through 100 Ohm, v(fb)/v(vfb) at every code is within 1000 ppm of 56/(56 + k), which is 0.9 mV at the output.
 
 ## Running
 
