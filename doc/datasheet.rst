@@ -434,13 +434,13 @@ Every parameter comes from a block run of the extracted cell at the same corner,
      - model/balance.sp
    * - t_n1, n1_working
      - the tail time from the edge until M6 overtakes the pull of Cc, where the current of the source holding vout at vss turns, with the loop open at its starting state, and n1 there against its working level
-     - model/open.sp
+     - model/start.sp, loop open
    * - t_mirror, bleed, mirror_coupling
      - nd's fall to a quarter of its swing with the pair off, with M1 off and with the pair balanced, and the fall of n1 by then in each
-     - model/bleed.sp, open.sp, balance.sp
+     - model/start.sp, both start-ups, and balance.sp
    * - mirror_share
      - where nd settles with the pair off, as M3 carries the bleeder's current
-     - model/bleed.sp
+     - model/start.sp, pair off
    * - slew_rate
      - a reference step of vref - 50 mV while enabled, from where n1 has settled to 300 mV before the end, over the tail time
      - model/step.sp
@@ -448,7 +448,7 @@ Every parameter comes from a block run of the extracted cell at the same corner,
      - the park of the settled cell after en falls: vout, vbn and nd as exponentials, n1 with the pull of vout's fall, the pin's recharge slope and the knee below vdd
      - model/step.sp
 
-The bench then runs the transistors on model/cycle.sp, a wake-up from a long park held settled for 1 us, then en low for 20 ns, high for 500 ns, low for 100 ns and high for 500 ns, and the model on the same sequence (model/model.sp). It prints wake_err_pct, 100 abs(t_model - t_transistor) / t_transistor for the wake-up, which the specification's row model_agreement holds to 15%, and the same for the two re-wakes, whose worse is the project's row model_rewake. From that run only the transistors' wake-up times and overshoot are read. The short bench model_loop runs the loop deck alone and prints the unity-gain bandwidth at 5 pF that the model takes from it, which the project's row model_ugb holds to 30 MHz and the half-tail fault must fail.
+Every deck starts its operating point from the awake and parked node voltages that model/points.sp solves once at the corner. The bench then runs the transistors on model/cycle.sp, a wake-up from the parked operating point, then en low for 20, 100 and 10 ns, each on period 150 ns long and settled for at least its last 30 ns, and the model on the same sequence (model/model.sp). It prints wake_err_pct, 100 abs(t_model - t_transistor) / t_transistor for the wake-up, which the specification's row model_agreement holds to 15%, and the same for the three re-wakes. The worse of the 20 and 100 ns re-wakes is the project's row model_rewake. From that run only the transistors' wake-up times and overshoot are read, with the dip and overshoot of each re-wake and the step of vout at each disabling edge, which the project's row edge_step holds to 5 mV at code 0. The short bench model_loop runs the loop deck alone and prints the unity-gain bandwidth at 5 pF that the model takes from it, which the project's row model_ugb holds to 30 MHz and the half-tail fault must fail.
 
 With the level cell at code 0 (``.ci/run`` on a clean clone of commit 10dc8a2) the model predicts the wake-up within 12.1% at all 24 runs and the re-wake after 100 ns off within 11.0%. The agreement of each corner for the wake-up and both re-wakes is in the second results table. After 20 ns off it wakes 11 to 13 ns early at slow_hot and slow_hot_rb_cw (16.5 to 19.2%), and model_rewake stands in signoff/pending. While en is low the level cell parks fb, the OTA's input, at vss, and tap 0 opens, so at a re-wake M1's gate starts from vss, whatever vout has kept, until tap 0 closes about 1 ns after the edge. The transistors there wake 6 ns later after 20 ns off than from a long park, and the model, whose input follows vout, has no state for fb. Before the level cell (signoff run on commit e37957a) the model missed the wake-up at fast_cold_wcs by 15.6% and kept the re-wakes within 14.4%. The attempts are recorded in doc/failures.rst.
 
@@ -462,6 +462,11 @@ Layout
 
 navbuf is drawn as one cell of 67.1 x 218 um (14,628 um2) by layout/navbuf.tcl from the kit's device generators. The input pair is common-centroid (ABBA over BAAB) with dummies, the mirror is interdigitated, and substrate ties lie within 20 um of every N+ area. M6, the header and the mirror are drawn with fingers of 10.7, 12.5 and 10 um, no wider, because the kit's PMOS model gives markedly less current a micron above about 13 um a finger, and the extracted cell holds 837 transistors. ``signoff run signoff/navbuf_core.toml`` holds the drawn cell to zero DRC errors and an LVS match, extracts 2.64 pF of wiring capacitance and simulates its settled error at tt.
 
+.. image:: layout_lvl.png
+   :alt: navbuf_lvl layout
+
+The level cell navbuf_lvl is drawn as its own cell of 87.8 x 77.5 um (6,804 um2) by layout/navbuf_lvl.tcl. The string's 56 equal foot units stand in eight rows of seven identical bars with a dummy at each row end, the seven cut segments in one row above them, painted on a 5 nm grid so that each length is exact, and the tap switches in a row over their taps, with tap 0 and the park device nearest the fb pin. Cf is one cap_cmim block, and fb runs as one 0.4 um Metal3 line, about 8 fF to vss. ``signoff run signoff/navbuf_lvl.toml`` holds the cell to zero DRC errors, an LVS match and its tap ratios on the extracted netlist (the project's row tap_ratio: v(fb)/v(vfb) within 1000 ppm of 56/(56 + k) at every code with vfb at 0.9 V through 100 Ohm, 64 ppm worst at slow_hot). The top level that joins the cells is not drawn yet, and spice/navbuf_top.sp estimates the wires between them (8 fF on fb, 10 fF on vfb, 15 fF on each select).
+
 Verification
 ------------
 
@@ -474,11 +479,11 @@ Verification
    * - Specification rows
      - see the tables above, from ``signoff run signoff/navbuf.toml``, SIGNOFF OPEN with model_rewake in signoff/pending
    * - DRC, LVS, extraction
-     - ``signoff run signoff/navbuf_core.toml``: no violation, LVS match, SIGNOFF PASS
+     - ``signoff run signoff/navbuf_core.toml`` and ``signoff run signoff/navbuf_lvl.toml``: no violation, LVS match, SIGNOFF PASS for each cell
    * - Own rule check (LU.b, wide-metal spacing)
      - ``make rules``: no violation
    * - Miller capacitor returned to vss (netlist and layout)
-     - fails phase_margin
+     - fails phase_margin_cold, the 40 loop runs at the four cold corners, with 19 to 27 degrees left
    * - Tail drawn with 17 units in place of 34 (netlist and layout)
      - fails model_ugb, on the short model_loop bench
    * - Plates of Cc swapped in the layout

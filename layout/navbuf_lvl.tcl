@@ -33,23 +33,7 @@ load navbuf_lvl
 scalegrid 1 2
 snap internal
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc place {gen x y args} {
-    set cell [magic::gencell_makecell sg13g2::$gen {*}$args]
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0
-    return $cell
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
+source layout/draw.tcl
 
 proc via1 {x y} {
     rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]

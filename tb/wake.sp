@@ -5,15 +5,16 @@ navbuf wake-up from the parked state
 .include tb/fixture.sp
 .include tb/code.sp
 
-* re-wakes only where a row sets rewake, so that the wake-up rows run the
-* single edge over 1.8 us as before. after the wake-up, en is low for 10, 20
-* and 100 ns, each followed by 600 ns high for the 300 ns hold of meas/wake.py
+* re-wakes only where a row sets rewake, so that the wake-up rows run a single
+* edge. the parked state is the operating point, so en rises after 100 ns, and
+* the record runs 1.15 us past it for the 1 us hold of meas/wake.py. with
+* rewake, en falls 1.15 us after the edge and is low for 10, 20 and 100 ns,
+* each followed by 600 ns high for the 300 ns hold of a re-wake
 .if (rewake > 0)
-vstep step 0 pwl(0 {vdd} 300n {vdd} 300.2n 0 1800n 0 1800.2n {vdd} 1810n {vdd} 1810.2n 0
-+ 2410n 0 2410.2n {vdd} 2430n {vdd} 2430.2n 0 3030n 0 3030.2n {vdd} 3130n {vdd} 3130.2n 0)
+vstep step 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 1250n 0 1250.2n {vdd} 1260n {vdd} 1260.2n 0
++ 1860n 0 1860.2n {vdd} 1880n {vdd} 1880.2n 0 2480n 0 2480.2n {vdd} 2580n {vdd} 2580.2n 0)
 .else
-* enable rises at 300 ns
-vstep step 0 pulse({vdd} 0 300n 0.2n 0.2n 10u 20u)
+vstep step 0 pulse({vdd} 0 100n 0.2n 0.2n 10u 20u)
 .endif
 
 * unity gain at the load
@@ -26,9 +27,9 @@ set num_threads=1
 * steps of at most 0.5 ns. with 2 ns the last exit from the 1 mV band moved
 * by up to 9 ns at fs_low_hot, and 0.25 ns moves it by under 1 ns
 if rewake > 0
-  tran 0.1n 3.73u 0 0.5n
+  tran 0.1n 3.18u 0 0.5n
 else
-  tran 0.1n 1.8u 0 0.5n
+  tran 0.1n 1.25u 0 0.5n
 end
 
 let last = length(time) - 1

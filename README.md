@@ -149,7 +149,7 @@ The enable path inside the core is two transistor-level inverters simulated with
 
 `model/navbuf.va` is a continuous-time Verilog-A model of wake-up and settling, compiled by OpenVAF. It senses en against vdd/2 through a tanh and a lag that gives the enable buffer's delays, and holds eight states: that lag, the bias pin and the bias line's charge (shared through the isolation switch, drained by the bias diode, recharged by the outside source while parked, and kicked as the sink's drain follows vout), the fall of n1, nd before the mirror conducts, M4's current behind the mirror's pole, the first stage on Cc with its slew limit, and the second pole. The pin, the line, n1, nd and vout relax toward their parked levels while en is low, so a re-wake starts where the circuit is.
 
-Every parameter comes from block runs of the extracted cell at the same corner, run by the model bench (`model/bench.py`, bench `model` in `signoff/navbuf.toml`): the loop deck (`model/loop.sp`: levels, settled and bias sweeps, loop gain at the bench's load, at 5 pF and at 8 and 12 uA of bias), a start-up with the loop open and vout held at vss (`model/open.sp`), a start-up with the pair off (`model/bleed.sp`), a start-up with the pair balanced and vout held, with a second landing from a partly recharged pin and a ramp of vout (`model/balance.sp`), and a reference step followed by a park (`model/step.sp`). `model/fit.py` takes the parameters from them, naming the deck of each. The bench then runs the transistors and the model on `model/cycle.sp`, a wake-up from a long park followed by re-wakes after 20 and 100 ns off, and prints wake_err_pct for the row model_agreement and rewake_err_pct, the worse re-wake, for the project's row model_rewake. Only the transistors' wake-up times and overshoot are read from that run. The model takes the load through the second pole, the unity-gain frequency and the slew rate measured at the bench's load. The short bench `model_loop` runs the loop deck alone and prints the model's bandwidth at 5 pF for the row model_ugb, so that the half-tail fault reruns only that block. The datasheet lists the states, each parameter with its deck, and the agreement at every corner.
+Every parameter comes from block runs of the extracted cell at the same corner, run by the model bench (`model/bench.py`, bench `model` in `signoff/navbuf.toml`): the loop deck (`model/loop.sp`: levels, settled and bias sweeps, loop gain at the bench's load, at 5 pF and at 8 and 12 uA of bias), start-ups with the loop open and vout held at vss and with the pair off (`model/start.sp`), a start-up with the pair balanced and vout held, with a second landing from a partly recharged pin and a ramp of vout (`model/balance.sp`), and a reference step followed by a park (`model/step.sp`). `model/fit.py` takes the parameters from them, naming the deck of each. Each deck starts its operating point from the awake and parked node voltages that `model/points.sp` solves once at the corner. The bench then runs the transistors and the model on `model/cycle.sp`, a wake-up from the parked operating point followed by re-wakes after 20, 100 and 10 ns off, and prints wake_err_pct for the row model_agreement and rewake_err_pct, the worse of the 20 and 100 ns re-wakes, for the project's row model_rewake. Only the transistors' wake-up times and overshoot, the dip and overshoot of each re-wake and the step of vout at each disabling edge (the project's row edge_step) are read from that run. The model takes the load through the second pole, the unity-gain frequency and the slew rate measured at the bench's load. The short bench `model_loop` runs the loop deck alone and prints the model's bandwidth at 5 pF for the row model_ugb, so that the half-tail fault reruns only that block. The datasheet lists the states, each parameter with its deck, and the agreement at every corner.
 
 ## Layout
 
