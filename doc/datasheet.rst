@@ -85,16 +85,16 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every row below is held at each of twelve corners and at vref 0.8 and 0.9 V, except power and function_tt, which the specification states at tt, and offset_sigma, a 30-sample fixed-seed mismatch run at tt. The corners are tt, slow_cold, slow_hot and fast_hot of the specification, and slow_cold_bcs, fast_cold, fast_cold_wcs, fast_cold_rw_cb, slow_hot_rb_cw, typical_low_hot, fs_low_hot and ff_low_hot, the crossings of the specified ranges that bound the loop (doc/crossings.rst). The rows are held by ``signoff``, the sign-off command of this machine, on the top level at code 0 unless a row names a code: the netlist that signoff extracts from the drawn core (capacitance only), the level cell navbuf_lvl from its netlist, since it is not drawn yet, and the decoder's gate netlist, whose kit cells, like the testbench's enable inverter, are extracted from the kit's own layouts. Rows marked model come from the Verilog-A model, whose parameters are taken at each corner from block runs of the same netlists. pair_saturation, phase_margin_cold, wake_tail, model_rewake, model_ugb and the rows of the level, the decoder and its flow are rows of the project's own, and wake_stretch is a stretch row that gates nothing. The loop bench combines a voltage and a current injection in the sense line (Middlebrook), since vfb now carries tap 0 and the string. The typical figure is the worst at tt over the row's references and loads.
+Every row below is held at each of twelve corners and at vref 0.8 and 0.9 V, except power and function_tt, which the specification states at tt, and offset_sigma, a 30-sample fixed-seed mismatch run at tt. The corners are tt, slow_cold, slow_hot and fast_hot of the specification, and slow_cold_bcs, fast_cold, fast_cold_wcs, fast_cold_rw_cb, slow_hot_rb_cw, typical_low_hot, fs_low_hot and ff_low_hot, the crossings of the specified ranges that bound the loop (doc/crossings.rst). The rows are held by ``signoff``, the sign-off command of this machine, on the top level at code 0 unless a row names a code: the netlists that signoff extracts from the drawn core and the drawn level cell (capacitance only), with the wires between them estimated in spice/navbuf_top.sp, and the decoder's gate netlist, whose kit cells, like the testbench's enable inverter, are extracted from the kit's own layouts. Rows marked model come from the Verilog-A model, whose parameters are taken at each corner from block runs of the same netlists. pair_saturation, phase_margin_cold, wake_tail, model_rewake, edge_step, model_ugb and the rows of the level, the decoder and its flow are rows of the project's own, and wake_stretch is a stretch row that gates nothing. The loop bench combines a voltage and a current injection in the sense line (Middlebrook), since vfb now carries tap 0 and the string. The typical figure is the worst at tt over the row's references and loads.
 
 .. include:: results.rst
 
-The loop rows keep the least margin at their worst corner: phase margin 1.01 degrees, bandwidth 0.89 MHz and loop gain 0.74 dB. The level cell costs 0.27 degrees and 0.14 MHz of these against the core alone. Under mismatch, with 30 fixed-seed samples at each row's worst corner (``make loop-samples``, doc/records.rst, run before the level cell with the single-injection bench), every sample met its limit, and the worst were 56.69 degrees, 30.14 MHz and 50.65 dB. model_agreement keeps 2.9 points at fast_cold_wcs. model_rewake misses its limit after 20 ns off at slow_hot and slow_hot_rb_cw (up to 19.2%) and stands in signoff/pending. The design failures behind these margins are recorded in doc/failures.rst.
+The loop rows keep the least margin at their worst corner: phase margin 0.96 degrees, bandwidth 0.85 MHz and loop gain 0.73 dB. The drawn level cell with its estimated wires costs 0.31 degrees and 0.18 MHz of these against the core alone. Under mismatch, with 30 fixed-seed samples at each row's worst corner (``make loop-samples``, doc/records.rst, on the drawn cells), every sample met its limit, and the worst were 55.90 degrees, 30.08 MHz and 50.63 dB. model_agreement keeps 0.6 points at fast_cold_wcs. Three rows of the project's own are missed and stand in signoff/pending: model_rewake by 0.08 points after 20 ns off at slow_hot, edge_step by 0.03 mV at the fast cold corners, and level_rewake_overshoot at slow_cold_bcs (34.6 mV against 20 mV). The design failures behind these margins are recorded in doc/failures.rst.
 
 Wake-up
 -------
 
-At the rising edge of en the park switches open, MB's source switch closes and the charge held on the preset capacitor lands the bias line vbn within 5% of its working level by 30 ns and within 1% by 60 ns at every corner. M2 then carries the whole tail current and pulls n1 down from vdd until M6 turns on, 12 to 35 ns after the edge. vout slews up and overshoots by 22 to 75 mV, because the mirror load, parked with nd at vdd, carries only the bleeder's 10 uA until M1 has discharged nd. It then settles within 1 mV. The sink's cascode keeps vout's swing off the bias line, so vout settles on no tail of the bias line: the last exit from 0.5 mV follows the last exit from 1 mV by at most 10 ns (the project's row wake_tail, 20 ns), and the wake-up time moves by at most 0.7% between reltol 1e-4 and 1e-5 (``make tolerance``, doc/records.rst). The wake-up time, the tail and the overshoot at every corner are in the second table above.
+At the rising edge of en the park switches open, MB's source switch closes and the charge held on the preset capacitor lands the bias line vbn within 5% of its working level by 30 ns and within 1% by 60 ns at every corner. M2 then carries the whole tail current and pulls n1 down from vdd until M6 turns on, 12 to 35 ns after the edge. vout slews up and overshoots by 22 to 74 mV, because the mirror load, parked with nd at vdd, carries only the bleeder's 10 uA until M1 has discharged nd. It then settles within 1 mV. The sink's cascode keeps vout's swing off the bias line, so vout settles on no tail of the bias line: the last exit from 0.5 mV follows the last exit from 1 mV by at most 10 ns (the project's row wake_tail, 20 ns), and the wake-up time moves by at most 0.7% between reltol 1e-4 and 1e-5 (``make tolerance``, doc/records.rst). The wake-up time, the tail and the overshoot at every corner are in the second table above.
 
 .. image:: wake.png
    :alt: wake-up of the extracted core and of the model at tt, slow_cold_bcs and fast_hot
@@ -358,15 +358,112 @@ lvl[2:0] sets vout = (1 + k/56) vin for the code k, from 0.80 to 0.90 V in steps
 
 At codes 1 to 7 the string draws vout / 29.9 kOhm from the load through the sense line, 30 uA at 0.90 V, so each 33 Ohm of sense line raises the level by 1 mV at code 7. The level rows are held with 20 Ohm, and the sense line must stay within that. The string adds 25 uW of supply power at code 7 with vin at 0.80 V (1.070 mW at tt, against 1.045 mW at code 0 with vref 0.9 V) and nothing at code 0.
 
-The settled level is within 1.84 mV of (1 + k/56) vin at every code and corner with 10 pF and 20 Ohm of sense line (fast_hot, the project's row level_error, 5 mV). Most of it is the core's own settled error, which is 1.46 mV at code 0 at fast_hot, and the sense line adds 0.5 to 0.7 mV. The string's ratios are exact within 90 ppm over the corners. The offset's sigma of 0.95 mV is not included and adds 3.2 mV at three sigma at code 7. The phase margin at codes 1 to 7 is at least 59.2 degrees at the four cold corners from 2 to 10 pF (code 1, fast_cold_rw_cb, 10 pF, the project's row level_phase_margin), where a 3.0 pF cap_cmim from vfb to fb carries the loop past the tap's resistance. The wake-up at code 7 takes at most 105.6 ns (slow_cold, vin 0.80 V, level_wake, 250 ns), against 71.6 ns at code 0, because the feed-forward capacitor charges to its share of the level through the tap.
+The settled level is within 1.84 mV of (1 + k/56) vin at every code and corner with 10 pF and 20 Ohm of sense line (fast_hot, code 1, the project's row level_error, 5 mV). Most of it is the core's own settled error, which is 1.46 mV at code 0 at fast_hot, and the sense line adds 0.5 to 0.7 mV. The extracted string's ratios are within 64 ppm of 56/(56 + k) at tt, slow_hot and fast_hot (tap_ratio, signoff/navbuf_lvl.toml). The offset's sigma of 0.95 mV is not included and adds 3.2 mV at three sigma at code 7. The phase margin at codes 1 to 7 is at least 59.2 degrees at the four cold corners from 2 to 10 pF (code 1, fast_cold_rw_cb, 10 pF, the project's row level_phase_margin), where a 3.0 pF cap_cmim from vfb to fb carries the loop past the tap's resistance. The wake-up at code 7 takes at most 107.5 ns (slow_cold, vin 0.80 V, level_wake, 250 ns), against 71.6 ns at code 0, because the feed-forward capacitor charges to its share of the level through the tap.
 
 The loop gain falls with the code by the feedback factor and the string's load, from 54.35 dB at code 0 to 49.74 dB at code 7 at ff_low_hot, and the crossover at slow_hot_rb_cw with 5 pF from 31.14 to 28.01 MHz (``make level-codes``, doc/records.rst, which gives every code). The specification's loop rows are held at code 0, and the level row holds the settled accuracy at every code.
 
-lvl may change while en is high. A change of several bits can decode any code for the few hundred picoseconds between its edges, and the level then settles to within 1 mV of its new value in at most 72.9 ns at slow_hot, with a largest excursion of 17 mV at fast_cold_rw_cb (the project's row level_settle, 100 ns), with steps of 3 to 4, 4 to 0, 0 to 7 and 7 to 0 and the bits 200 ps apart. Code 7 with vin at 0.90 V asks 1.0125 V, above the operating range. At 1.08 V vout still follows to within 0.5 mV, and comes back within 1 mV in at most 35.3 ns after the code returns to 0 or vin to 0.80 V, with nothing latched (the project's rows level_clip_recovery and level_clip_return).
+lvl may change while en is high. A change of several bits can decode any code for the few hundred picoseconds between its edges, and the level then settles to within 1 mV of its new value in at most 73.9 ns at slow_hot, with a largest excursion of 16.8 mV at fast_cold_rw_cb (the project's row level_settle, 100 ns), with steps of 3 to 4, 4 to 0, 0 to 7 and 7 to 0 and the bits 200 ps apart. Code 7 with vin at 0.90 V asks 1.0125 V, above the operating range. At 1.08 V vout still follows to within 0.5 mV, and comes back within 1 mV in at most 33.8 ns after the code returns to 0 or vin to 0.80 V, with nothing latched (the project's rows level_clip_recovery and level_clip_return).
 
-While en is low the decoder deselects every tap, opens the foot and clamps fb to vss, whatever lvl holds, and the disabled current, decoder included, is 0.914 to 0.931 uA at fast_hot over the eight codes and both references (level_disabled_current, 1 uA).
+While en is low the decoder deselects taps 1 to 7 and opens the foot, tap 0 is closed, since the foot drives its gate, and a 1 um NMOS on park joins fb to vfb, whatever lvl holds. fb, the OTA's inverting input, then follows vout through the sense line at any off time, so nothing drives vout at the disabling edge and a re-wake starts from where vout is. The disabled current, decoder included, is 0.909 to 0.928 uA at fast_hot over the eight codes and both references (level_disabled_current, 1 uA).
 
-The figures of this section come from ``.ci/run`` on a clean clone of commit 10dc8a2, except the loop gain and crossover per code (``make level-codes`` on commit b5e11af).
+At the disabling edge vout still rises for about 2 ns, by 2.0 to 5.0 mV at code 0 (the project's row edge_step, 5 mV, missed by 0.03 mV at fast_cold, fast_cold_wcs and fast_cold_rw_cb) and by 1.3 mV at code 7 (level_edge_step, 5 mV), because en_b's edge couples through the header into M6's source before the vout clamp holds vout. The re-wakes below set en high until vout has settled, then low for 10, 20 or 100 ns, then high again, with 10 pF and vin 0.80 V. The dip is how far vout falls below its level while en is low, the overshoot how far it rises above it after en returns, and the time back is from en's return to the last exit of vout from 1 mV of its level. Code 0 comes from the model bench's compared run at every corner and code 7 from the level_wake runs at the slow corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 12 12 12 12 12 12
+
+   * - Corner
+     - Code
+     - Dip after 10 / 20 / 100 ns (mV)
+     - Overshoot after 10 ns (mV)
+     - Overshoot after 20 ns (mV)
+     - Overshoot after 100 ns (mV)
+     - Back after 10 / 20 / 100 ns (ns)
+     - Step at en's fall (mV)
+   * - tt
+     - 0
+     - 206 / 583 / 827
+     - 36.5
+     - 63.1
+     - 46.5
+     - 55.7 / 49.3 / 54.8
+     - 3.7
+   * - slow_cold
+     - 0
+     - 110 / 371 / 825
+     - 20.2
+     - 60.1
+     - 50.7
+     - 54.7 / 56.3 / 66.9
+     - 2.0
+   * - slow_hot
+     - 0
+     - 65 / 323 / 823
+     - 3.6
+     - 39.0
+     - 29.0
+     - 73.9 / 67.2 / 61.5
+     - 2.4
+   * - fast_hot
+     - 0
+     - 341 / 676 / 810
+     - 37.8
+     - 48.0
+     - 37.1
+     - 53.5 / 54.3 / 52.4
+     - 4.7
+   * - slow_cold_bcs
+     - 0
+     - 115 / 400 / 823
+     - 29.0
+     - 76.3
+     - 75.6
+     - 45.2 / 53.6 / 69.3
+     - 2.0
+   * - fast_cold_wcs
+     - 0
+     - 415 / 737 / 827
+     - 49.3
+     - 49.5
+     - 30.5
+     - 51.8 / 54.8 / 42.8
+     - 5.0
+   * - slow_cold
+     - 7
+     - 166 / 433 / 925
+     - 0.0
+     - 4.7
+     - 0.7
+     - 75.7 / 89.0 / 105.3
+     - 1.3
+   * - slow_hot
+     - 7
+     - 111 / 362 / 922
+     - 0.0
+     - 0.0
+     - 0.0
+     - 84.4 / 84.9 / 99.8
+     - 1.3
+   * - slow_cold_bcs
+     - 7
+     - 198 / 486 / 923
+     - 8.2
+     - 27.4
+     - 34.6
+     - 59.3 / 72.1 / 85.6
+     - 1.3
+   * - slow_hot_rb_cw
+     - 7
+     - 117 / 371 / 923
+     - 0.0
+     - 3.6
+     - 0.0
+     - 78.4 / 78.4 / 91.7
+     - 1.3
+
+The overshoot of a re-wake is that of a wake-up from the parked state the cell has reached: after 100 ns off vout has fallen to vss, and the mirror's node nd has parked at vdd, so the mirror carries only the bleeder's current while M1 is off. At code 7 the feed-forward capacitor, parked at 0 V, holds fb above its share of the level during the slew, so vout approaches from below at every level_wake corner but slow_cold_bcs, where the re-wake after 100 ns off overshoots by 34.6 mV, as the wake-up from a long park does, against the project's row level_rewake_overshoot (20 mV, signoff/pending). The levers are in doc/failures.rst (overshoot of a re-wake at code 7).
+
+The figures of this section come from ``signoff run signoff/navbuf.toml`` on commit 389fd6a, except the loop gain and crossover per code (``make level-codes`` on commit b5e11af, with the level cell from its netlist).
 
 Outside the operating conditions
 --------------------------------
@@ -450,7 +547,7 @@ Every parameter comes from a block run of the extracted cell at the same corner,
 
 Every deck starts its operating point from the awake and parked node voltages that model/points.sp solves once at the corner. The bench then runs the transistors on model/cycle.sp, a wake-up from the parked operating point, then en low for 20, 100 and 10 ns, each on period 150 ns long and settled for at least its last 30 ns, and the model on the same sequence (model/model.sp). It prints wake_err_pct, 100 abs(t_model - t_transistor) / t_transistor for the wake-up, which the specification's row model_agreement holds to 15%, and the same for the three re-wakes. The worse of the 20 and 100 ns re-wakes is the project's row model_rewake. From that run only the transistors' wake-up times and overshoot are read, with the dip and overshoot of each re-wake and the step of vout at each disabling edge, which the project's row edge_step holds to 5 mV at code 0. The short bench model_loop runs the loop deck alone and prints the unity-gain bandwidth at 5 pF that the model takes from it, which the project's row model_ugb holds to 30 MHz and the half-tail fault must fail.
 
-With the level cell at code 0 (``.ci/run`` on a clean clone of commit 10dc8a2) the model predicts the wake-up within 12.1% at all 24 runs and the re-wake after 100 ns off within 11.0%. The agreement of each corner for the wake-up and both re-wakes is in the second results table. After 20 ns off it wakes 11 to 13 ns early at slow_hot and slow_hot_rb_cw (16.5 to 19.2%), and model_rewake stands in signoff/pending. While en is low the level cell parks fb, the OTA's input, at vss, and tap 0 opens, so at a re-wake M1's gate starts from vss, whatever vout has kept, until tap 0 closes about 1 ns after the edge. The transistors there wake 6 ns later after 20 ns off than from a long park, and the model, whose input follows vout, has no state for fb. Before the level cell (signoff run on commit e37957a) the model missed the wake-up at fast_cold_wcs by 15.6% and kept the re-wakes within 14.4%. The attempts are recorded in doc/failures.rst.
+With the drawn level cell at code 0 (``signoff run signoff/navbuf.toml`` on commit 389fd6a) the model predicts the wake-up within 14.4% at all 24 runs, so model_agreement is met, with 0.6 points left at fast_cold_wcs, where the model wakes 6.4 ns early. It predicts the re-wakes after 20 and 100 ns off within 14.9% at 23 runs. The agreement of each corner for the wake-up and the three re-wakes is in the second results table. fb now follows vout while the cell is parked, so the transistors no longer restart from a parked input: after 20 ns off at slow_hot_rb_cw the miss fell from 19.2% to 10.5%. At slow_hot with vref 0.8 the model still wakes 10 ns early after 20 ns off (15.1%, model_rewake, signoff/pending), where the transistors wake 5 ns later than from a long park, since the bias pin has recharged for only 20 ns. After 10 ns off, which no row holds, the model misses by up to 29.6% (slow_cold_bcs), and the transistor figures of the re-wake table apply there. The attempts are recorded in doc/failures.rst.
 
 The model's record at 2 and 10 pF and on the burst bench's own sequence is given under power-up and burst operation above (``make model-loads`` and ``make burst``). It holds to 15% at both loads from a long park and after 100 ns off, and at 10 pF after every off time from 10 ns to 1 us, except 10 ns at slow_cold_bcs (24.8%). At 2 pF after 20 ns off it holds at tt (12.9%) but not at slow_cold_bcs (29.9%). For shorter off times and lighter loads at the slow cold corners the transistor figures of that section apply.
 
@@ -501,4 +598,4 @@ Verification
    * - Codes 3 and 4 swapped in the decoder
      - fails logic_failures
 
-Not followed: the nulling resistor's placement near 1/gm6, which the specification describes (Rz is 5.3 to 10.4 times 1/gm6, doc/failures.rst). Not reached: the aim of a wake-up of about 40 ns with about 20 mV of overshoot, the code-0 loop's margin without the level cell, and the model's re-wake after 20 ns off at slow_hot (signoff/pending). Not built: the layout of navbuf_lvl, which every row runs from its netlist, and the model's level.
+Not followed: the nulling resistor's placement near 1/gm6, which the specification describes (Rz is 5.3 to 10.4 times 1/gm6, doc/failures.rst). Not reached: the aim of a wake-up of about 40 ns with about 20 mV of overshoot, the code-0 loop's margin without the level cell, the model's re-wake after 20 ns off at slow_hot, the step at the disabling edge at the fast cold corners and the overshoot of a code-7 re-wake at slow_cold_bcs (signoff/pending). Not built: the model's level and a drawn top level, whose wires spice/navbuf_top.sp estimates.

@@ -186,14 +186,14 @@ The plan of navbuf was reviewed before design work against the specification and
      - The fb clamp breaks the disabling edge and the re-wake. While en was low an NMOS clamped fb, the OTA's inverting input, to vss while the output stage was still on for a few ns, so vout first jumped up by 0 to 81 mV at every disabling edge (the model's cycle deck, 24 runs). At a re-wake fb restarted from vss whatever vout had kept: after 20 ns off at code 7 vout overshot by 138 to 238 mV, at code 0 by 50 to 75 mV, and model_rewake missed (19.4%).
      - serious
      - fb follows vfb while parked. Tap 0 is closed exactly while the foot is open, at code 0 and while en is low, so the decoder's foot output drives its gate, and the park device, a 1 um NMOS on park, joins fb to vfb below tap 0's reach. Nothing pulls fb away from vout at any off time.
-     - {F13_COVER}
+     - the project's rows edge_step at every corner and reference (the model bench's compared run), level_edge_step and level_rewake_overshoot at code 7 at the level_wake corners, and model_rewake, in ``signoff run signoff/navbuf.toml`` on commit 389fd6a. edge_step misses by 0.03 mV at the fast cold corners and level_rewake_overshoot at slow_cold_bcs, and both stand in signoff/pending
    * - F14
      - The rows were not held after extraction. navbuf_lvl sits inside the loop of every row but was simulated from its netlist, so signoff labelled every row of navbuf.toml as met on the schematic.
      - serious
      - navbuf_lvl is drawn (layout/navbuf_lvl.tcl), navbuf.toml gives it its layout key, and signoff/navbuf_lvl.toml holds its DRC, LVS and the tap ratios on the extracted cell alone. The wires between the cells are estimated in spice/navbuf_top.sp until a top level is drawn.
-     - {F14_COVER}
+     - ``signoff run signoff/navbuf_lvl.toml`` (DRC, LVS and tap_ratio) and every row of navbuf.toml on the extracted level cell, labelled extracted, in ``signoff run signoff/navbuf.toml`` on commit 389fd6a
    * - F15
      - CI took 1905 s on a clean clone against the 30-minute aim: the spec check 1318 s, of which the model bench was 45% of the CPU time, and the faults 492 s, mostly the Miller fault's rerun of 120 loop runs.
      - minor
-     - {F15_FIX}
+     - The model bench's compared run is 735 ns in place of 2.39 us and its decks start from operating points stored once at the corner, the wake deck starts 100 ns after the parked operating point with the same 1 us hold, the loop, level and offset benches start from a full nodeset, and the Miller fault is held by phase_margin_cold (40 loop runs in place of 120). No row, corner, sample or limit was dropped.
      - {F15_COVER}

@@ -118,7 +118,7 @@ The output noise at vout is integrated from 1 kHz to 1 GHz. The string and the l
 Loop rows under mismatch
 ------------------------
 
-Each loop row was run with 30 fixed-seed mismatch samples at the corner where it is worst without mismatch. The margin is the worst sample's figure less the limit, so a negative margin is a miss. From ``signoff sim sweeps/records.toml loop_samples --samples 30 -j 3 --corner CORNER --at vref=VREF --at cload=CLOAD --out build/rec/loop_samples/ROW`` on commit a9d9bfc with uncommitted changes.
+Each loop row was run with 30 fixed-seed mismatch samples at the corner where it is worst without mismatch. The margin is the worst sample's figure less the limit, so a negative margin is a miss. From ``signoff sim sweeps/records.toml loop_samples --samples 30 -j 3 --corner CORNER --at vref=VREF --at cload=CLOAD --out build/rec/loop_samples/ROW`` on commit f5598f6 with uncommitted changes.
 
 .. list-table::
    :header-rows: 1

@@ -18,6 +18,8 @@ CONFIGS = [ROOT / "signoff" / "navbuf.limits.toml", ROOT / "signoff" / "navbuf.t
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 # rows of the model benches come from the model fitted to the extracted cell
 MODEL_BENCHES = ("model", "model_loop")
+# figures of the model bench read from its transistor run, not from the model
+TRANSISTOR_FIGURES = {"model": ("edge_step_mv",)}
 # benches that run no analog netlist of the cell
 SOURCES = {"logic": "RTL in Icarus", "flow": "stock OpenROAD flow", "gates": "gate netlist, kit cells extracted"}
 
@@ -106,14 +108,16 @@ def margin(row, value):
 
 
 def source(row):
-    bench = row["figure"].split(".")[0]
+    bench, name = row["figure"].split(".", 1)
+    if name in TRANSISTOR_FIGURES.get(bench, ()):
+        return "extracted core and level cell, the model bench's compared run"
     if bench in MODEL_BENCHES:
         return "model, from block runs of the extracted layout"
     if bench in SOURCES:
         return SOURCES[bench]
     if row.get("samples"):
-        return "extracted core, level cell from its netlist, mismatch"
-    return "extracted core, level cell from its netlist"
+        return "extracted core and level cell, mismatch"
+    return "extracted core and level cell"
 
 
 def table(header, lines, widths):
@@ -161,13 +165,14 @@ def wake_table(folder, values):
             runs.append((figure(post, "t_wake_ns"), figure(post, "tail_ns"), figure(post, "overshoot_mv"),
                          figure(model, "t_transistor_ns"), figure(model, "t_model_ns"),
                          figure(model, "model_overshoot_mv"), figure(model, "wake_err_pct"),
-                         figure(model, "rewake20_err_pct"), figure(model, "rewake100_err_pct"), vref))
+                         figure(model, "rewake20_err_pct"), figure(model, "rewake100_err_pct"),
+                         figure(model, "rewake10_err_pct"), figure(model, "edge_step_mv"), vref))
         slowest = max(runs)
         lines.append([corner, slowest[-1].replace("vref=", "")] + [f"{value:.1f}" for value in slowest[:-1]])
     header = ["Corner", "vref (V)", "Wake-up (ns)", "Tail (ns)", "Overshoot (mV)", "Wake-up, model bench (ns)",
               "Model wake-up (ns)", "Model overshoot (mV)", "Agreement (%)", "After 20 ns off (%)",
-              "After 100 ns off (%)"]
-    return table(header, lines, [14, 6, 8, 7, 8, 10, 8, 8, 8, 8, 8])
+              "After 100 ns off (%)", "After 10 ns off (%)", "Step at en's fall (mV)"]
+    return table(header, lines, [14, 6, 8, 7, 8, 10, 8, 8, 8, 8, 8, 8, 8])
 
 
 def main(argv):
@@ -183,9 +188,10 @@ def main(argv):
                  f"Figures from {name}.", ""]
         lines += spec_table(rows_of_spec(), values)
         lines += ["", "Wake-up at each corner with 10 pF, at the reference where the wake bench is slowest. The model "
-                  "bench runs the transistors' wake-up again in its own deck with a reltol of 1e-4, followed by two "
-                  "re-wakes after en was low for 20 and 100 ns, and compares the model with those. The tail is the time "
-                  "from the last exit of the 1 mV band to that of the 0.5 mV band.", ""]
+                  "bench runs the transistors' wake-up again in its own deck with a reltol of 1e-4, followed by three "
+                  "re-wakes after en was low for 20, 100 and 10 ns, and compares the model with those. The tail is the "
+                  "time from the last exit of the 1 mV band to that of the 0.5 mV band, and the step is the largest rise "
+                  "of vout at the deck's disabling edges, from the transistors.", ""]
         lines += wake_table(folder, values)
     except ResultsError as error:
         print(f"results.py: {error}", file=sys.stderr)

@@ -23,7 +23,7 @@ def write_run(folder, wake_rows, extra_rows=(), model_logs=True):
             error = 100 * abs(t_model - t_wake) / t_wake
             (model / "command.log").write_text(
                 f"wake_err_pct = {error}\nt_transistor_ns = {t_wake}\nt_model_ns = {t_model}\nmodel_overshoot_mv = 50\n"
-                f"rewake20_err_pct = 4.5\nrewake100_err_pct = 2.5\n")
+                f"rewake20_err_pct = 4.5\nrewake100_err_pct = 2.5\nrewake10_err_pct = 6.5\nedge_step_mv = 1.5\n")
     lines += list(extra_rows)
     (spec / "values.csv").write_text("\n".join(lines) + "\n")
 

@@ -21,38 +21,43 @@ navbuf is a power-gated unity-gain reference buffer on IHP SG13G2 for the burst-
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its limit, typical and worst figure, corner, margin and source, the wake-up at each corner beside its settling tail and overshoot, the programmable level, the power-up and burst behaviour, the supply rejection and noise, and the model. The table below is from the same run, the `signoff run signoff/navbuf.toml` of `.ci/run` on a clean clone of commit 10dc8a2, which ended SIGNOFF OPEN with every row met but the project's row model_rewake, which stands in `signoff/pending`. Every bench runs the top level `spice/navbuf_top.sp` at code 0 unless its row names a code: the drawn core as signoff extracts it (capacitance only), the level cell navbuf_lvl from its netlist, since it is not drawn yet, and the decoder's gate netlist with the kit cells, like the testbench's enable inverter, extracted from the kit's own layouts. Each row was held at vref 0.8 and 0.9 V at 12 corners: tt, slow_cold, slow_hot and fast_hot of the specification, and slow_cold_bcs, fast_cold, fast_cold_wcs, fast_cold_rw_cb, slow_hot_rb_cw, typical_low_hot, fs_low_hot and ff_low_hot, which the crossings showed to be the worst for the loop (doc/crossings.rst). Power and function_tt are held at tt only, and the offset at tt with 30 fixed-seed mismatch samples. The model rows come from the Verilog-A model, whose parameters are taken at each corner from block runs of the same netlists.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its limit, typical and worst figure, corner, margin and source, the wake-up at each corner beside its settling tail and overshoot, the programmable level with its re-wakes, the power-up and burst behaviour, the supply rejection and noise, and the model. The table below is from the same run, `signoff run signoff/navbuf.toml` on commit 389fd6a, which ended with every locked row met and three rows of the project's own missed, each of which stands in `signoff/pending`: model_rewake, edge_step and level_rewake_overshoot. Every bench runs the top level `spice/navbuf_top.sp` at code 0 unless its row names a code: the drawn core and the drawn level cell as signoff extracts them (capacitance only), the wires between them as estimated in `spice/navbuf_top.sp`, and the decoder's gate netlist with the kit cells, like the testbench's enable inverter, extracted from the kit's own layouts, so no row runs on a schematic. Each row was held at vref 0.8 and 0.9 V at 12 corners: tt, slow_cold, slow_hot and fast_hot of the specification, and slow_cold_bcs, fast_cold, fast_cold_wcs, fast_cold_rw_cb, slow_hot_rb_cw, typical_low_hot, fs_low_hot and ff_low_hot, which the crossings showed to be the worst for the loop (doc/crossings.rst). Power and function_tt are held at tt only, and the offset at tt with 30 fixed-seed mismatch samples. The model rows come from the Verilog-A model, whose parameters are taken at each corner from block runs of the same netlists.
 
-The column "before" gives each locked row from the signoff run on commit e37957a, before the level cell stood between vfb and the OTA. The loop bench then broke the loop with a voltage source alone, which read the phase margin 0.4 degrees high even without the level cell. It now combines a voltage and a current run (doc/failures.rst, single-injection loop bench).
+The column "before" gives each row from `.ci/run` on a clean clone of commit 10dc8a2, where the level cell ran from its netlist and clamped fb to vss while parked. The loop, level and offset benches now solve their operating point to a reltol of 1e-5 from a full nodeset, which moved the phase margin by up to 0.07 degrees against the default tolerance.
 
 | row | limit | before | worst | where | margin |
 |---|---|---|---|---|---|
 | function_tt, settled error at tt | at most 5 mV | 0.70 mV | 0.70 mV | tt, vref 0.9 | 4.30 mV |
 | function, settled error | at most 5 mV | 1.46 mV | 1.46 mV | fast_hot, vref 0.8 | 3.54 mV |
-| wake, 10 pF | at most 1000 ns | 71.2 ns | 71.6 ns | slow_cold_bcs, vref 0.9 | 928 ns |
-| wake_stretch, 10 pF | at most 250 ns | 71.2 ns | 71.6 ns | slow_cold_bcs, vref 0.9 | 178 ns |
-| phase_margin, 2 to 10 pF | at least 55 deg | 56.7 deg | 56.01 deg | ff_low_hot, 10 pF, vref 0.8 | 1.01 deg |
-| ugb, 5 pF | at least 30 MHz | 30.9 MHz | 30.89 MHz | slow_hot_rb_cw, vref 0.9 | 0.89 MHz |
-| loop_gain, 10 pF | at least 50 dB | 50.74 dB | 50.74 dB | ff_low_hot, vref 0.9 | 0.74 dB |
+| wake, 10 pF | at most 1000 ns | 71.6 ns | 71.6 ns | slow_cold_bcs, vref 0.9 | 928 ns |
+| wake_stretch, 10 pF | at most 250 ns | 71.6 ns | 71.6 ns | slow_cold_bcs, vref 0.9 | 178 ns |
+| phase_margin, 2 to 10 pF | at least 55 deg | 56.01 deg | 55.96 deg | ff_low_hot, 10 pF, vref 0.8 | 0.96 deg |
+| ugb, 5 pF | at least 30 MHz | 30.89 MHz | 30.85 MHz | slow_hot_rb_cw, vref 0.9 | 0.85 MHz |
+| loop_gain, 10 pF | at least 50 dB | 50.74 dB | 50.73 dB | ff_low_hot, vref 0.9 | 0.73 dB |
 | offset_sigma | at most 3 mV | 0.95 mV | 0.95 mV | tt, vref 0.8 | 2.05 mV |
-| disabled_current | at most 1 uA | 0.85 uA | 0.914 uA | fast_hot, vref 0.9 | 0.086 uA |
+| disabled_current | at most 1 uA | 0.914 uA | 0.909 uA | fast_hot, vref 0.9 | 0.091 uA |
 | power | at most 1.1 mW | 1.045 mW | 1.045 mW | tt, vref 0.9 | 0.055 mW |
-| model_agreement | at most 15 % | 15.6 % | 12.1 % | fast_cold_wcs, vref 0.9 | 2.9 % |
+| model_agreement | at most 15 % | 12.1 % | 14.4 % | fast_cold_wcs, vref 0.9 | 0.6 % |
 | pair_saturation (own row) | at least 0 mV | 61.1 mV | 61.1 mV | fs_low_hot, vref 0.9 | 61.1 mV |
-| phase_margin_cold (own row) | at least 55 deg | 56.7 deg | 56.03 deg | fast_cold_rw_cb, 10 pF, vref 0.9 | 1.03 deg |
-| wake_tail (own row) | at most 20 ns | 10.0 ns | 10.1 ns | fs_low_hot, vref 0.8 | 9.9 ns |
-| model_rewake (own row) | at most 15 % | 14.4 % | 19.2 % | slow_hot_rb_cw, vref 0.8 | -4.2 % (missed, pending) |
-| model_ugb (own row) | at least 30 MHz | 30.9 MHz | 30.58 MHz | slow_hot_rb_cw, vref 0.9 | 0.58 MHz |
+| phase_margin_cold (own row) | at least 55 deg | 56.03 deg | 56.00 deg | fast_cold_rw_cb, 10 pF, vref 0.9 | 1.00 deg |
+| wake_tail (own row) | at most 20 ns | 10.1 ns | 10.1 ns | fs_low_hot, vref 0.8 | 9.9 ns |
+| model_rewake (own row) | at most 15 % | 19.2 % | 15.1 % | slow_hot, vref 0.8 | -0.1 % (missed, pending) |
+| edge_step (own row, new) | at most 5 mV | 81 mV | 5.03 mV | fast_cold_wcs, vref 0.9 | -0.03 mV (missed, pending) |
+| model_ugb (own row) | at least 30 MHz | 30.58 MHz | 30.56 MHz | slow_hot_rb_cw, vref 0.9 | 0.56 MHz |
 
-`signoff run signoff/navbuf_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, 2.64 pF of extracted wiring capacitance, and a settled error at tt of 0.70 mV on the extracted netlist. The cell is 67.1 x 218 um (14,628 um2).
+The "before" of edge_step is the largest step at the disabling edge over the 24 runs of the model's cycle deck on commit d0a62e1, where fb was clamped to vss while parked.
 
-The loop rows keep the least margin at their worst corner: the phase margin 1.01 degrees (2%), the bandwidth 0.89 MHz (3%) and the loop gain 0.74 dB. With the core alone and the same double injection, the phase margin at fast_cold_rw_cb with 10 pF and vref 0.9 was 56.30 degrees and the bandwidth at slow_hot_rb_cw with 5 pF 31.03 MHz (a run of the level loop deck with vfb tied straight to the core's input, made while the level cell was sized and not kept as a bench). The level cell costs 0.27 degrees and 0.14 MHz of that, from tap 0 and the other taps on fb, which stands in `signoff/pending`. The drawn cell adds about 0.8 pF on n1, and Cc and Rz can only trade the first two against each other (doc/failures.rst, compensation after extraction). Under mismatch (`make loop-samples`, 30 fixed-seed samples at each row's worst corner, doc/records.rst, run before the level cell with the single-injection bench) the worst samples were 50.65 dB, 56.69 degrees and 30.14 MHz, every sample within its limit, and the bandwidth kept only 0.14 MHz. Its spread comes mostly from the single bias diode MB against the 34 tail units. Power keeps 5% of its limit. The disabled current keeps 9%, down from 15%, because the decoder stays powered while en is low and leaks about 60 nA at fast_hot.
+`signoff run signoff/navbuf_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, 2.64 pF of extracted wiring capacitance, and a settled error at tt of 0.70 mV on the extracted netlist. The cell is 67.1 x 218 um (14,628 um2). `signoff run signoff/navbuf_lvl.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, and the tap ratios within 64 ppm of 56/(56 + k) on the extracted level cell (slow_hot, limit 1000 ppm). The cell is 87.8 x 77.5 um (6,804 um2).
 
-The wake-up settles on no tail: the last exit from 0.5 mV follows the last exit from 1 mV by at most 10.1 ns at any CI corner (1.4 ns at tt), against up to 39 ns before the bias line was mended, and the wake-up time moved by at most 0.7% between reltol 1e-4 and 1e-5 (`make tolerance`, doc/records.rst, before the level cell). Outside CI, at the crossing ff, 1.32 V, 105 C with passives at wcs, the tail was 19.9 ns, the least margin of that row (doc/crossings.rst). The wake-up is 43.9 ns at its shortest (fast_cold_wcs, vref 0.8) and 71.6 ns at its longest (slow_cold_bcs, vref 0.9), and it overshoots by 22.2 mV (slow_hot, vref 0.9) to 75.3 mV (slow_cold_bcs, vref 0.8). That is short of the aim of about 40 ns and 20 mV, because n1 and nd are parked at vdd, and the aim stands in `signoff/pending`.
+The loop rows keep the least margin at their worst corner: the phase margin 0.96 degrees (2%), the bandwidth 0.85 MHz (3%) and the loop gain 0.73 dB. With the core alone and the same double injection, the phase margin at fast_cold_rw_cb with 10 pF and vref 0.9 was 56.30 degrees and the bandwidth at slow_hot_rb_cw with 5 pF 31.03 MHz, against 56.00 degrees and 30.85 MHz with the drawn level cell and the estimated wires (`signoff sim` of a copy of the loop deck with vfb tied to the core's input, and of tb/loop.sp, on commit 389fd6a's circuit). The level cell costs 0.31 degrees and 0.18 MHz of that, from tap 0, the other taps' junctions on fb and the estimated wires, which stands in `signoff/pending`, and the drawing itself costs 0.01 degrees and 0.03 MHz against its netlist. The drawn core adds about 0.8 pF on n1, and Cc and Rz can only trade the first two against each other (doc/failures.rst, compensation after extraction). Under mismatch (`make loop-samples`, 30 fixed-seed samples at each row's worst corner, doc/records.rst, on the drawn cells) the worst samples were 50.63 dB, 55.90 degrees and 30.08 MHz, every sample within its limit, and the bandwidth kept only 0.08 MHz. Its spread comes mostly from the single bias diode MB against the 34 tail units. Power keeps 5% of its limit. The disabled current keeps 9%, because the decoder stays powered while en is low and leaks about 60 nA at fast_hot. model_agreement keeps 0.6 points at fast_cold_wcs, where the model wakes 6.4 ns early.
 
-The model predicts the transistors' wake-up within 12.1% at all 24 runs, so model_agreement is met, and the re-wake after 100 ns off within 11.0%, with no parameter taken from the compared run. After 20 ns off it wakes 11 to 13 ns early at slow_hot and slow_hot_rb_cw (up to 19.2%), where the transistors wake 6 ns later than from a long park because fb restarts from vss, for which the model has no state. The project's row model_rewake stands in `signoff/pending`, with three attempts in doc/failures.rst.
+The wake-up settles on no tail: the last exit from 0.5 mV follows the last exit from 1 mV by at most 10.1 ns at any CI corner (1.4 ns at tt), against up to 39 ns before the bias line was mended, and the wake-up time moved by at most 0.7% between reltol 1e-4 and 1e-5 (`make tolerance`, doc/records.rst, before the level cell). Outside CI, at the crossing ff, 1.32 V, 105 C with passives at wcs, the tail was 19.9 ns, the least margin of that row (doc/crossings.rst). The wake-up is 43.9 ns at its shortest (fast_cold_wcs, vref 0.8) and 71.6 ns at its longest (slow_cold_bcs, vref 0.9), and it overshoots by 22.0 mV (slow_hot, vref 0.9) to 74.3 mV (slow_cold_bcs, vref 0.8). That is short of the aim of about 40 ns and 20 mV, because n1 and nd are parked at vdd, and the aim stands in `signoff/pending`.
 
-At tt with vref 0.9 the loop gain is 58.1 dB, the phase margin at 10 pF 60.9 degrees, the bandwidth at 5 pF 46.1 MHz and the least pair margin 221 mV. rz_gm6, Rz times gm6 at the operating point, is 7.4 at tt and 5.3 to 10.4 over the corners. The planted faults are caught: the Miller capacitor returned to vss, in the netlist and the drawn cell alike, fails phase_margin, the tail drawn with 17 units in place of 34 fails model_ugb, codes 3 and 4 swapped in a copy of the decoder fail logic_failures, and the plates of Cc swapped in the layout fail lvs in navbuf_core.toml. The open items in `signoff/pending` are model_rewake, the nulling resistor, which sits at 5 to 10 times 1/gm6 rather than near it, the wake-up aims, the code-0 margin that the level cell costs, the layout of navbuf_lvl and the model's level.
+While en is low, fb follows vfb through tap 0 and the park device, so nothing pulls the OTA's input away from vout at any off time. At the disabling edge vout still rises by 2.0 to 5.0 mV at code 0 for about 2 ns (the project's row edge_step, 5 mV, missed by 0.03 mV at the three fast cold corners), because en_b's edge couples through the header into M6's source before the vout clamp holds vout, and by 1.3 mV at code 7. After 10, 20 and 100 ns off, vout overshoots at code 0 by as much as the wake-up from a long park (up to 76 mV at slow_cold_bcs after 20 ns off) and is back within 1 mV 43 to 74 ns after en returns. At code 7 the re-wakes overshoot by at most 4.7 mV at slow_cold, slow_hot and slow_hot_rb_cw but by 34.6 mV at slow_cold_bcs after 100 ns off, as its first wake-up does, against the project's row level_rewake_overshoot (20 mV), which stands in `signoff/pending`. Both overshoots come from nd parked at vdd: holding nd at its working level for the first 5 ns removed the one at code 7 (doc/failures.rst, overshoot of a re-wake at code 7).
+
+The model predicts the transistors' wake-up within 14.4% at all 24 runs, so model_agreement is met, and the re-wakes after 20 and 100 ns off within 14.9% at 23 runs, with no parameter taken from the compared run. With fb parked on vfb the re-wake after 20 ns off at slow_hot_rb_cw came from 19.2% to 10.5%, but at slow_hot with vref 0.8 the model still wakes 10 ns early (15.1%), where the transistors wake 5 ns later after 20 ns off than from a long park. The project's row model_rewake stands in `signoff/pending`, with its attempts in doc/failures.rst. After 10 ns off, which no row holds, the model misses by up to 29.6% (slow_cold_bcs, vref 0.9).
+
+At tt with vref 0.9 the loop gain is 58.1 dB, the phase margin at 10 pF 60.9 degrees, the bandwidth at 5 pF 45.2 MHz and the least pair margin 221 mV. rz_gm6, Rz times gm6 at the operating point, is 7.4 at tt and 5.3 to 10.4 over the corners. The planted faults are caught: the Miller capacitor returned to vss, in the netlist and the drawn cell alike, fails phase_margin_cold (19 to 27 degrees left at its four cold corners, 40 loop runs in place of the 120 of phase_margin), the tail drawn with 17 units in place of 34 fails model_ugb, codes 3 and 4 swapped in a copy of the decoder fail logic_failures, and the plates of Cc swapped in the layout fail lvs in navbuf_core.toml. The open items in `signoff/pending` are model_rewake, edge_step and level_rewake_overshoot, the nulling resistor, which sits at 5 to 10 times 1/gm6 rather than near it, the wake-up aims, the code-0 margin that the level cell costs and the model's level.
 
 ## Programmable output level
 
@@ -67,22 +72,24 @@ At tt with vref 0.9 the loop gain is 58.1 dB, the phase margin at 10 pF 60.9 deg
 | 6 | 110 | 1.1071 | 885.7 | 813 | 12 um |
 | 7 | 111 | 1.1250 | 900.0 | 800 | 14 um |
 
-The rows of the level are the project's own, each held on the shortest bench that shows it, at the corners that bound it, from the same run as the results above (`.ci/run` on a clean clone of commit 10dc8a2):
+The rows of the level are the project's own, each held on the shortest bench that shows it, at the corners that bound it, from the same run as the results above (`signoff run signoff/navbuf.toml` on commit 389fd6a):
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
-| level_error, vin 0.80 V, 10 pF, 20 Ohm sense line, every code and corner | at most 5 mV | 1.84 mV | fast_hot, code 5 | 3.16 mV |
+| level_error, vin 0.80 V, 10 pF, 20 Ohm sense line, every code and corner | at most 5 mV | 1.84 mV | fast_hot, code 1 | 3.16 mV |
 | level_phase_margin, codes 1 to 7, 2 and 10 pF, cold corners | at least 55 deg | 59.2 deg | fast_cold_rw_cb, code 1, 10 pF | 4.2 deg |
-| level_disabled_current, every code, fast_hot | at most 1 uA | 0.931 uA | code 7, vref 0.9 | 0.069 uA |
+| level_disabled_current, every code, fast_hot | at most 1 uA | 0.928 uA | code 7, vref 0.9 | 0.072 uA |
 | level_power, code 7, tt | at most 1.1 mW | 1.070 mW | vin 0.80 V | 0.030 mW |
-| level_wake, code 7, slow corners | at most 250 ns | 105.6 ns | slow_cold | 144 ns |
-| level_settle, code steps 3 to 4, 4 to 0, 0 to 7, 7 to 0, bits 200 ps apart | at most 100 ns | 72.9 ns | slow_hot | 27.1 ns |
-| level_clip_recovery, code 7 at vin 0.90 V and 1.08 V | at most 100 ns | 35.3 ns | slow_hot | 64.7 ns |
-| level_clip_return, settled error after the recovery | within 5 mV | 1.19 mV | fs_low_hot | 3.81 mV |
+| level_wake, code 7, slow corners | at most 250 ns | 107.5 ns | slow_cold | 142.5 ns |
+| level_rewake_overshoot, code 7 after 10, 20 and 100 ns off, slow corners | at most 20 mV | 34.6 mV | slow_cold_bcs, 100 ns off | -14.6 mV (missed, pending) |
+| level_edge_step, code 7, the same runs | at most 5 mV | 1.28 mV | slow_hot | 3.72 mV |
+| level_settle, code steps 3 to 4, 4 to 0, 0 to 7, 7 to 0, bits 200 ps apart | at most 100 ns | 73.9 ns | slow_hot | 26.1 ns |
+| level_clip_recovery, code 7 at vin 0.90 V and 1.08 V | at most 100 ns | 33.8 ns | slow_hot | 66.2 ns |
+| level_clip_return, settled error after the recovery | within 5 mV | 1.20 mV | fs_low_hot | 3.80 mV |
 | logic_failures and logic_unknowns, Icarus | 0 | 0 of 80 checks | | |
-| gate_failures, gate netlist as transistors, every corner | 0 | 0 of 160 checks | | |
-| flow_setup_slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.61 ns | slow | 0.61 ns |
-| flow_hold_slack, slow and fast Liberty | at least 0 ns | 0.073 ns | fast | 0.073 ns |
+| gate_failures, gate netlist as transistors, every corner | 0 | 0 of 144 checks | | |
+| flow_setup_slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.42 ns | slow | 0.42 ns |
+| flow_hold_slack, slow and fast Liberty | at least 0 ns | 0.076 ns | fast | 0.076 ns |
 | flow_drc, flow_drive, flow_decaps, flow_netlist | 0 | 0 | | |
 
 The level error is held at the corners without mismatch. The offset's sigma of 0.95 mV, times the gain of 1.125 at code 7, takes 3.2 mV at three sigma, so the level row keeps little beyond that at fast_hot. Code 7 with vin at 0.90 V asks 1.0125 V, and at 1.08 V vout still follows to within 0.5 mV instead of clipping, since the output stage reaches about 1.05 V (`make overdrive`). The clip bench holds the recovery from it all the same.
@@ -103,7 +110,7 @@ At codes 1 to 7 the crossover at slow_hot_rb_cw lies below the 30 MHz that the s
 
 The decoder (rtl/navbuf_lvl_dec.sv) takes en and lvl and drives the active-low selects of taps 1 to 7, the foot switch and the park of fb. Tap 0 is closed exactly while the foot is open, at code 0 and while parked, so the foot drives tap 0's gate as well. With en low taps 1 to 7 are deselected, the foot is open, tap 0 is closed and a 1 um NMOS on park joins fb to vfb, whatever lvl holds, so fb follows vfb, and vout through the sense line, at any off time. `tb/logic/run.py` runs two Icarus testbenches: one compares the decoder with its code table over every code and enable state, and the reset test holds en low with every mix of 0, 1, x and z on lvl and counts any unknown or wrong output. `flow/run.py` takes the decoder through the kit's stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2) with DONT_BUFFER_PORTS = 1, fill cells without decaps, unit-drive cells only and no timing-driven placement, which would buffer every output, and times the routed block at the slow and fast Liberty corners with a 5% derate against a 4 ns virtual clock with 1 ns of input and output delay. `flow/gates.py` writes the routed netlist as `spice/navbuf_lvl_dec.sp` over the kit's standard-cell subcircuits, and every analog bench runs it as transistors, with the kit cells extracted from their own layouts. The planted fault `tests/faults/lvl_dec_swap.patch` swaps codes 3 and 4 in a copy of the RTL, and the logic bench must catch it.
 
-At code 0 the level cell sits inside the loop of every locked row. The string hangs from vfb with its foot open, so it draws nothing, the feed-forward capacitor is shorted by tap 0, and tap 0's gate is fed through 10 kOhm so that its channel follows vfb above a few MHz. The before and after of each locked row are in the results table above. The phase margin and bandwidth lose 0.27 degrees and 0.14 MHz against the core alone (`signoff/pending`), the disabled current 64 nA to the decoder's leakage, and the wake-up 0.4 ns, and the worst overshoot at wake-up rose from 69.0 to 75.3 mV (slow_cold_bcs, vref 0.8), while the loop gain, offset, power and settled error are unchanged.
+At code 0 the level cell sits inside the loop of every locked row. The string hangs from vfb with its foot open, so it draws nothing, the feed-forward capacitor is shorted by tap 0, and tap 0's gate is fed through 10 kOhm so that its channel follows vfb above a few MHz. Against the core alone the drawn cell with its estimated wires costs the phase margin 0.31 degrees and the bandwidth 0.18 MHz (`signoff/pending`), and the disabled current 60 nA to the decoder's leakage, while the loop gain, offset, power and settled error are unchanged. Parking fb on vfb in place of the old clamp to vss cost nothing in the disabled current (0.928 uA at fast_hot and code 7, against 0.931 uA).
 
 ## Circuit
 
@@ -196,12 +203,12 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, M
 
 ```
 make wake     # the main job: wake-up from enable at the typical corner
-make check    # the tests, the layout and its rule check, both signoff runs, then the pending list
+make check    # the tests, the layouts and their rule check, the three signoff runs, then the pending list
 ```
 
 `make loop`, `make offset`, `make off`, `make supply`, `make model`, `make level`, `make level_loop`, `make codestep`, `make clip`, `make gates`, `make logic` and `make flow` run the other benches at one corner (`CORNER=slow_cold`, for example). `make decoder` runs the decoder through the stock OpenROAD flow in `build/flow` and writes its gate netlist again as `spice/navbuf_lvl_dec.sp`. `make crossings` runs the loop, wake and off benches once at the crossings that CI does not hold (fs at 1.08 V and -40 C, ff at 1.32 V and 105 C with res and cap at wcs, and fs at 1.08 V and 105 C with res and cap at bcs). Its log is written to `build/crossings.log`.
 
-`make core` runs `signoff run signoff/navbuf_core.toml`, which holds the drawn cell alone to zero DRC errors, an LVS match and its settled error at tt on the extracted netlist, and plants the plate-swap fault. `signoff/navbuf.toml` names the same GDS, so every row there runs on the netlist that signoff extracts from it.
+`make core` runs `signoff run signoff/navbuf_core.toml`, which holds the drawn core alone to zero DRC errors, an LVS match and its settled error at tt on the extracted netlist, and plants the plate-swap fault. `make lvl` runs `signoff run signoff/navbuf_lvl.toml`, which holds the drawn level cell alone to zero DRC errors, an LVS match and its tap ratios. `signoff/navbuf.toml` names the same GDS files, so every row there runs on the netlists that signoff extracts from them.
 
 Three targets make records that CI does not hold, for the datasheet. `make plots` runs the loop, offset and model benches at the corners that bound each curve and draws the PNG plots in `doc/` with `doc/plots.py`. `make burst` runs the model bench at `CORNER` and then the model through 1000 enable cycles with `model/burst.py` (on times of 1 to 10 us and off times of 10 ns to 5 us from a fixed seed), reporting the worst wake-up to 1 mV. `make records` runs the power-up and burst benches of `sweeps/records.toml` on the transistors at tt, slow_cold_bcs and fast_hot, the burst bench with en low for 10 ns, 20 ns, 100 ns and 1 us between 1 us on periods, printing the dip of vout and the wake-up after each. `python3 doc/results.py "RUN"` writes the datasheet's results tables (`doc/results.rst`) from the last `signoff run signoff/navbuf.toml`.
 
@@ -228,9 +235,9 @@ CI (`.ci/run`) installs the packages, checks that ngspice, Magic, OpenVAF, Icaru
 | tb | the bench decks, the rppd string load, the level code, and the decoder's Icarus testbenches in tb/logic |
 | meas | Python measurement scripts run after the wake, loop and record benches |
 | model | the Verilog-A model, its block decks, the model bench and its fit, and the burst record |
-| signoff | the locked limits, navbuf.toml, navbuf_core.toml and the pending list |
+| signoff | the locked limits, navbuf.toml, navbuf_core.toml, navbuf_lvl.toml and the pending list |
 | sweeps | the crossings and records configurations |
-| layout | the Magic script of the cell, the EXTBlock step, the rule check and the picture script |
+| layout | the Magic scripts of the core and the level cell with their shared drawing steps, the EXTBlock step, the rule check and the picture script |
 | tests | pytest tests of the measurement, model, rule, plot and picture scripts, their cases and the planted faults |
 | doc | datasheet with its results tables and plots, the records page with its results files and plots, design review table, design failures, crossings |
 
