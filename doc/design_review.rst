@@ -196,4 +196,4 @@ The plan of navbuf was reviewed before design work against the specification and
      - CI took 1905 s on a clean clone against the 30-minute aim: the spec check 1318 s, of which the model bench was 45% of the CPU time, and the faults 492 s, mostly the Miller fault's rerun of 120 loop runs.
      - minor
      - The model bench's compared run is 735 ns in place of 2.39 us and its decks start from operating points stored once at the corner, the wake deck starts 100 ns after the parked operating point with the same 1 us hold, the loop, level and offset benches start from a full nodeset, and the Miller fault is held by phase_margin_cold (40 loop runs in place of 120). No row, corner, sample or limit was dropped.
-     - {F15_COVER}
+     - ``.ci/run`` on a clean clone of commit 9ad17ad with an empty HOME: 1441 s, the spec check 1134 s and the faults 178 s

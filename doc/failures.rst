@@ -248,6 +248,8 @@ While en is low fb is parked at vss by its own switch, and tap 0 is open, so at 
 
 Forcing the core's input fb onto vin in the balance deck, past tap 0, so that the mirror's fit sees no delay of tap 0, made the wake-up from a long park miss at fast_cold_wcs (26.4% with 30 kOhm, 17.5% with no resistor) and was not kept. The model has no state for fb, and the row stands in signoff/pending with the figure of the last signoff run.
 
+Parking fb on vfb in place of the clamp (fb clamped at the disabling edge, below) removed that cause: after 20 ns off the miss at slow_hot_rb_cw fell from 19.4% to 10.5%. At slow_hot with vref 0.8 the transistors still wake 5 ns later after 20 ns off than from a long park (67.2 against 62.5 ns), because the bias pin has recharged for only 20 ns, and the model wakes there in 57.1 ns, 15.1% early (``signoff run signoff/navbuf.toml`` on commit 389fd6a). A balance deck with its second landing straight after the first gave 12.3% there, but moved tau_bias and put model_agreement at 16.6% at fast_cold_wcs (model bench time, below), so it was not kept, and the row stays in signoff/pending.
+
 Operating point behind tap 0
 ----------------------------
 
