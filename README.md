@@ -137,7 +137,7 @@ The level cell navbuf_lvl (`spice/navbuf_lvl.sp`) sits between the sense pin vfb
 |---|---|---|
 | string | 63 rppd units of 2 x 3.4 um (474 Ohm), the seven upper segments cut to 0.90 to 1.11 units | 29.9 kOhm from vfb to the foot, tap k at 56/(56 + k) |
 | foot | 40/0.13 um NMOS | closed at codes 1 to 7, about 15 Ohm |
-| tap 0 | 80/0.13 um PMOS, its gate through 10 kOhm of rppd | joins vfb to fb at code 0 |
+| tap 0 | 80/0.13 um PMOS, its gate on foot through 10 kOhm of rppd | joins vfb to fb at code 0 and while en is low |
 | taps 1 to 7 | 2, 4, 6, 8, 10, 12 and 14/0.13 um PMOS | fb onto tap k, graded so that Cf charges alike at every code |
 | Cf | cap_cmim 45 x 45 um, 3.0 pF, top plate on fb | feed-forward across the tap at codes 1 to 7, shorted by tap 0 at code 0 |
 | park | 1/0.13 um NMOS | joins fb to vfb while en is low, below tap 0's reach of about \|Vtp\| |
