@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from wake import last_exit, settled_exit
+from wake import crossings, last_exit, settled_exit, window
 from wrdata import MeasureError, data_path, read_table
 
 COLUMNS = ["time", "v(en)", "v(vout)", "v(vdd)"]
@@ -30,27 +30,6 @@ class Cycle:
     off: float | None
     wake: float | None
     dip: float | None = None
-
-
-def interpolated(time, signal, indices, threshold):
-    share = (threshold - signal[indices]) / (signal[indices + 1] - signal[indices])
-    return time[indices] + share * (time[indices + 1] - time[indices])
-
-
-def crossings(time, signal, threshold):
-    """Rising and falling crossings of THRESHOLD, linearly interpolated."""
-    above = signal >= threshold
-    rises = np.flatnonzero(~above[:-1] & above[1:])
-    falls = np.flatnonzero(above[:-1] & ~above[1:])
-    return interpolated(time, signal, rises, threshold), interpolated(time, signal, falls, threshold)
-
-
-def window(time, signal, start, stop):
-    """SIGNAL from START to STOP, with both ends interpolated."""
-    inside = (time > start) & (time < stop)
-    times = np.concatenate(([start], time[inside], [stop]))
-    values = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
-    return times, values
 
 
 def cycles(time, en, vout, threshold, band=BAND, hold=HOLD, guard=GUARD):

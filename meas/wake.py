@@ -92,14 +92,17 @@ def tail_time(time, en, vout, vdd, band=BAND, inner=TAIL_BAND, hold=HOLD):
     return tight - outer
 
 
+def interpolated(time, signal, indices, threshold):
+    share = (threshold - signal[indices]) / (signal[indices + 1] - signal[indices])
+    return time[indices] + share * (time[indices + 1] - time[indices])
+
+
 def crossings(time, signal, threshold):
     """Rising and falling crossings of THRESHOLD, linearly interpolated."""
     above = signal >= threshold
-    found = []
-    for indices in (np.flatnonzero(~above[:-1] & above[1:]), np.flatnonzero(above[:-1] & ~above[1:])):
-        share = (threshold - signal[indices]) / (signal[indices + 1] - signal[indices])
-        found.append(time[indices] + share * (time[indices + 1] - time[indices]))
-    return found
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    return interpolated(time, signal, rises, threshold), interpolated(time, signal, falls, threshold)
 
 
 def window(time, signal, start, stop):

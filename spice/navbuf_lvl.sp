@@ -80,8 +80,9 @@ xfoot bottom foot vss vss sg13_lv_nmos w=40u l=0.13u ng=4
 * tap 0 sits inside the loop of every code-0 row. its gate is fed through 10 kohm,
 * so that above a few mhz the gate follows vfb and the channel's capacitance stops
 * loading vout. that recovers 0.2 deg of the 0.41 deg that the cell cost at code 0
-* and delays the switch by about 1 ns. 30 kohm gave 0.05 deg more, but its 3 ns
-* held fb off vout at each re-wake. fb is on the inner diffusions of every tap
+* and delays the switch by about 1 ns. 30 kohm gave 0.05 deg more, but delayed it
+* by 3 ns. sel_n0 is joined to foot in navbuf_top, so tap 0 is closed at code 0 and
+* while parked. fb is on the inner diffusions of every tap
 xrg0 sel_n0 gate0 vss rppd w=0.5u l=19.5u b=0
 xt0 fb gate0 vfb vdd sg13_lv_pmos w=80u l=0.13u ng=12
 * taps 1 to 7 carry no dc current. cf charges through the tap's thevenin resistance
