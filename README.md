@@ -223,7 +223,7 @@ Eight more targets make the records of `doc/records.rst`, each run in its own fo
 - `make nobias` runs `tb/nobias_open.sp` and `tb/nobias.sp` at tt and fast_hot, and reports vout, the supply current and vbn when en is high and no bias current flows.
 - `make level-codes` runs the level's loop deck at every code at tt, slow_hot_rb_cw and ff_low_hot with 5 and 10 pF, and reports the loop gain, crossover and phase margin at each code.
 
-CI (`.ci/run`) installs the packages, checks that ngspice, Magic, OpenVAF, Icarus, Yosys, OpenROAD, signoff, the kit and the stock flow are present, and runs `make check`. On a clean clone of commit 9ad17ad with an empty HOME it passed in 24.0 minutes on the 8 cores of this machine, with 479 tests passed, `signoff run signoff/navbuf_core.toml` and `signoff run signoff/navbuf_lvl.toml` ending SIGNOFF PASS, and `signoff run signoff/navbuf.toml` ending SIGNOFF OPEN with model_rewake, edge_step and level_rewake_overshoot open (in `signoff/pending`), with every figure within 0.07% of the run on commit 389fd6a that the tables quote (the wake and off decks were shortened between them), and its three faults caught. Only SIGNOFF PASS is signed off. `signoff run signoff/navbuf.toml` takes most of that, 18.9 minutes for the rows and 3.0 for the faults: the model bench's four block decks, its operating points and its 735 ns compared run at each of the 24 corner and reference pairs, 28 wake-ups, 144 loop runs, each a voltage and a current run, 96 level runs and 56 loop runs of the level, the disabled current at 40 points, and the decoder's flow, and under the faults the 40 loop runs of phase_margin_cold and the 24 runs of model_loop. The commit before, d0a62e1, took 1905 s on a clean clone.
+CI (`.ci/run`) installs the packages, checks that ngspice, Magic, OpenVAF, Icarus, Yosys, OpenROAD, signoff, the kit and the stock flow are present, and runs `make check`. On a clean clone of commit 9ad17ad with an empty HOME it passed in 24.0 minutes on the 8 cores of this machine, with 479 tests passed, `signoff run signoff/navbuf_core.toml` and `signoff run signoff/navbuf_lvl.toml` ending SIGNOFF PASS, and `signoff run signoff/navbuf.toml` ending SIGNOFF OPEN with model_rewake, edge_step and level_rewake_overshoot open (in `signoff/pending`), with every figure within 0.07% of the run on commit 389fd6a that the tables quote (the wake and off decks were shortened between them), and its three faults caught. Only SIGNOFF PASS is signed off. `signoff run signoff/navbuf.toml` takes most of that, 18.9 minutes for the rows and 3.0 for the faults: the model bench's four block decks, its operating points and its 735 ns compared run at each of the 24 corner and reference pairs, 28 wake-ups, 144 loop runs, each a voltage and a current run, 96 level runs and 56 loop runs of the level, the disabled current at 40 points, and the decoder's flow, and under the faults the 40 loop runs of phase_margin_cold and the 24 runs of model_loop. A second clean-clone run, of commit 254d9e0, whose changes since 9ad17ad simulate nothing differently, took 30.1 minutes (1808 s, the rows 24.2 minutes) with the same results, and its tests alone took 21% longer, so the machine's speed moves the time by that much. signoff starts the runs in the order of the rows, and that run's last four minutes held only the flow, the clip and code-step benches and the code-7 wake-ups, so the rows with the longest single runs now come first in `signoff/navbuf.toml`. The commit before, d0a62e1, took 1905 s on a clean clone.
 
 ## Files
 
