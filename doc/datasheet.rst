@@ -53,7 +53,7 @@ Ports
      - sense input, tied to vout at the load through at most 20 Ohm, carries the level string's current at codes 1 to 7
    * - vout
      - output
-     - follows vin into 10 kOhm and 2 to 10 pF
+     - follows vin into 10 kOhm and 2 to 10 pF placed at the pin. Resistance between vout and the load lowers the phase margin, and every row is held with none
    * - ibias
      - input
      - 10 uA sunk from a source on vdd, about 0.45 V, parked at vdd while en is low
@@ -76,7 +76,7 @@ Operating conditions
    * - Reference vin
      - 0.80 to 0.90 V, from a source of up to 1 kOhm
    * - Load
-     - 10 kOhm rppd string with 2 to 10 pF
+     - 10 kOhm rppd string with 2 to 10 pF, at the vout pin
    * - Bias current
      - 10 uA into ibias
    * - Process

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of navbuf was reviewed before design work against the specification and the locked limits, by hand calculation from the kit's process figures and model cards. A second review of the plan later added three cases (R11 to R13), a review of the built design, which had moved away from the plan, added R14 to R17, a review of commit 4c59c73 before the layout added F1 to F4, a review of commit c37abae added F5 to F9, and a review of commit 43ee969 added F10 and F11. A review of the plan of the programmable output level added L1 to L6. A review of commit d0a62e1 added F13 to F15. Each line gives the failing case, its severity, the fix taken into the design and the row or run that covers it. No limit was eased for any of them.
+The plan of navbuf was reviewed before design work against the specification and the locked limits, by hand calculation from the kit's process figures and model cards. A second review of the plan later added three cases (R11 to R13), a review of the built design, which had moved away from the plan, added R14 to R17, a review of commit 4c59c73 before the layout added F1 to F4, a review of commit c37abae added F5 to F9, and a review of commit 43ee969 added F10 and F11. A review of the plan of the programmable output level added L1 to L6. A review of commit d0a62e1 added F13 to F15, and a review of commit a84d2f1 added F16. Each line gives the failing case, its severity, the fix taken into the design and the row or run that covers it. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,8 @@ The plan of navbuf was reviewed before design work against the specification and
      - minor
      - The model bench's compared run is 735 ns in place of 2.39 us and its decks start from operating points stored once at the corner, the wake deck starts 100 ns after the parked operating point with the same 1 us hold, the loop, level and offset benches start from a full nodeset, and the Miller fault is held by phase_margin_cold (40 loop runs in place of 120). No row, corner, sample or limit was dropped.
      - ``.ci/run`` on a clean clone of commit 9ad17ad with an empty HOME: 1441 s, the spec check 1134 s and the faults 178 s
+   * - F16
+     - Resistance between vout and the load lowers the phase margin, and the documents did not place the load.
+     - minor
+     - Ports table and operating conditions place the load at the vout pin.
+     - phase_margin, load on the pin
