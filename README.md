@@ -251,7 +251,7 @@ CI (`.ci/run`) installs the packages, checks that ngspice, Magic, OpenVAF, Icaru
 | lvl[2:0] | input | CMOS, the level code k, vout = (1 + k/56) vin; static or changed while enabled |
 | vin | input | 0.80 to 0.90 V, gates only |
 | vfb | input | sense input, tied to vout at the load, at most 20 Ohm of line; carries the level string's current at codes 1 to 7 |
-| vout | output | follows vin into 10 kOhm and 2 to 10 pF placed at the pin; resistance between vout and the load lowers the phase margin, and every row is held with none |
+| vout | output | follows vin into 10 kOhm and 2 to 10 pF |
 | ibias | input | 10 uA sunk from a source on vdd, about 0.45 V; no current when disabled |
 
 The bias pin carries the wake-up preset capacitor, so the outside source must park it at vdd while en is low. Capacitance added on that pin outside the cell slows the settling of the bias line at the fast corners (0.5 pF lengthens the wake-up at fast_hot from 62 to 72 ns), so it should stay below 0.2 pF.
